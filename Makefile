@@ -1,0 +1,37 @@
+# enktune-lna build: netlists, RTL, tests and the main job at the typical corner
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+BLOCKS := lna_core bias_gen peak_detector strongarm decap
+NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
+PYTHON ?= python3
+CONFIG := signoff/enktune_lna.toml
+
+.PHONY: all netlists rtl test main clean
+
+all: netlists rtl main
+
+netlists: $(NETLISTS)
+
+# xschem exits 1 with no netlist where HOME has no .xschem folder
+build/netlist/%.spice: circuits/%.sch $(wildcard circuits/*.sym) $(wildcard circuits/*.sch)
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  --rcfile $(XSCHEMRC) -o $(@D) $<
+	@grep -q '^\.subckt $*\b' $@ || { echo "no subckt $* in $@"; rm -f $@; exit 1; }
+	@! grep -n 'IS MISSING' $@ || { rm -f $@; exit 1; }
+
+rtl: build/rtl/tune_fsm.vvp
+
+build/rtl/tune_fsm.vvp: rtl/tune_fsm.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $<
+
+test: netlists rtl
+	$(PYTHON) -m pytest -q tests
+
+main: netlists rtl
+	signoff sim $(CONFIG) calibration --corner tt
+
+clean:
+	rm -rf build

@@ -1,0 +1,40 @@
+* enktune-lna analog top: core, tank, bias, detector, latch and the kit cells on every logic signal
+
+.subckt enktune_lna RFIN RFSRC RFOUT VDD VSS RST_N CLK CLK_LOGIC CLOCK_EN
++ CODE3 CODE2 CODE1 CODE0 DET_EN TRACK_A TRACK_B RESET_A RESET_B STROBE_EN CMP
+
+* CORE AND TANK
+xcore RFIN RFSRC tank RFOUT vbias rst VDD VSS code3 code2 code1 code0 lna_core
+xinductor tank vddt tank_inductor l=2n q=10
+* The tank supply is fed through 5 ohm so the tank current loop closes in the
+* decap block, not through the VDD bondwire.
+xfeed VDD vddt VSS rppd w=26e-6 l=0.5e-6 m=1 b=0
+xdecap VDD vddt VSS decap
+
+* BIAS, DETECTOR AND LATCH
+xbias VDD VSS vbias ibias_det det_en bias_gen
+xdetector tank VDD VSS ibias_det hold_a hold_b track_a track_b reset_a reset_b det_en peak_detector
+xlatch hold_a hold_b strobe cmp_latch VDD VSS strongarm
+
+* CLOCKS
+xclkbuf clk CLK VDD VSS sg13g2_buf_2
+xclkinv clk_n clk VDD VSS sg13g2_inv_1
+xstrobegate strobe_gated clk_n STROBE_EN VDD VSS sg13g2_lgcp_1
+xstrobebuf strobe strobe_gated VDD VSS sg13g2_buf_4
+xlogicgate CLK_LOGIC clk CLOCK_EN VDD VSS sg13g2_lgcp_1
+
+* LOGIC INPUTS
+xrstinv rst RST_N VDD VSS sg13g2_inv_1
+xcode3 code3 CODE3 VDD VSS sg13g2_buf_4
+xcode2 code2 CODE2 VDD VSS sg13g2_buf_4
+xcode1 code1 CODE1 VDD VSS sg13g2_buf_2
+xcode0 code0 CODE0 VDD VSS sg13g2_buf_2
+xdeten det_en DET_EN VDD VSS sg13g2_buf_1
+xtracka track_a TRACK_A VDD VSS sg13g2_buf_1
+xtrackb track_b TRACK_B VDD VSS sg13g2_buf_1
+xreseta reset_a RESET_A VDD VSS sg13g2_buf_1
+xresetb reset_b RESET_B VDD VSS sg13g2_buf_1
+
+* LATCH OUTPUT
+xcmp CMP cmp_latch VDD VSS sg13g2_buf_1
+.ends enktune_lna

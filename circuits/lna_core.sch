@@ -1,0 +1,83 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -800 -400 0 0 {name=p1 lab=rfin}
+C {iopin.sym} -800 -370 0 0 {name=p2 lab=rfsrc}
+C {iopin.sym} -800 -340 0 0 {name=p3 lab=tank}
+C {iopin.sym} -800 -310 0 0 {name=p4 lab=rfout}
+C {iopin.sym} -800 -280 0 0 {name=p5 lab=vbias}
+C {ipin.sym} -800 -250 0 0 {name=p6 lab=rst}
+C {iopin.sym} -800 -220 0 0 {name=p7 lab=vdd}
+C {iopin.sym} -800 -190 0 0 {name=p8 lab=vss}
+C {ipin.sym} -800 -160 0 0 {name=p9 lab=code3}
+C {ipin.sym} -800 -130 0 0 {name=p10 lab=code2}
+C {ipin.sym} -800 -100 0 0 {name=p11 lab=code1}
+C {ipin.sym} -800 -70 0 0 {name=p12 lab=code0}
+T {CASCODE} 0 -560 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -400 0 0 {name=M2 l=0.13u w=96u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -430 0 1 {name=l1 lab=tank}
+C {lab_pin.sym} -20 -400 0 0 {name=l2 lab=vcas}
+C {lab_pin.sym} 20 -370 0 1 {name=l3 lab=cascode}
+C {lab_pin.sym} 20 -400 0 1 {name=l4 lab=vss}
+T {same 2 um fingers as M1} 40 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=M1 l=0.13u w=96u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -230 0 1 {name=l5 lab=cascode}
+C {lab_pin.sym} -20 -200 0 0 {name=l6 lab=rfin}
+C {lab_pin.sym} 20 -170 0 1 {name=l7 lab=rfsrc}
+C {lab_pin.sym} 20 -200 0 1 {name=l8 lab=vss}
+T {gm 23 mS at 2.4 mA; 48 fingers of 2 um, contacted both ends, for low Rpoly} 40 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -200 -200 0 0 {name=CEX model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -200 -230 0 0 {name=l9 lab=rfin}
+C {lab_pin.sym} -200 -170 0 0 {name=l10 lab=rfsrc}
+T {Cex 150 fF: lowers wT so that wT Ls gives 50 ohm with the pad estimate} -420 -150 0 0 0.2 0.2 {}
+T {CASCODE GATE} 400 -560 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 400 -450 0 0 {name=RCAS w=0.5e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 -480 0 0 {name=l11 lab=vdd}
+C {lab_pin.sym} 400 -420 0 0 {name=l12 lab=vcas}
+T {5 kohm} 420 -450 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 -330 0 0 {name=CCAS model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 400 -360 0 0 {name=l13 lab=vcas}
+C {lab_pin.sym} 400 -300 0 0 {name=l14 lab=vss}
+T {2 pF grounds M2's gate at RF} 420 -330 0 0 0.2 0.2 {}
+T {GATE FEED} 400 -240 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 400 -150 0 0 {name=RB w=0.5e-6 l=19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 -180 0 0 {name=l15 lab=vbias}
+C {lab_pin.sym} 400 -120 0 0 {name=l16 lab=rfin}
+T {10 kohm: far above the 50 ohm source after the Q of the input} 420 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -150 1 0 {name=MRB l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 570 -130 0 0 {name=l17 lab=vbias}
+C {lab_pin.sym} 600 -170 0 0 {name=l18 lab=rst}
+C {lab_pin.sym} 630 -130 0 1 {name=l19 lab=rfin}
+C {lab_pin.sym} 600 -130 0 0 {name=l20 lab=vss}
+T {reset bypass: shorts RB while rst is high so the gate and the board DC block charge in ns} 560 -100 0 0 0.2 0.2 {}
+T {OUTPUT} 800 -560 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 800 -450 0 0 {name=ROUT w=26e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 -480 0 0 {name=l21 lab=tank}
+C {lab_pin.sym} 800 -420 0 0 {name=l22 lab=rfout}
+T {5 ohm of broadband loss so that mu holds to 10 GHz} 820 -450 0 0 0.2 0.2 {}
+T {CAPACITOR BANK} 800 -240 0 0 0.3 0.3 {}
+C {circuits/tune_bank.sym} 900 -100 0 0 {name=XBANK}
+C {lab_pin.sym} 900 -200 0 0 {name=l23 lab=tank}
+C {lab_pin.sym} 820 -160 0 0 {name=l24 lab=code3}
+C {lab_pin.sym} 820 -140 0 0 {name=l25 lab=code2}
+C {lab_pin.sym} 820 -120 0 0 {name=l26 lab=code1}
+C {lab_pin.sym} 820 -100 0 0 {name=l27 lab=code0}
+C {lab_pin.sym} 980 -140 0 1 {name=l28 lab=vdd}
+C {lab_pin.sym} 900 0 0 0 {name=l29 lab=vss}
+T {WIRE LOADS} -400 0 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} -400 100 0 0 {name=CW1 model=cparasitic C=15f spiceprefix=X}
+C {lab_pin.sym} -400 70 0 0 {name=l30 lab=rfin}
+C {lab_pin.sym} -400 130 0 0 {name=l31 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} -250 100 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} -250 70 0 0 {name=l32 lab=rfsrc}
+C {lab_pin.sym} -250 130 0 0 {name=l33 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} -100 100 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} -100 70 0 0 {name=l34 lab=cascode}
+C {lab_pin.sym} -100 130 0 0 {name=l35 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 50 100 0 0 {name=CW4 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 50 70 0 0 {name=l36 lab=tank}
+C {lab_pin.sym} 50 130 0 0 {name=l37 lab=vss}
+T {rfin, rfsrc and tank routes of 50 to 100 um; the cascode node between the device rows} -400 160 0 0 0.2 0.2 {}
