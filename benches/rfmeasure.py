@@ -104,17 +104,37 @@ def lna_ac_figures(tables):
             "gain_db": value_at(freq, gain, CENTRE_HZ),
             "s11_db": band_worst(freq, s11),
         })
-    tuned = [entry for entry in codes if abs(entry["peak_hz"] - CENTRE_HZ) <= WINDOW_HZ]
-    if not tuned:
-        raise MeasureError("no code has its gain peak within 60 MHz of 2.44 GHz")
+    inside = tuned(codes)
     highest = max(entry["peak_hz"] for entry in codes)
     lowest = min(entry["peak_hz"] for entry in codes)
     return {
-        "gain_db": min(entry["gain_db"] for entry in tuned),
-        "s11_db": max(entry["s11_db"] for entry in tuned),
+        "gain_db": min(entry["gain_db"] for entry in inside),
+        "s11_db": max(entry["s11_db"] for entry in inside),
         "range_margin_mhz": min(highest - CENTRE_HZ, CENTRE_HZ - lowest) / 1e6,
-        "tuned_codes": len(tuned),
+        "tuned_codes": len(inside),
     }, codes
+
+
+def tuned(codes):
+    """Entries whose gain peak lies within 60 MHz of 2.44 GHz; an error where none does."""
+    inside = [entry for entry in codes if abs(entry["peak_hz"] - CENTRE_HZ) <= WINDOW_HZ]
+    if not inside:
+        raise MeasureError("no code has its gain peak within 60 MHz of 2.44 GHz")
+    return inside
+
+
+def lna_noise_figures(gain_tables, noise_tables):
+    """Worst NF at 2.44 GHz over the codes whose gain peak is within the window."""
+    codes = []
+    for code, (gain_table, noise_table) in enumerate(zip(gain_tables, noise_tables)):
+        freq = column(gain_table, "frequency")
+        density = value_at(column(noise_table, "frequency"), column(noise_table, "input_noise"), CENTRE_HZ)
+        codes.append({
+            "code": code,
+            "peak_hz": peak_frequency(freq, column(gain_table, "gain_db")),
+            "nf_db": noise_figure_db(density),
+        })
+    return {"nf_db": max(entry["nf_db"] for entry in tuned(codes))}, codes
 
 
 def rollett_mu(s11, s12, s21, s22):
@@ -193,8 +213,8 @@ def print_figures(figures):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("lna_ac", "lna_stability"):
-        print("usage: rfmeasure.py lna_ac|lna_stability", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in ("lna_ac", "lna_noise", "lna_stability"):
+        print("usage: rfmeasure.py lna_ac|lna_noise|lna_stability", file=sys.stderr)
         return 2
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
@@ -204,6 +224,12 @@ def main(argv):
             for entry in codes:
                 print(f"code {entry['code']:2d}: peak {entry['peak_hz'] / 1e9:.4f} GHz, "
                       f"gain at 2.44 GHz {entry['gain_db']:.2f} dB, S11 in band {entry['s11_db']:.2f} dB")
+        elif argv[1] == "lna_noise":
+            noise_tables = [read_table(path) for path in code_tables(folder, "lna_noise_density")]
+            figures, codes = lna_noise_figures(tables, noise_tables)
+            for entry in codes:
+                print(f"code {entry['code']:2d}: peak {entry['peak_hz'] / 1e9:.4f} GHz, "
+                      f"NF at 2.44 GHz {entry['nf_db']:.2f} dB")
         else:
             figures = stability_figures(tables)
     except MeasureError as error:
