@@ -7,9 +7,11 @@ NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 PYTHON ?= python3
 CONFIG := signoff/enktune_lna.toml
 
-.PHONY: all netlists rtl test main clean
+.PHONY: all build netlists rtl test main clean
 
-all: netlists rtl main
+all: main
+
+build: netlists rtl
 
 netlists: $(NETLISTS)
 
@@ -27,10 +29,11 @@ build/rtl/tune_fsm.vvp: rtl/tune_fsm.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
 
-test: netlists rtl
+test: build
 	$(PYTHON) -m pytest -q tests
 
-main: netlists rtl
+# the whole circuit at the typical corner
+main: build
 	signoff sim $(CONFIG) calibration --corner tt
 
 clean:

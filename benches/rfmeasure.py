@@ -186,6 +186,14 @@ def tone_amplitude(time, values, freq, start, stop):
     return 2 * abs(phasor)
 
 
+def window_mean(time, values, start, stop):
+    """Mean over [start, stop] on a uniform grid (whole tone periods average the tone out)."""
+    if time[0] > start or time[-1] < stop or stop <= start:
+        raise MeasureError("window outside the waveform")
+    grid = np.linspace(start, stop, 4096, endpoint=False)
+    return float(np.mean(np.interp(grid, time, values)))
+
+
 def first_rise(time, values, threshold):
     above = np.nonzero(values > threshold)[0]
     if len(above) == 0:

@@ -171,3 +171,11 @@ def test_command_line_fails_on_empty_folder(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert rf.main(["rfmeasure.py", "lna_ac"]) == 1
     assert rf.main(["rfmeasure.py", "nokit"]) == 2
+
+
+def test_window_mean_of_whole_periods_removes_tone():
+    time = np.arange(0, 30e-9, 1e-12)
+    wave = 0.6 + 0.2 * np.sin(2 * np.pi * 2.44e9 * time)
+    assert rf.window_mean(time, wave, 5e-9, 5e-9 + 24 / 2.44e9) == pytest.approx(0.6, abs=1e-5)
+    with pytest.raises(rf.MeasureError):
+        rf.window_mean(time, wave, 25e-9, 35e-9)

@@ -1,0 +1,218 @@
+import math
+import os
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import rfmeasure as rf  # noqa: E402
+
+CLOCK_HZ = 100e6
+TONE_HZ = rf.CENTRE_HZ
+SOURCE_PEAK_V = math.sqrt(8 * 50 * 1e-3 * 10 ** (-25 / 10))
+RAMP_S = 1e-6
+RESET_AFTER_90_S = 2e-6  # the datasheet's minimum reset time, used as it stands
+TONE_LEAD_S = 50e-9
+SEARCH_S = 400e-9
+SETTLE_AFTER_DONE_S = 200e-9
+WINDOW_S = 48 / TONE_HZ  # whole tone periods, so means carry no ripple
+DRIFT_WINDOW_S = 24 / TONE_HZ
+STEP_S = 10e-12
+
+SAVED = ["v(rfout)", "v(rfin)", "v(rfsrc)", "v(vss)", "v(vdd)", "v(clk)", "v(rst_n)", "v(done)",
+         "v(code3)", "v(code2)", "v(code1)", "v(code0)", "v(cmp)", "v(det_en)",
+         "v(xdut.hold_a)", "v(xdut.hold_b)", "v(xdut.strobe)", "v(xdut.vbias)",
+         "v(xdut.xcore.xbank.drain0)", "v(xdut.xcore.xbank.drain1)",
+         "v(xdut.xcore.xbank.drain2)", "v(xdut.xcore.xbank.drain3)", "i(vsupply)"]
+
+
+def spiceinit(folder, root):
+    pdk = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
+    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    lines += [f"osdi {os.path.join(pdk, name)}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
+    lines.append(f"setcs sourcepath = ( $sourcepath '{root}' )")
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def includes(root):
+    names = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]]
+    names += [os.path.join(root, "circuits", name) for name in
+              ("package.spice", "tank_inductor.spice", "enktune_lna.spice", "tune_fsm_cosim.spice")]
+    return "\n".join(f".include {name}" for name in names)
+
+
+def transient_deck(root, vdd):
+    release = RAMP_S * 0.9 + RESET_AFTER_90_S
+    tone_start = release - TONE_LEAD_S
+    stop = release + SEARCH_S + SETTLE_AFTER_DONE_S + 2 * WINDOW_S
+    clock_delay = RAMP_S + 100e-9
+    return f"""calibration: whole circuit from start code 0, logic in co-simulation
+{includes(root)}
+
+* SUPPLY, RESET AND CLOCK
+vsupply supply 0 pwl(0 0 {RAMP_S} {vdd})
+vreset reset_drive 0 pwl(0 0 {release} 0 {release + 100e-12} {vdd})
+rreset reset_drive rst_n 100
+vclock clock_drive 0 pulse(0 {vdd} {clock_delay} 100p 100p 4.9n 10n)
+rclock clock_drive clk 50
+
+* RF TONE, -25 dBm AVAILABLE
+vsource source 0 sin(0 {SOURCE_PEAK_V} {TONE_HZ} {tone_start} 0 0)
+rsource source board 50
+xpackage board supply rfin rfsrc vdd vss package
+cmixer rfout 0 500f
+
+* TIME STEP
+* Bench-side breakpoints every 10 ps from the tone's start; the pulse only drives a resistor.
+vstep step 0 pulse(0 1 {tone_start} {STEP_S} {STEP_S} 0 {2 * STEP_S})
+rstep step 0 1k
+
+* DEVICE AND LOGIC
+xdut rfin rfsrc rfout vdd vss rst_n clk clk_logic clock_en
++ code3 code2 code1 code0 det_en track_a track_b reset_a reset_b strobe_en cmp enktune_lna
+xlogic clk_logic rst_n 0 0 0 0 0 0 0 0 0 cmp code3 code2 code1 code0 det_en
++ track_a track_b reset_a reset_b strobe_en done clock_en tune_fsm_cosim
+
+.save {" ".join(SAVED)}
+.tran 20p {stop}
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata calibration_tran.txt {" ".join(SAVED)}
+.endc
+.end
+"""
+
+
+def ac_deck(root, code):
+    return f"""calibration: AC at the final code {code}, detector off
+{includes(root)}
+.include {os.path.join(root, "benches", "forced_code.inc")}
+
+vsupply supply 0 {{vdd}}
+vsource source 0 dc 0 ac 1
+rsource source board 50
+xpackage board supply rfin rfsrc vdd vss package
+xdut rfin rfsrc rfout vdd vss rst_n clk clk_logic clock_en
++ code3 code2 code1 code0 det_en track_a track_b reset_a reset_b strobe_en cmp enktune_lna
+cmixer rfout 0 500f
+
+.control
+set wr_singlescale
+set wr_vecnames
+alterparam code = {code}
+reset
+ac lin 241 1.9e9 3.1e9
+let gain_db = db(v(rfout))
+wrdata calibration_ac.txt gain_db
+.endc
+.end
+"""
+
+
+def run_ngspice(folder, name, text, table):
+    """Runs one deck; fails unless ngspice exits cleanly and writes its table afresh."""
+    path = os.path.join(folder, name)
+    table = os.path.join(folder, table)
+    if os.path.exists(table):
+        os.remove(table)
+    with open(path, "w") as handle:
+        handle.write(text)
+    log = path.replace(".sp", ".log")
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    with open(log) as handle:
+        text = handle.read()
+    trouble = [word for word in ("Timestep too small", "Simulation interrupted", "aborted") if word in text]
+    if result.returncode != 0 or trouble or not os.path.isfile(table):
+        raise rf.MeasureError(f"ngspice failed on {name} ({', '.join(trouble) or result.returncode}), see {log}")
+    return rf.read_table(table)
+
+
+def code_at(table, at_time, vdd):
+    value = 0
+    for bit in range(4):
+        level = float(np.interp(at_time, table["time"], table[f"v(code{bit})"]))
+        value += (level > vdd / 2) << bit
+    return value
+
+
+def transient_figures(table, vdd):
+    time = table["time"]
+    release = rf.first_rise(time, table["v(rst_n)"], vdd / 2)
+    done = rf.first_rise(time, table["v(done)"], vdd / 2)
+    if done <= release:
+        raise rf.MeasureError("done was high before reset release")
+    start = done + SETTLE_AFTER_DONE_S
+    if start + WINDOW_S > time[-1]:
+        raise rf.MeasureError("the run ends before the measurement window after done")
+
+    output = rf.tone_amplitude(time, table["v(rfout)"], TONE_HZ, start, start + WINDOW_S)
+    supply = -rf.window_mean(time, table["i(vsupply)"], start, start + WINDOW_S)
+    gate = table["v(rfin)"]
+    drift = (rf.window_mean(time, gate, done - DRIFT_WINDOW_S, done)
+             - rf.window_mean(time, gate, release + 20e-9, release + 20e-9 + DRIFT_WINDOW_S))
+    after = time >= release
+    switch_vds = max(float(np.max(table[f"v(xdut.xcore.xbank.drain{bit})"][after] - table["v(vss)"][after]))
+                     for bit in range(4))
+    vbias = table["v(xdut.vbias)"]
+    bias_error = float(np.interp(release, time, vbias)) - rf.window_mean(time, vbias, start, start + WINDOW_S)
+    figures = {
+        "clocks": len(rf.rising_edges(time, table["v(clk)"], vdd / 2, release, done)),
+        "gain_db": 20 * math.log10(output / SOURCE_PEAK_V),
+        "power_mw": 1e3 * vdd * supply,
+        "final_code": code_at(table, start + WINDOW_S, vdd),
+        "m1_gate_drift_mv": 1e3 * drift,
+        "switch_vds_max_v": switch_vds,
+        "reset_bias_error_mv": 1e3 * abs(bias_error),
+    }
+    return figures, release, done
+
+
+def strobe_log(table, vdd, release, done):
+    time = table["time"]
+    for number, edge in enumerate(rf.rising_edges(time, table["v(xdut.strobe)"], vdd / 2, release, done + 20e-9)):
+        held_a = float(np.interp(edge, time, table["v(xdut.hold_a)"]))
+        held_b = float(np.interp(edge, time, table["v(xdut.hold_b)"]))
+        decision = float(np.interp(edge + 4e-9, time, table["v(cmp)"])) > vdd / 2
+        print(f"strobe {number:2d} at {edge * 1e9:8.2f} ns: code before {code_at(table, edge - 0.5e-9, vdd):2d}, "
+              f"hold_a {held_a:.4f} V, hold_b {held_b:.4f} V, a-b {1e3 * (held_a - held_b):+7.2f} mV, cmp {int(decision)}")
+
+
+def main():
+    root = os.getcwd()
+    folder = os.environ["SIGNOFF_DIR"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    spiceinit(folder, root)
+    link = os.path.join(folder, "tune_fsm.vvp")
+    if os.path.lexists(link):
+        os.remove(link)
+    os.symlink(os.path.join(root, "build", "rtl", "tune_fsm.vvp"), link)
+
+    try:
+        begin = time.monotonic()
+        table = run_ngspice(folder, "calibration_tran.sp", transient_deck(root, vdd), "calibration_tran.txt")
+        seconds = time.monotonic() - begin
+        figures, release, done = transient_figures(table, vdd)
+        strobe_log(table, vdd, release, done)
+
+        ac = run_ngspice(folder, "calibration_ac.sp", ac_deck(root, figures["final_code"]), "calibration_ac.txt")
+        peak = rf.peak_frequency(rf.column(ac, "frequency"), rf.column(ac, "gain_db"))
+    except rf.MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    figures["peak_offset_mhz"] = abs(peak - TONE_HZ) / 1e6
+    figures["final_peak_ghz"] = peak / 1e9
+    figures["transient_s"] = seconds
+    rf.print_figures(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
