@@ -1,5 +1,3 @@
-# enktune-lna build: netlists, RTL, tests and the main job at the typical corner
-
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 BLOCKS := lna_core bias_gen peak_detector strongarm decap

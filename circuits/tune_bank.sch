@@ -26,7 +26,7 @@ C {lab_pin.sym} 0 -230 0 1 {name=l5 lab=drain0}
 C {lab_pin.sym} -40 -200 0 0 {name=l6 lab=code0}
 C {lab_pin.sym} 0 -170 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 0 -200 0 1 {name=l8 lab=vss}
-T {24 um a unit: Ron 55 ohm, Q 50 on; Coff 30% of the unit} 20 -190 0 0 0.2 0.2 {}
+T {24 um a unit: Ron 28 ohm, Q 44 on; Coff 14 fF, 25% of the unit} 20 -190 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 -100 0 0 {name=RH0 w=0.5e-6 l=190e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -130 0 0 {name=l9 lab=drain0}
 C {lab_pin.sym} 0 -70 0 0 {name=l10 lab=halfvdd}
@@ -97,7 +97,7 @@ C {lab_pin.sym} 1200 -230 0 1 {name=l51 lab=drain3}
 C {lab_pin.sym} 1160 -200 0 0 {name=l52 lab=code3}
 C {lab_pin.sym} 1200 -170 0 1 {name=l53 lab=vss}
 C {lab_pin.sym} 1200 -200 0 1 {name=l54 lab=vss}
-T {192 um: Ron 7 ohm, Q 20 on at ss_cold} 1220 -190 0 0 0.2 0.2 {}
+T {192 um: Ron 3.4 ohm, 4.1 ohm and Q 37 at ss_cold} 1220 -190 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 -100 0 0 {name=RH3 w=0.5e-6 l=190e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -130 0 0 {name=l55 lab=drain3}
 C {lab_pin.sym} 1200 -70 0 0 {name=l56 lab=halfvdd}
