@@ -1,6 +1,5 @@
 import math
 import os
-import subprocess
 import sys
 import time
 
@@ -8,6 +7,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import rfmeasure as rf  # noqa: E402
+from spicerun import run_ngspice, spiceinit  # noqa: E402
 
 CLOCK_HZ = 100e6
 TONE_HZ = rf.CENTRE_HZ
@@ -26,15 +26,6 @@ SAVED = ["v(rfout)", "v(rfin)", "v(rfsrc)", "v(vss)", "v(vdd)", "v(clk)", "v(rst
          "v(xdut.hold_a)", "v(xdut.hold_b)", "v(xdut.strobe)", "v(xdut.vbias)",
          "v(xdut.xcore.xbank.drain0)", "v(xdut.xcore.xbank.drain1)",
          "v(xdut.xcore.xbank.drain2)", "v(xdut.xcore.xbank.drain3)", "i(vsupply)"]
-
-
-def spiceinit(folder, root):
-    pdk = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
-    lines = ["set num_threads=1", "set ng_nomodcheck"]
-    lines += [f"osdi {os.path.join(pdk, name)}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
-    lines.append(f"setcs sourcepath = ( $sourcepath '{root}' )")
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("\n".join(lines) + "\n")
 
 
 def includes(root):
@@ -115,25 +106,6 @@ wrdata calibration_ac.txt gain_db
 """
 
 
-def run_ngspice(folder, name, text, table):
-    """Runs one deck; fails unless ngspice exits cleanly and writes its table afresh."""
-    path = os.path.join(folder, name)
-    table = os.path.join(folder, table)
-    if os.path.exists(table):
-        os.remove(table)
-    with open(path, "w") as handle:
-        handle.write(text)
-    log = path.replace(".sp", ".log")
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    with open(log) as handle:
-        text = handle.read()
-    trouble = [word for word in ("Timestep too small", "Simulation interrupted", "aborted") if word in text]
-    if result.returncode != 0 or trouble or not os.path.isfile(table):
-        raise rf.MeasureError(f"ngspice failed on {name} ({', '.join(trouble) or result.returncode}), see {log}")
-    return rf.read_table(table)
-
-
 def code_at(table, at_time, vdd):
     value = 0
     for bit in range(4):
@@ -196,12 +168,14 @@ def main():
 
     try:
         begin = time.monotonic()
-        table = run_ngspice(folder, "calibration_tran.sp", transient_deck(root, vdd), "calibration_tran.txt")
+        run_ngspice(folder, "calibration_tran.sp", transient_deck(root, vdd), ["calibration_tran.txt"])
+        table = rf.read_table(os.path.join(folder, "calibration_tran.txt"))
         seconds = time.monotonic() - begin
         figures, release, done = transient_figures(table, vdd)
         strobe_log(table, vdd, release, done)
 
-        ac = run_ngspice(folder, "calibration_ac.sp", ac_deck(root, figures["final_code"]), "calibration_ac.txt")
+        run_ngspice(folder, "calibration_ac.sp", ac_deck(root, figures["final_code"]), ["calibration_ac.txt"])
+        ac = rf.read_table(os.path.join(folder, "calibration_ac.txt"))
         peak = rf.peak_frequency(rf.column(ac, "frequency"), rf.column(ac, "gain_db"))
     except rf.MeasureError as error:
         print(f"error: {error}", file=sys.stderr)

@@ -1,0 +1,34 @@
+import os
+import subprocess
+
+from rfmeasure import MeasureError
+
+
+def spiceinit(folder, root):
+    pdk = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
+    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    lines += [f"osdi {os.path.join(pdk, name)}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
+    lines.append(f"setcs sourcepath = ( $sourcepath '{root}' )")
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def run_ngspice(folder, name, text, outputs):
+    """Runs one deck; fails unless ngspice exits cleanly and writes each output afresh."""
+    path = os.path.join(folder, name)
+    outputs = [os.path.join(folder, output) for output in outputs]
+    for output in outputs:
+        if os.path.exists(output):
+            os.remove(output)
+    with open(path, "w") as handle:
+        handle.write(text)
+    log = path.replace(".sp", ".log")
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    with open(log) as handle:
+        text = handle.read()
+    trouble = [word for word in ("Timestep too small", "Simulation interrupted", "aborted") if word in text]
+    missing = [output for output in outputs if not os.path.isfile(output)]
+    if result.returncode != 0 or trouble or missing:
+        reason = ", ".join(trouble) or (f"exit {result.returncode}" if result.returncode else f"no {missing[0]}")
+        raise MeasureError(f"ngspice failed on {name} ({reason}), see {log}")
