@@ -4,7 +4,7 @@
 + CODE3 CODE2 CODE1 CODE0 DET_EN TRACK_A TRACK_B RESET_A RESET_B STROBE_EN CMP
 
 * CORE AND TANK
-xcore RFIN RFSRC tank RFOUT vbias rst VDD VSS code3 code2 code1 code0 lna_core
+xcore RFIN RFSRC tank RFOUT vbias rst VDD VSS code3_core code2_core code1_core code0_core lna_core
 xinductor tank vddt tank_inductor l=2n q=10
 * The tank supply is fed through 5 ohm so the tank current loop closes in the
 * decap block, not through the VDD bondwire.
@@ -12,28 +12,30 @@ xfeed VDD vddt VSS rppd w=26e-6 l=0.5e-6 m=1 b=0
 xdecap VDD vddt VSS decap
 
 * BIAS, DETECTOR AND LATCH
-xbias VDD VSS vbias ibias_det det_en bias_gen
-xdetector tank VDD VSS ibias_det hold_a hold_b track_a track_b reset_a reset_b det_en peak_detector
+xbias VDD VSS vbias ibias_det det_en_core bias_gen
+xdetector tank VDD VSS ibias_det hold_a hold_b track_a_core track_b_core reset_a_core reset_b_core
++ det_en_core peak_detector
 xlatch hold_a hold_b strobe cmp_latch VDD VSS strongarm
 
 * CLOCKS
-xclkbuf clk CLK VDD VSS sg13g2_buf_2
-xclkinv clk_n clk VDD VSS sg13g2_inv_1
+* Net names differ from the port names by more than case: ngspice ignores case.
+xclkbuf clk_core CLK VDD VSS sg13g2_buf_2
+xclkinv clk_n clk_core VDD VSS sg13g2_inv_1
 xstrobegate strobe_gated clk_n STROBE_EN VDD VSS sg13g2_lgcp_1
 xstrobebuf strobe strobe_gated VDD VSS sg13g2_buf_4
-xlogicgate CLK_LOGIC clk CLOCK_EN VDD VSS sg13g2_lgcp_1
+xlogicgate CLK_LOGIC clk_core CLOCK_EN VDD VSS sg13g2_lgcp_1
 
 * LOGIC INPUTS
 xrstinv rst RST_N VDD VSS sg13g2_inv_1
-xcode3 code3 CODE3 VDD VSS sg13g2_buf_4
-xcode2 code2 CODE2 VDD VSS sg13g2_buf_4
-xcode1 code1 CODE1 VDD VSS sg13g2_buf_2
-xcode0 code0 CODE0 VDD VSS sg13g2_buf_2
-xdeten det_en DET_EN VDD VSS sg13g2_buf_1
-xtracka track_a TRACK_A VDD VSS sg13g2_buf_1
-xtrackb track_b TRACK_B VDD VSS sg13g2_buf_1
-xreseta reset_a RESET_A VDD VSS sg13g2_buf_1
-xresetb reset_b RESET_B VDD VSS sg13g2_buf_1
+xcode3 code3_core CODE3 VDD VSS sg13g2_buf_4
+xcode2 code2_core CODE2 VDD VSS sg13g2_buf_4
+xcode1 code1_core CODE1 VDD VSS sg13g2_buf_2
+xcode0 code0_core CODE0 VDD VSS sg13g2_buf_2
+xdeten det_en_core DET_EN VDD VSS sg13g2_buf_1
+xtracka track_a_core TRACK_A VDD VSS sg13g2_buf_1
+xtrackb track_b_core TRACK_B VDD VSS sg13g2_buf_1
+xreseta reset_a_core RESET_A VDD VSS sg13g2_buf_1
+xresetb reset_b_core RESET_B VDD VSS sg13g2_buf_1
 
 * LATCH OUTPUT
 xcmp CMP cmp_latch VDD VSS sg13g2_buf_1
