@@ -14,12 +14,15 @@ TONE_HZ = rf.CENTRE_HZ
 SOURCE_PEAK_V = math.sqrt(8 * 50 * 1e-3 * 10 ** (-25 / 10))
 RAMP_S = 1e-6
 RESET_AFTER_90_S = 2e-6  # the datasheet's minimum reset time, used as it stands
+SEARCH_LEAD_S = 100e-9
+RESET_PHASE_S = 0.9 * RAMP_S + RESET_AFTER_90_S - SEARCH_LEAD_S
 TONE_LEAD_S = 50e-9
+CLOCK_LEAD_S = 20e-9
 SEARCH_S = 400e-9
 SETTLE_AFTER_DONE_S = 200e-9
 WINDOW_S = 48 / TONE_HZ  # whole tone periods, so means carry no ripple
 DRIFT_WINDOW_S = 24 / TONE_HZ
-STEP_S = 10e-12
+STEP_S = 10e-12  # .tran's step, which is also its largest step
 
 SAVED = ["v(rfout)", "v(rfin)", "v(rfsrc)", "v(vss)", "v(vdd)", "v(clk)", "v(rst_n)", "v(done)",
          "v(code3)", "v(code2)", "v(code1)", "v(code0)", "v(cmp)", "v(det_en)",
@@ -35,40 +38,62 @@ def includes(root):
     return "\n".join(f".include {name}" for name in names)
 
 
-def transient_deck(root, vdd):
-    release = RAMP_S * 0.9 + RESET_AFTER_90_S
-    tone_start = release - TONE_LEAD_S
-    stop = release + SEARCH_S + SETTLE_AFTER_DONE_S + 2 * WINDOW_S
-    clock_delay = RAMP_S + 100e-9
-    return f"""calibration: whole circuit from start code 0, logic in co-simulation
-{includes(root)}
+def circuit(root, vdd):
+    return f"""{includes(root)}
 
-* SUPPLY, RESET AND CLOCK
-vsupply supply 0 pwl(0 0 {RAMP_S} {vdd})
-vreset reset_drive 0 pwl(0 0 {release} 0 {release + 100e-12} {vdd})
-rreset reset_drive rst_n 100
-vclock clock_drive 0 pulse(0 {vdd} {clock_delay} 100p 100p 4.9n 10n)
-rclock clock_drive clk 50
-
-* RF TONE, -25 dBm AVAILABLE
-vsource source 0 sin(0 {SOURCE_PEAK_V} {TONE_HZ} {tone_start} 0 0)
+* RF SOURCE, PACKAGE AND MIXER LOAD
 rsource source board 50
 xpackage board supply rfin rfsrc vdd vss package
 cmixer rfout 0 500f
-
-* TIME STEP
-* Bench-side breakpoints every 10 ps from the tone's start; the pulse only drives a resistor.
-vstep step 0 pulse(0 1 {tone_start} {STEP_S} {STEP_S} 0 {2 * STEP_S})
-rstep step 0 1k
+rreset reset_drive rst_n 100
+rclock clock_drive clk 50
 
 * DEVICE AND LOGIC
+* Start code 0, force off. The RTL is the run folder's lower-case link.
+.param tune_fsm_vvp="tune_fsm.vvp"
 xdut rfin rfsrc rfout vdd vss rst_n clk clk_logic clock_en
 + code3 code2 code1 code0 det_en track_a track_b reset_a reset_b strobe_en cmp enktune_lna
 xlogic clk_logic rst_n 0 0 0 0 0 0 0 0 0 cmp code3 code2 code1 code0 det_en
-+ track_a track_b reset_a reset_b strobe_en done clock_en tune_fsm_cosim
++ track_a track_b reset_a reset_b strobe_en done clock_en vdd vss tune_fsm_cosim
+"""
+
+
+def reset_deck(root, vdd):
+    """Supply ramp and reset, no tone and no clock, at steps of up to 1 ns."""
+    return f"""calibration, reset phase: supply ramp and bias start-up with RST_N low
+{circuit(root, vdd)}
+vsupply supply 0 pwl(0 0 {RAMP_S} {vdd})
+vreset reset_drive 0 0
+vclock clock_drive 0 0
+vsource source 0 0
+
+.tran 1n {RESET_PHASE_S} {RESET_PHASE_S - 10e-9} 1n
+
+.control
+set filetype=ascii
+run
+write calibration_reset.raw
+.endc
+.end
+"""
+
+
+def search_deck(root, vdd, initial):
+    """The search from the reset phase's last state, at steps of at most 10 ps."""
+    stop = SEARCH_LEAD_S + SEARCH_S + SETTLE_AFTER_DONE_S + 2 * WINDOW_S
+    conditions = "\n".join(f".ic v({node})={value:.9g}" for node, value in initial.items())
+    return f"""calibration, search: tone, clock and reset release, logic in co-simulation
+{circuit(root, vdd)}
+vsupply supply 0 {vdd}
+vreset reset_drive 0 pwl(0 0 {SEARCH_LEAD_S} 0 {SEARCH_LEAD_S + 100e-12} {vdd})
+vclock clock_drive 0 pulse(0 {vdd} {CLOCK_LEAD_S} 100p 100p 4.9n 10n)
+vsource source 0 sin(0 {SOURCE_PEAK_V} {TONE_HZ} {SEARCH_LEAD_S - TONE_LEAD_S} 0 0)
+
+* STATE AT THE END OF THE RESET PHASE
+{conditions}
 
 .save {" ".join(SAVED)}
-.tran 20p {stop}
+.tran {STEP_S} {stop}
 
 .control
 set wr_singlescale
@@ -78,6 +103,44 @@ wrdata calibration_tran.txt {" ".join(SAVED)}
 .endc
 .end
 """
+
+
+# Nodes left free in the search's operating point: the ends of every inductor, so the
+# inductor currents come from that operating point and not from clamps, and the nodes that
+# the logic's bridges drive.
+FREE_NODES = {"supply", "board", "source", "vdd", "vss", "rfin", "rfsrc", "xdut.tank", "xdut.vddt",
+              "code3", "code2", "code1", "code0", "det_en", "track_a", "track_b", "reset_a", "reset_b",
+              "strobe_en", "done", "clock_en"}
+FREE_PREFIXES = ("xpackage.", "xdut.xinductor.")
+
+
+def final_state(path):
+    """Node voltages at the last point of an ASCII raw file; branch currents and device nodes are left out."""
+    with open(path) as handle:
+        lines = handle.read().split("\n")
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + index].split()[1] for index in range(count)]
+        values_at = lines.index("Values:") + 1
+        flat = " ".join(lines[values_at:]).split()
+    except (StopIteration, ValueError, IndexError) as error:
+        raise rf.MeasureError(f"{path} is not an ASCII raw file: {error}") from None
+    if len(flat) != points * (count + 1):
+        raise rf.MeasureError(f"{path}: {len(flat)} numbers for {points} points of {count} vectors")
+    last = flat[-count:]
+    state = {}
+    for name, value in zip(names, last):
+        if name == "time" or "#" in name or name.startswith("i("):
+            continue
+        node = name[2:-1] if name.startswith("v(") else name
+        if node in FREE_NODES or node.startswith(FREE_PREFIXES):
+            continue
+        state[node] = float(value)
+    if not state:
+        raise rf.MeasureError(f"{path} holds no node voltage")
+    return state
 
 
 def ac_deck(root, code):
@@ -139,7 +202,7 @@ def transient_figures(table, vdd):
         "gain_db": 20 * math.log10(output / SOURCE_PEAK_V),
         "power_mw": 1e3 * vdd * supply,
         "final_code": code_at(table, start + WINDOW_S, vdd),
-        "m1_gate_drift_mv": 1e3 * drift,
+        "m1_gate_drift_mv": 1e3 * abs(drift),
         "switch_vds_max_v": switch_vds,
         "reset_bias_error_mv": 1e3 * abs(bias_error),
     }
@@ -168,7 +231,9 @@ def main():
 
     try:
         begin = time.monotonic()
-        run_ngspice(folder, "calibration_tran.sp", transient_deck(root, vdd), ["calibration_tran.txt"])
+        run_ngspice(folder, "calibration_reset.sp", reset_deck(root, vdd), ["calibration_reset.raw"])
+        initial = final_state(os.path.join(folder, "calibration_reset.raw"))
+        run_ngspice(folder, "calibration_tran.sp", search_deck(root, vdd, initial), ["calibration_tran.txt"])
         table = rf.read_table(os.path.join(folder, "calibration_tran.txt"))
         seconds = time.monotonic() - begin
         figures, release, done = transient_figures(table, vdd)

@@ -47,12 +47,30 @@ C {sg13g2_pr/rppd.sym} 400 -150 0 0 {name=RB w=0.5e-6 l=19e-6 model=rppd body=vs
 C {lab_pin.sym} 400 -180 0 0 {name=l15 lab=vbias}
 C {lab_pin.sym} 400 -120 0 0 {name=l16 lab=rfin}
 T {10 kohm: far above the 50 ohm source after the Q of the input} 420 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -150 1 0 {name=MRB l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -150 1 0 {name=MRB l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 570 -130 0 0 {name=l17 lab=vbias}
 C {lab_pin.sym} 600 -170 0 0 {name=l18 lab=rst}
 C {lab_pin.sym} 630 -130 0 1 {name=l19 lab=rfin}
 C {lab_pin.sym} 600 -130 0 0 {name=l20 lab=vss}
 T {reset bypass: shorts RB while rst is high so the gate and the board DC block charge in ns} 560 -100 0 0 0.2 0.2 {}
+T {a transmission gate, because a lone nMOS rectifies the tone during reset and leaves the gate 8 mV high at release} 560 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 40 0 0 {name=MRBP l=0.13u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 10 0 1 {name=l40 lab=vbias}
+C {lab_pin.sym} 580 40 0 0 {name=l41 lab=rst_n}
+C {lab_pin.sym} 620 70 0 1 {name=l42 lab=rfin}
+C {lab_pin.sym} 620 40 0 1 {name=l43 lab=vdd}
+T {twice the nMOS width for equal conductance near 0.6 V} 660 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 160 0 0 {name=MINVP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 130 0 1 {name=l44 lab=vdd}
+C {lab_pin.sym} 580 160 0 0 {name=l45 lab=rst}
+C {lab_pin.sym} 620 190 0 1 {name=l46 lab=rst_n}
+C {lab_pin.sym} 620 160 0 1 {name=l47 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 260 0 0 {name=MINVN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 230 0 1 {name=l48 lab=rst_n}
+C {lab_pin.sym} 580 260 0 0 {name=l49 lab=rst}
+C {lab_pin.sym} 620 290 0 1 {name=l50 lab=vss}
+C {lab_pin.sym} 620 260 0 1 {name=l51 lab=vss}
+T {minimum inverter for the pMOS gate; it switches once} 660 210 0 0 0.2 0.2 {}
 T {OUTPUT} 800 -560 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 800 -450 0 0 {name=ROUT w=26e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -480 0 0 {name=l21 lab=tank}

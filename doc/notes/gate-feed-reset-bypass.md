@@ -1,0 +1,16 @@
+# Gate feed: the reset bypass rectified the tone
+
+The first whole-circuit run at tt (calibration, schematic, start code 0) printed an M1 gate
+drift of 5.5 mV over the search, against a budget of 1 mV. The gate's mean, taken over whole
+tone periods, rose 8 mV above vbias in the 50 ns between the tone's start and reset release,
+then fell back through Rb and the board DC block (10 kohm and 10 pF, 100 ns) during the search.
+
+Cause: the bypass across Rb was a lone 4 um nMOS. With its source at the 0.6 V gate level and
+its gate at VDD it has only about 0.2 V of overdrive, so the 60 mV tone at the gate sees a
+strongly nonlinear conductance, and the Vds² term of the triode current pumps a DC offset onto
+the gate while reset is held. A 40 um nMOS cut the offset to 1.7 mV only by loading the tone.
+
+Fix: the bypass is a transmission gate (8 um nMOS, 16 um pMOS, with a minimum inverter for the
+pMOS gate), whose two halves rectify with opposite signs. In a 140 ns run of the search deck at
+tt the gate then sits 0.06 mV from vbias during reset and 0.7 mV at release, from the switches'
+charge at turn-off. The switches' capacitance costs 0.35 dB of gain at tt (lna_ac, schematic).
