@@ -25,7 +25,7 @@ DRIFT_WINDOW_S = 24 / TONE_HZ
 STEP_S = 10e-12  # .tran's step, which is also its largest step
 
 SAVED = ["v(rfout)", "v(rfin)", "v(rfsrc)", "v(vss)", "v(vdd)", "v(clk)", "v(rst_n)", "v(done)",
-         "v(code3)", "v(code2)", "v(code1)", "v(code0)", "v(cmp)", "v(det_en)",
+         "v(code3)", "v(code2)", "v(code1)", "v(code0)", "v(cmp)", "v(det_en)", "v(track_a)", "v(track_b)",
          "v(xdut.hold_a)", "v(xdut.hold_b)", "v(xdut.strobe)", "v(xdut.vbias)",
          "v(xdut.xcore.xbank.drain0)", "v(xdut.xcore.xbank.drain1)",
          "v(xdut.xcore.xbank.drain2)", "v(xdut.xcore.xbank.drain3)", "i(vsupply)"]
@@ -215,8 +215,10 @@ def strobe_log(table, vdd, release, done):
         held_a = float(np.interp(edge, time, table["v(xdut.hold_a)"]))
         held_b = float(np.interp(edge, time, table["v(xdut.hold_b)"]))
         decision = float(np.interp(edge + 4e-9, time, table["v(cmp)"])) > vdd / 2
+        tracking = [name for name in ("a", "b") if float(np.interp(edge, time, table[f"v(track_{name})"])) > vdd / 2]
         print(f"strobe {number:2d} at {edge * 1e9:8.2f} ns: code before {code_at(table, edge - 0.5e-9, vdd):2d}, "
-              f"hold_a {held_a:.4f} V, hold_b {held_b:.4f} V, a-b {1e3 * (held_a - held_b):+7.2f} mV, cmp {int(decision)}")
+              f"hold_a {held_a:.4f} V, hold_b {held_b:.4f} V, a-b {1e3 * (held_a - held_b):+7.2f} mV, cmp {int(decision)}, "
+              f"tracking {' '.join(tracking) or 'none'}")
 
 
 def main():
