@@ -9,7 +9,6 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import rfmeasure as rf  # noqa: E402
 from spicerun import run_ngspice, spiceinit  # noqa: E402
 
-CLOCK_HZ = 100e6
 TONE_HZ = rf.CENTRE_HZ
 SOURCE_PEAK_V = math.sqrt(8 * 50 * 1e-3 * 10 ** (-25 / 10))
 RAMP_S = 1e-6
@@ -17,7 +16,8 @@ RESET_AFTER_90_S = 2e-6  # the datasheet's minimum reset time, used as it stands
 SEARCH_LEAD_S = 100e-9
 RESET_PHASE_S = 0.9 * RAMP_S + RESET_AFTER_90_S - SEARCH_LEAD_S
 TONE_LEAD_S = 50e-9
-CLOCK_LEAD_S = 20e-9
+CLOCK_START_S = RAMP_S + 100e-9
+SEARCH_CLOCK_S = 0.5e-9  # the RTL sets its outputs at its first clock edge, so the search run clocks at once
 SEARCH_S = 400e-9
 SETTLE_AFTER_DONE_S = 200e-9
 WINDOW_S = 48 / TONE_HZ  # whole tone periods, so means carry no ripple
@@ -59,12 +59,12 @@ xlogic clk_logic rst_n 0 0 0 0 0 0 0 0 0 cmp code3 code2 code1 code0 det_en
 
 
 def reset_deck(root, vdd):
-    """Supply ramp and reset, no tone and no clock, at steps of up to 1 ns."""
-    return f"""calibration, reset phase: supply ramp and bias start-up with RST_N low
+    """Supply ramp and reset with the clock running and no tone, at steps of up to 1 ns."""
+    return f"""calibration, reset phase: supply ramp, bias start-up and clock with RST_N low
 {circuit(root, vdd)}
 vsupply supply 0 pwl(0 0 {RAMP_S} {vdd})
 vreset reset_drive 0 0
-vclock clock_drive 0 0
+vclock clock_drive 0 pulse(0 {vdd} {CLOCK_START_S} 100p 100p 4.9n 10n)
 vsource source 0 0
 
 .tran 1n {RESET_PHASE_S} {RESET_PHASE_S - 10e-9} 1n
@@ -86,7 +86,7 @@ def search_deck(root, vdd, initial):
 {circuit(root, vdd)}
 vsupply supply 0 {vdd}
 vreset reset_drive 0 pwl(0 0 {SEARCH_LEAD_S} 0 {SEARCH_LEAD_S + 100e-12} {vdd})
-vclock clock_drive 0 pulse(0 {vdd} {CLOCK_LEAD_S} 100p 100p 4.9n 10n)
+vclock clock_drive 0 pulse(0 {vdd} {SEARCH_CLOCK_S} 100p 100p 4.9n 10n)
 vsource source 0 sin(0 {SOURCE_PEAK_V} {TONE_HZ} {SEARCH_LEAD_S - TONE_LEAD_S} 0 0)
 
 * STATE AT THE END OF THE RESET PHASE

@@ -1,0 +1,107 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it and got only
+the requirements and the plan. They worked concrete cases through it by hand and reported only
+faults they could show. A second review of the plan added three cases (S1 to S3). The table
+keeps each finding with its failing case, its severity, the fix, and the test or run that covers
+it. "Pending" marks a run that does not exist yet; every pending item is also a row of
+``signoff/pending``.
+
+Runs are named by bench and corner as ``signoff`` names them, for example
+``calibration@tt``. Every figure here comes from the schematic (no block is drawn yet).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The tank current returns from the bank (VSS) to the inductor (VDD) through only the
+       ordinary decoupling and the bondwires, which lifts the whole tuning range above 2.44 GHz.
+     - fatal
+     - Decap block with at least 100 pF from the tank supply VDDT to VSS, fed from VDD through
+       5 ohm; the same package and supply network in every bench.
+     - Rows ``tuning_range`` and ``calibration_peak``; the bench ``ordinary_decoupling`` reruns
+       lna_ac with the decap block replaced by 10 pF from VDD to VSS.
+   * - R2
+     - μ falls below 1.05 above about 4 GHz with a lossless 2 pF output.
+     - fatal
+     - Rout, 5 ohm of rppd between the tank and RFOUT.
+     - Row ``stability`` (lna_stability, all 16 codes, 0.5 to 10 GHz, every corner).
+   * - R3
+     - Strobe, hold-cap reset and code change on one edge: the old cap is pulled down before the
+       latch resolves, and the search runs to code 15.
+     - fatal
+     - Phase plan with one event per node per edge (isolate, strobe and code, reset, track);
+       latch kickback under 0.5 mV.
+     - Row ``calibration_peak``; the bench ``detector_latch`` (a 5 mV difference in both orders,
+       prints wrong decisions and kickback); the RTL testbench checks the edge plan.
+   * - R4
+     - The frequency-error budget does not close at a 4σ latch offset.
+     - serious
+     - Held swing of at least 250 mV, latch σ 2 mV, offset applied with each cap's sign in the
+       model, numerical error counted; chopped comparison in reserve.
+     - Pending: model rows and the forced ±4σ model run (the model is not built yet). The RTL
+       testbench runs ±5 mV offsets on a behavioural resonance.
+   * - R5
+     - The follower's pull-down drains the hold cap between RF crests, so the held value depends
+       on the RF phase at isolation.
+     - serious
+     - Pull-down at the follower's source node, hold caps fed through an rppd.
+     - The bench ``detector_phase`` (isolation at two tone phases a quarter period apart).
+   * - R6
+     - M1's gate still settles during the search (Rb and the board DC block), so the held swing
+       grows each step.
+     - serious
+     - Rb shorted while RST_N is low; 10 pF DC block; separate detector bias branch; gain and
+       power from 200 ns after done. The bypass is a transmission gate, so a tone during reset
+       does not pump the gate.
+     - Row ``gate_drift`` (calibration, M1's mean gate voltage, budget 1 mV).
+   * - R7
+     - Gain margin at ss_hot is about 1 dB once the loop resistance is counted.
+     - serious
+     - Ls, Gm with loop resistance, loaded Q 8 with Rout.
+     - Rows ``gain`` and ``main_function`` at every corner.
+   * - R8
+     - The held-level window cannot hold from ss_cold to ff_cold.
+     - minor
+     - Follower gate biased from a replica follower.
+     - Benches ``detector_latch`` and ``detector_phase`` at ss_cold and ff_cold; the crossing
+       runs are pending.
+   * - R9
+     - An off bank switch sees 1.55 V drain to source at ff_cold.
+     - minor
+     - Off drains held near VDD/2.
+     - Row ``switch_vds`` (calibration, every corner).
+   * - R10
+     - The CPU budget left out the model bench.
+     - minor
+     - Model run under 1 minute, 6 samples a corner.
+     - ``.ci/run`` prints each configuration's wall time; the model is pending.
+   * - S1
+     - A cap tracks only 5 ns (2.5 RC) per step, so the held swing is below the 250 mV that the
+       4σ budget assumes, and the search error at 4σ can pass 60 MHz.
+     - serious
+     - Not fixed yet. The chopped comparison is not the baseline; the detector's settled fraction
+       is printed by ``detector_phase``.
+     - Still open, listed in ``signoff/pending`` until the model runs the ±4σ case with the real
+       tracking window.
+   * - S2
+     - Two 1-bit hold controls cannot encode the five switch states of the sequence.
+     - serious
+     - Four controls, track_a, track_b, reset_a and reset_b, in peak_detector, enktune_lna and
+       tune_fsm.
+     - The RTL testbench checks the edge plan; ``calibration@tt`` shows both caps isolated at
+       every strobe.
+   * - S3
+     - Reset released before the bias has settled freezes a wrong code.
+     - serious
+     - RST_N must stay low until at least 2 µs after VDD reaches 90% (datasheet). The calibration
+       bench ramps the supply in 1 µs and releases reset exactly at that minimum.
+     - Row ``bias_at_release`` (vbias at release within 4 mV, 5% of M1's current, of its final
+       value) and row ``startup``.
