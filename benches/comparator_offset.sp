@@ -2,12 +2,12 @@ comparator_offset: input-referred offset and kickback of the StrongARM latch
 
 * HELD INPUTS
 * Common mode midway between the zero-signal held level (0.75 V) and the level near the peak
-* (0.91 V) at tt. 10 Mohm keeps each 200 fF cap as isolated as a hold cap over one strobe.
+* (0.91 V) at tt. 1 Gohm keeps each 200 fF cap as isolated as a hold cap over one strobe.
 .param vcm=0.83 vdiff=0
 vsourcep sourcep 0 {vcm+vdiff/2}
 vsourcen sourcen 0 {vcm-vdiff/2}
-rsourcep sourcep inp 10meg
-rsourcen sourcen inn 10meg
+rsourcep sourcep inp 1000meg
+rsourcen sourcen inn 1000meg
 xholdp inp 0 cap_cmim w=11.55e-6 l=11.55e-6 m=1
 xholdn inn 0 cap_cmim w=11.55e-6 l=11.55e-6 m=1
 

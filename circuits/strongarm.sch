@@ -16,7 +16,7 @@ C {lab_pin.sym} 20 -730 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 -700 0 0 {name=l2 lab=clk}
 C {lab_pin.sym} 20 -670 0 1 {name=l3 lab=outm}
 C {lab_pin.sym} 20 -700 0 1 {name=l4 lab=vdd}
-T {precharge: 1 um restores 20 fF in well under the 15 ns low phase} 40 -760 0 0 0.2 0.2 {}
+T {precharge: 1 um restores the outputs (about 100 fF) within 5 ns of the 15 ns low phase at ss_cold} 40 -760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -700 0 0 {name=S2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -730 0 1 {name=l5 lab=vdd}
 C {lab_pin.sym} 380 -700 0 0 {name=l6 lab=clk}
@@ -28,20 +28,22 @@ C {lab_pin.sym} 820 -730 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} 780 -700 0 0 {name=l10 lab=outp}
 C {lab_pin.sym} 820 -670 0 1 {name=l11 lab=outm}
 C {lab_pin.sym} 820 -700 0 1 {name=l12 lab=vdd}
-T {L 0.5 um: long enough that the 2 nm length spread of the kit stays small} 840 -760 0 0 0.2 0.2 {}
+T {L 0.5 um: long enough that the 2 nm length spread of the kit stays small. 2.2 mV of threshold sigma for the pair,
+but it conducts only after M3 and M4 have split, so about 0.1 mV reaches the input} 840 -780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -700 0 0 {name=M6 l=0.5u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -730 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} 1180 -700 0 0 {name=l14 lab=outm}
 C {lab_pin.sym} 1220 -670 0 1 {name=l15 lab=outp}
 C {lab_pin.sym} 1220 -700 0 1 {name=l16 lab=vdd}
 T {equal to M5} 1240 -760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -500 0 0 {name=M3 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -500 0 0 {name=M3 l=0.5u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -530 0 1 {name=l17 lab=outm}
 C {lab_pin.sym} 780 -500 0 0 {name=l18 lab=outp}
 C {lab_pin.sym} 820 -470 0 1 {name=l19 lab=xm}
 C {lab_pin.sym} 820 -500 0 1 {name=l20 lab=vss}
-T {same reason as M5} 840 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -500 0 0 {name=M4 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {8 um2: 2.0 mV of threshold sigma for the pair (3.9 mV um per device), of which 0.57 reaches the input.
+Area is bought with width because 8/1 um raised that share to 0.69} 840 -580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -500 0 0 {name=M4 l=0.5u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -530 0 1 {name=l21 lab=outp}
 C {lab_pin.sym} 1180 -500 0 0 {name=l22 lab=outm}
 C {lab_pin.sym} 1220 -470 0 1 {name=l23 lab=xp}
@@ -59,24 +61,26 @@ C {lab_pin.sym} 380 -400 0 0 {name=l30 lab=clk}
 C {lab_pin.sym} 420 -370 0 1 {name=l31 lab=xp}
 C {lab_pin.sym} 420 -400 0 1 {name=l32 lab=vdd}
 T {equal to S1} 440 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -300 0 0 {name=M1 l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -300 0 0 {name=M1 l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -330 0 1 {name=l33 lab=xm}
 C {lab_pin.sym} 780 -300 0 0 {name=l34 lab=inp}
 C {lab_pin.sym} 820 -270 0 1 {name=l35 lab=tail}
 C {lab_pin.sym} 820 -300 0 1 {name=l36 lab=vss}
-T {10 um2: 1.7 mV of threshold offset sigma for the pair; W/L 40 for gain over the latch devices} 840 -360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -300 0 0 {name=M2 l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {20 um2: 1.2 mV of threshold sigma for the pair. W/L 80 lowers the overdrive and raises the gain
+before M3 and M4 turn on, so their share of the offset falls (0.84 at 20 um, 0.70 at 40 um)} 840 -380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -300 0 0 {name=M2 l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -330 0 1 {name=l37 lab=xp}
 C {lab_pin.sym} 1180 -300 0 0 {name=l38 lab=inn}
 C {lab_pin.sym} 1220 -270 0 1 {name=l39 lab=tail}
 C {lab_pin.sym} 1220 -300 0 1 {name=l40 lab=vss}
 T {equal to M1} 1240 -360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -100 0 0 {name=M0 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -100 0 0 {name=M0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -130 0 1 {name=l41 lab=tail}
 C {lab_pin.sym} 980 -100 0 0 {name=l42 lab=clk}
 C {lab_pin.sym} 1020 -70 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 1020 -100 0 1 {name=l44 lab=vss}
-T {tail switch: its on-resistance is small against the pair at 4 um} 1040 -40 0 0 0.2 0.2 {}
+T {tail switch: 2 um limits the pair current, which raises the pair's gm/I and cuts the share of M3 and M4 to 0.57.
+A 1 mV input still reaches q in 1.8 ns at ss_cold} 1040 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1400 -100 0 0 {name=RT w=0.5e-6 l=190e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 -130 0 0 {name=l45 lab=tail}
 C {lab_pin.sym} 1400 -70 0 0 {name=l46 lab=vss}

@@ -1,5 +1,7 @@
 # StrongARM: offset sigma above the limit
 
-The comparator_offset row misses the specification's limit of 3 mV at tt. Over 30 samples the sigma was 3.18 mV with the inputs at 0.72 V and 4.24 mV at 0.83 V, the middle of the typical held range.
+The first cut of the latch missed the comparator_offset row's limit of 3 mV at tt. Over 30 samples the sigma was 3.18 mV with the inputs at 0.72 V and 4.24 mV at 0.83 V, the middle of the typical held range.
 
-The input pair is 20/0.5 um, which alone gives 1.7 mV of threshold sigma, so most of the offset comes from the cross-coupled pairs (4/0.5 um) and the precharge devices, and it grows with the common mode because the pair's gain over them falls. A larger pair raises the kickback, which is already 0.58 mV at ff_cold in this bench. The next step is a longer, wider cross-coupled pair with the input pair at 40/0.5 um, checked against kickback in detector_latch.
+The input pair is 20/0.5 um, which alone gives 1.7 mV of threshold sigma. Most of the rest comes from the cross-coupled nMOS pair (4/0.5 um), and it grows with the common mode because the pair's gain over it falls.
+
+The latch now has a 40/0.5 um input pair, a 16/0.5 um cross-coupled nMOS pair and a 2 um tail switch. Over 30 samples at 0.83 V the sigma is 1.80 mV at tt, 1.49 mV at ss_cold and 1.63 mV at ff_cold. The sizing and the kickback reading of this bench are in the note on the resized latch.
