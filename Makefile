@@ -5,7 +5,7 @@ NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 PYTHON ?= python3
 CONFIG := signoff/enktune_lna.toml
 
-.PHONY: all build netlists rtl test main clean
+.PHONY: all build netlists rtl test main review clean
 
 all: main
 
@@ -36,3 +36,7 @@ main: build
 
 clean:
 	rm -rf build
+
+# the design review's recorded runs that hold no row
+review: build
+	signoff sim $(CONFIG) ordinary_decoupling --corner tt
