@@ -23,4 +23,5 @@ if [ -z "$failures" ] || [ -z "$runs" ] || [ "$runs" -eq 0 ]; then
   echo "logic_bench: the testbench did not reach its summary" >&2
   exit 1
 fi
-cat "$log"
+# The testbench's own fatal message follows its summary; the figure carries the failure.
+sed '/^FATAL:/,$d' "$log"
