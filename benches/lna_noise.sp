@@ -16,7 +16,9 @@ xdut rfin rfsrc rfout vdd vss rst_n clk clk_logic clock_en
 cmixer rfout 0 500f
 
 * M1 COPY FOR THE HAND VALUES
-* A lone copy of M1 at the operating point of the real one gives gm and Cgs.
+* A lone copy of M1 at the operating point of the real one gives gm and Cgs. Rs,opt and Fmin
+* follow the "MOSFET LNA Design" lecture, section "Minimum Noise for MOS Amp", with
+* Rg = Rpoly + 1/(5gm) and gamma/alpha = 2.
 vgate_copy gate_copy 0 dc 0.6 ac 1
 vdrain_copy drain_copy 0 dc 0.6
 vsource_copy source_copy 0 dc 0

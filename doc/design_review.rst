@@ -26,8 +26,11 @@ Runs are named by bench and corner as ``signoff`` names them, for example
      - fatal
      - Decap block with at least 100 pF from the tank supply VDDT to VSS, fed from VDD through
        5 ohm; the same package and supply network in every bench.
-     - Rows ``tuning_range`` and ``calibration_peak``; the bench ``ordinary_decoupling`` reruns
-       lna_ac with the decap block replaced by 10 pF from VDD to VSS.
+     - Rows ``tuning_range`` and ``calibration_peak``; ``make review`` runs the bench
+       ``ordinary_decoupling``, lna_ac with the decap block replaced by 10 pF from VDD to VSS.
+       At tt its gain peaks span 2.513 to 2.722 GHz and the best gain at 2.44 GHz is 6.5 dB,
+       against 2.276 to 2.615 GHz and 17.8 dB with the decap block (``ordinary_decoupling@tt``
+       and ``lna_ac@tt``).
    * - R2
      - μ falls below 1.05 above about 4 GHz with a lossless 2 pF output.
      - fatal
@@ -53,7 +56,7 @@ Runs are named by bench and corner as ``signoff`` names them, for example
        on the RF phase at isolation.
      - serious
      - Pull-down at the follower's source node, hold caps fed through an rppd.
-     - The bench ``detector_phase`` (isolation at two tone phases a quarter period apart).
+     - Row ``detector_phase`` (isolation at two tone phases a quarter period apart, every corner).
    * - R6
      - M1's gate still settles during the search (Rb and the board DC block), so the held swing
        grows each step.
@@ -61,7 +64,9 @@ Runs are named by bench and corner as ``signoff`` names them, for example
      - Rb shorted while RST_N is low; 10 pF DC block; separate detector bias branch; gain and
        power from 200 ns after done. The bypass is a transmission gate, so a tone during reset
        does not pump the gate.
-     - Row ``gate_drift`` (calibration, M1's mean gate voltage, budget 1 mV).
+     - Row ``gate_drift`` (calibration, M1's mean gate voltage, budget 1 mV). Met at tt, not yet
+       at the other corners, where the bypass leaves the gate up to 7.4 mV from vbias at release (ss_cold); listed
+       in ``signoff/pending``.
    * - R7
      - Gain margin at ss_hot is about 1 dB once the loop resistance is counted.
      - serious
@@ -71,8 +76,8 @@ Runs are named by bench and corner as ``signoff`` names them, for example
      - The held-level window cannot hold from ss_cold to ff_cold.
      - minor
      - Follower gate biased from a replica follower.
-     - Benches ``detector_latch`` and ``detector_phase`` at ss_cold and ff_cold; the crossing
-       runs are pending.
+     - Rows ``latch_decisions`` and ``detector_phase`` at ss_cold and ff_cold, where the
+       zero-signal held level is 0.640 and 0.678 V; the crossing runs are pending.
    * - R9
      - An off bank switch sees 1.55 V drain to source at ff_cold.
      - minor
@@ -96,8 +101,8 @@ Runs are named by bench and corner as ``signoff`` names them, for example
      - serious
      - Four controls, track_a, track_b, reset_a and reset_b, in peak_detector, enktune_lna and
        tune_fsm.
-     - The RTL testbench checks the edge plan; ``calibration@tt`` shows both caps isolated at
-       every strobe.
+     - The RTL testbench checks the edge plan; the strobe log of ``calibration@tt`` shows both
+       caps isolated at every strobe.
    * - S3
      - Reset released before the bias has settled freezes a wrong code.
      - serious

@@ -14,3 +14,10 @@ Fix: the bypass is a transmission gate (8 um nMOS, 16 um pMOS, with a minimum in
 pMOS gate), whose two halves rectify with opposite signs. In a 140 ns run of the search deck at
 tt the gate then sits 0.06 mV from vbias during reset and 0.7 mV at release, from the switches'
 charge at turn-off. The switches' capacitance costs 0.35 dB of gain at tt (lna_ac, schematic).
+
+The fix holds at tt only. In the first whole signoff run the drift was 1.75 mV at ss_hot,
+1.08 mV at ff_cold and 4.24 mV at ss_cold. At ss_cold the gate sits 7.4 mV below vbias at
+release. There the nMOS half has only 0.42 V of gate drive (VDD 1.08 V, vbias 0.656 V) against
+a cold threshold, so the pMOS half conducts and rectifies alone. The row gate_drift stays in
+signoff/pending. A bypass that stays balanced at every corner, or a shorter time constant
+than Rb with the DC block, is still to be found.

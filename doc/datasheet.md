@@ -1,0 +1,68 @@
+# enktune-lna datasheet
+
+enktune-lna amplifies a 2.44 GHz signal from a 50 ohm source into a mixer input of about 500 fF.
+At start-up it tunes its output tank to the incoming tone by itself. Every figure below names
+the run that made it; all come from the schematic, because no block is drawn yet.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| RFIN | input | gate of M1, through the board DC block and Lg |
+| RFSRC | inout | source of M1, to ground through the Ls bondwire |
+| RFOUT | output | tank output through 5 ohm, to the mixer |
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| RST_N | input | active-low reset; also shorts the gate feed resistor while low |
+| CLK | input | 100 MHz search clock |
+| CLK_LOGIC | output | clock of the search logic, gated off after done |
+| CLOCK_EN, CODE3 to CODE0, DET_EN, TRACK_A, TRACK_B, RESET_A, RESET_B, STROBE_EN | input | from the search logic (tune_fsm), each through a kit buffer |
+| CMP | output | latch decision to the search logic |
+
+The search logic (rtl/tune_fsm.sv) adds START_CODE[3:0], FORCE and FORCE_CODE[3:0]. With FORCE
+high the code follows FORCE_CODE, no search runs and done rises at once.
+
+## Operating conditions
+
+| Quantity | Value |
+|---|---|
+| supply | 1.08 to 1.32 V |
+| temperature | -40 to 85 C |
+| calibration tone | 2.44 GHz, -25 dBm available from 50 ohm |
+| search clock | 100 MHz |
+| minimum reset | RST_N low until 2 µs after VDD reaches 90% |
+
+## Start-up
+
+The bias generator starts within about 0.7 µs of the supply (bias_startup). While RST_N is low
+the detector is biased, both hold caps sit at their reset level and the code is the start code.
+After release the search takes two clocks a step. It first steps the code by four, then by one,
+and at most 29 clocks pass from release to done in the RTL testbench (logic_bench). It then drops
+det_en, stops the latch clock and gates its own clock.
+
+## Performance
+
+Figures from the schematic, whole `signoff run` of 2026-12-24; "typical" is tt (1.2 V, 27 C),
+"worst" the worst of tt, ss_hot, ff_cold and ss_cold.
+
+| Parameter | Typical | Worst | Limit | Run |
+|---|---|---|---|---|
+| voltage gain into 500 fF at 2.44 GHz after calibration | 17.6 dB | 15.9 dB (ss_cold) | ≥ 15 dB | calibration |
+| small-signal gain, worst tuned code | 17.8 dB | 15.6 dB (ss_cold) | ≥ 15 dB | lna_ac |
+| noise figure at 2.44 GHz | 1.52 dB | 1.79 dB (ss_hot) | ≤ 4.0 dB | lna_noise |
+| hand values beside it: Rs,opt and Fmin of M1 | 176 ohm, 0.44 dB | | | lna_noise |
+| S11, 2.40 to 2.48 GHz | -12.0 dB | -10.0 dB (ss_cold) | ≤ -7 dB | lna_ac |
+| least μ, 0.5 to 10 GHz, every code | 1.088 | 1.073 (ff_cold) | ≥ 1.05 | lna_stability |
+| gain peak of the calibrated code from 2.44 GHz | 48.9 MHz | 48.9 MHz (tt) | ≤ 60 MHz | calibration |
+| clocks from reset release to done | 23 | 27 (ff_cold) | ≤ 40 | calibration |
+| supply power after calibration | 3.02 mW | | ≤ 6 mW at tt | calibration |
+| bias start-up after VDD reaches 90% | 0.44 µs | 0.67 µs (ss_cold) | ≤ 2 µs | bias_startup |
+| latch offset σ (30 samples) | 1.80 mV | | ≤ 3 mV | comparator_offset |
+| tuning range, code 0 to 15 | 2.615 to 2.276 GHz | | covers 2.44 GHz | lna_ac@tt |
+
+The hand values use the equations of the "MOSFET LNA Design" lecture (A. M. Niknejad), section
+"Minimum Noise for MOS Amp", with Rg = Rpoly + 1/(5gm) and γ/α = 2, and gm and Cgs read from a copy
+of M1 at its operating point. Rs,opt lies well above 50 ohm, because the input is matched
+for power and the series-resonant network sets the source impedance that M1 sees.
+
+The noise figure comes from .noise with the detector off. ngspice has no periodic noise analysis,
+so the noise of the clocked detector and latch during the search is not simulated.
