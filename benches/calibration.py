@@ -14,6 +14,8 @@ SOURCE_PEAK_V = math.sqrt(8 * 50 * 1e-3 * 10 ** (-25 / 10))
 RAMP_S = 1e-6
 RESET_AFTER_90_S = 2e-6  # the datasheet's minimum reset time, used as it stands
 SEARCH_LEAD_S = 100e-9
+# ngspice keeps one largest step for a whole run, so the reset phase runs alone at steps of up
+# to 1 ns, and its last node voltages start the search run at steps of at most 10 ps.
 RESET_PHASE_S = 0.9 * RAMP_S + RESET_AFTER_90_S - SEARCH_LEAD_S
 TONE_LEAD_S = 50e-9
 CLOCK_START_S = RAMP_S + 100e-9
@@ -226,10 +228,15 @@ def main():
     folder = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     spiceinit(folder, root)
+    # ngspice lowers the case of the RTL's path, and can hang rather than fail without the file.
+    compiled = os.path.join(root, "build", "rtl", "tune_fsm.vvp")
+    if not os.path.isfile(compiled):
+        print(f"error: no {compiled}; run make rtl", file=sys.stderr)
+        return 1
     link = os.path.join(folder, "tune_fsm.vvp")
     if os.path.lexists(link):
         os.remove(link)
-    os.symlink(os.path.join(root, "build", "rtl", "tune_fsm.vvp"), link)
+    os.symlink(compiled, link)
 
     try:
         begin = time.monotonic()

@@ -13,8 +13,8 @@ def spiceinit(folder, root):
         handle.write("\n".join(lines) + "\n")
 
 
-def run_ngspice(folder, name, text, outputs):
-    """Runs one deck; fails unless ngspice exits cleanly and writes each output afresh."""
+def run_ngspice(folder, name, text, outputs, seconds=1800):
+    """Runs one deck; fails unless ngspice exits cleanly, in time, and writes each output afresh."""
     path = os.path.join(folder, name)
     outputs = [os.path.join(folder, output) for output in outputs]
     for output in outputs:
@@ -24,7 +24,11 @@ def run_ngspice(folder, name, text, outputs):
         handle.write(text)
     log = path.replace(".sp", ".log")
     with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+        try:
+            result = subprocess.run(["ngspice", "-b", name], cwd=folder, stdout=handle,
+                                    stderr=subprocess.STDOUT, timeout=seconds)
+        except subprocess.TimeoutExpired:
+            raise MeasureError(f"ngspice took over {seconds} s on {name}, see {log}") from None
     with open(log) as handle:
         text = handle.read()
     trouble = [word for word in ("Timestep too small", "Simulation interrupted", "aborted") if word in text]
