@@ -48,14 +48,17 @@ C {lab_pin.sym} 400 -180 0 0 {name=l15 lab=vbias}
 C {lab_pin.sym} 400 -120 0 0 {name=l16 lab=rfin}
 T {10 kohm: far above the 50 ohm source after the Q of the input} 420 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 -150 1 0 {name=MRB l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 570 -130 0 0 {name=l17 lab=vbias}
+C {lab_pin.sym} 570 -130 0 0 {name=l17 lab=bypass}
 C {lab_pin.sym} 600 -170 0 0 {name=l18 lab=rst}
 C {lab_pin.sym} 630 -130 0 1 {name=l19 lab=rfin}
 C {lab_pin.sym} 600 -130 0 0 {name=l20 lab=vss}
-T {reset bypass: shorts RB while rst is high so the gate and the board DC block charge in ns} 560 -100 0 0 0.2 0.2 {}
-T {a transmission gate, because a lone nMOS rectifies the tone during reset and leaves the gate 8 mV high at release} 560 -80 0 0 0.2 0.2 {}
+T {reset bypass: a transmission gate across RB while rst is high, so the gate and the board DC block charge in 40 ns} 560 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 40 0 0 {name=RBS w=0.5e-6 l=9.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 10 0 0 {name=l52 lab=bypass}
+C {lab_pin.sym} 800 70 0 0 {name=l53 lab=vbias}
+T {5 kohm in series: the switches then carry the tone at both ends and see almost no Vds, where a bare switch rectifies it during reset and leaves the gate up to 7 mV off vbias at release} 820 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 40 0 0 {name=MRBP l=0.13u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 10 0 1 {name=l40 lab=vbias}
+C {lab_pin.sym} 620 10 0 1 {name=l40 lab=bypass}
 C {lab_pin.sym} 580 40 0 0 {name=l41 lab=rst_n}
 C {lab_pin.sym} 620 70 0 1 {name=l42 lab=rfin}
 C {lab_pin.sym} 620 40 0 1 {name=l43 lab=vdd}

@@ -43,11 +43,12 @@ ff_cold (1.32 V, -40 C) and ss_cold (1.08 V, -40 C).
 | logic flow: routing violations, setup and hold slack | 0, ≥ 0, ≥ 0 | 0, 1.716 ns, 0.114 ns | | logic_flow |
 | model rows (agreement, calibration from 16 start codes, IIP3) | | not built yet | | pending |
 
-The project's own rows from the design review: M1's gate drift over the search is 0.50 mV at
-tt but up to 4.24 mV at ss_cold (budget 1 mV, pending), the largest bank-switch Vds is 0.85 V
-(ff_cold, limit 1.5 V), and vbias is within 3.25 mV of its final value at reset release (limit
-4 mV). The whole-circuit transient takes 313 to 336 s a corner on one thread (calibration,
-2026-12-24, on a 2-core machine shared with other runs).
+The project's own rows from the design review: M1's gate drift over the search is at most
+0.92 mV (ss_cold, budget 1 mV), the largest bank-switch Vds is 0.85 V (ff_cold, limit 1.5 V),
+and vbias is within 2.0 mV of its final value at reset release (limit 4 mV). The detector and
+latch decide a held difference of about 4.4 mV right in both orders at every corner
+(detector_latch). The whole-circuit transient takes 5.5 to 7.5 minutes a corner on one thread
+(calibration, 2026-12-24, on a 2-core machine shared with other runs).
 
 ![calibration at tt](doc/calibration_tt.png)
 

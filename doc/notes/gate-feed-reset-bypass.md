@@ -15,9 +15,18 @@ pMOS gate), whose two halves rectify with opposite signs. In a 140 ns run of the
 tt the gate then sits 0.06 mV from vbias during reset and 0.7 mV at release, from the switches'
 charge at turn-off. The switches' capacitance costs 0.35 dB of gain at tt (lna_ac, schematic).
 
-The fix holds at tt only. In the first whole signoff run the drift was 1.75 mV at ss_hot,
-1.08 mV at ff_cold and 4.24 mV at ss_cold. At ss_cold the gate sits 7.4 mV below vbias at
-release. There the nMOS half has only 0.42 V of gate drive (VDD 1.08 V, vbias 0.656 V) against
-a cold threshold, so the pMOS half conducts and rectifies alone. The row gate_drift stays in
-signoff/pending. A bypass that stays balanced at every corner, or a shorter time constant
-than Rb with the DC block, is still to be found.
+The transmission gate held at tt only. In the first whole signoff run the drift was 1.75 mV
+at ss_hot, 1.08 mV at ff_cold and 4.24 mV at ss_cold, where the gate sat 7.4 mV below vbias at
+release. At ss_cold the nMOS half has only 0.42 V of gate drive (VDD 1.08 V, vbias 0.656 V)
+against a cold threshold and is off (2.5 Mohm against 1.5 kohm for the pMOS in a small AC run),
+so the pMOS half conducts and rectifies alone.
+
+Second fix: 5 kohm of rppd in series with the gate, on its vbias side. The switches then carry
+the tone at both their ends and see almost no Vds, so nothing is rectified. With Rb in parallel
+the gate and the board DC block still charge in about 40 ns during reset. A search run at
+ss_cold from the same reset state (scratch copy of the calibration deck, 360 ns) put the gate
+0.01 mV from vbias at release and within 0.25 mV during the search, against 7.4 mV before.
+The resistor on the gate side instead of the vbias side did as well for the drift but cost
+0.15 dB of noise figure and 0.2 dB of gain, because it loaded the gate through the off
+switches. On the vbias side lna_ac and lna_noise read as before (15.61 dB and 1.79 dB at their
+worst corners).
