@@ -34,10 +34,10 @@ ff_cold (1.32 V, -40 C) and ss_cold (1.08 V, -40 C).
 | tuning range past 2.44 GHz | ≥ 0 MHz | 78 MHz (ff_cold) | 78 to 164 MHz | lna_ac, 4 corners |
 | calibrated peak from 2.44 GHz, start code 0 | ≤ 60 MHz | 48.9 MHz (tt) | 14.3 to 48.9 MHz | calibration, 4 corners |
 | clocks from reset release to done | ≤ 40 | 27 (ff_cold) | 23 to 27 | calibration, 4 corners |
-| gain of the -25 dBm tone after calibration | ≥ 15 dB | 15.88 dB (ss_cold) | 15.88 to 18.75 dB | calibration, 4 corners |
+| gain of the -25 dBm tone after calibration | ≥ 15 dB | 15.89 dB (ss_cold) | 15.89 to 18.75 dB | calibration, 4 corners |
 | power after calibration | ≤ 6 mW | 3.02 mW (tt) | | calibration@tt |
 | bias start-up, fast and 100 µs ramps | ≤ 2 µs | 0.67 µs (ss_cold) | 0 to 0.67 µs | bias_startup, 4 corners |
-| latch offset σ, 30 samples | ≤ 3 mV | 1.80 mV (tt) | | comparator_offset@tt |
+| latch offset σ, 30 samples | ≤ 3 mV | 1.82 mV (tt) | | comparator_offset@tt |
 | logic testbench failures | 0 | 0 | | logic_bench |
 | unknown outputs after reset | 0 | 0 | | logic_reset |
 | logic flow: routing violations, setup and hold slack | 0, ≥ 0, ≥ 0 | 0, 1.716 ns, 0.114 ns | | logic_flow |

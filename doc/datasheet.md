@@ -56,7 +56,7 @@ Figures from the schematic, whole `signoff run` of 2026-12-24; "typical" is tt (
 | clocks from reset release to done | 23 | 27 (ff_cold) | ≤ 40 | calibration |
 | supply power after calibration | 3.02 mW | | ≤ 6 mW at tt | calibration |
 | bias start-up after VDD reaches 90% | 0.44 µs | 0.67 µs (ss_cold) | ≤ 2 µs | bias_startup |
-| latch offset σ (30 samples) | 1.80 mV | | ≤ 3 mV | comparator_offset |
+| latch offset σ (30 samples) | 1.82 mV | | ≤ 3 mV | comparator_offset |
 | tuning range, code 0 to 15 | 2.615 to 2.276 GHz | | covers 2.44 GHz | lna_ac@tt |
 
 The hand values use the equations of the "MOSFET LNA Design" lecture (A. M. Niknejad), section
