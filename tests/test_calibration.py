@@ -10,14 +10,14 @@ CASES = os.path.join(os.path.dirname(__file__), "cases")
 
 
 def test_final_state_takes_last_point_of_nodes_only():
-    state = calibration.final_state(os.path.join(CASES, "reset_phase.raw"))
+    state = calibration.final_state(os.path.join(CASES, "reset_phase_ascii_raw.txt"))
     # vdd is left free, the inductor current is no node voltage
     assert state == {"xdut.vbias": 0.618, "xdut.xcore.cascode": 0.451}
 
 
 def test_final_state_refuses_truncated_raw():
     with pytest.raises(rf.MeasureError):
-        calibration.final_state(os.path.join(CASES, "reset_phase_truncated.raw"))
+        calibration.final_state(os.path.join(CASES, "reset_phase_ascii_raw_truncated.txt"))
 
 
 def test_final_state_refuses_other_files():
