@@ -21,12 +21,12 @@ release. At ss_cold the nMOS half has only 0.42 V of gate drive (VDD 1.08 V, vbi
 against a cold threshold and is off (2.5 Mohm against 1.5 kohm for the pMOS in a small AC run),
 so the pMOS half conducts and rectifies alone.
 
-Second fix: 5 kohm of rppd in series with the gate, on its vbias side. The switches then carry
-the tone at both their ends and see almost no Vds, so nothing is rectified. With Rb in parallel
-the gate and the board DC block still charge in about 40 ns during reset. A search run at
-ss_cold from the same reset state (scratch copy of the calibration deck, 360 ns) put the gate
-0.01 mV from vbias at release and within 0.25 mV during the search, against 7.4 mV before.
-The resistor on the gate side instead of the vbias side did as well for the drift but cost
-0.15 dB of noise figure and 0.2 dB of gain, because it loaded the gate through the off
-switches. On the vbias side lna_ac and lna_noise read as before (15.61 dB and 1.79 dB at their
-worst corners).
+Second fix: 5 kohm of rppd in series with the switches, on their vbias side. The switches then
+carry the tone at both their ends and see almost no Vds, so nothing is rectified. With Rb in
+parallel the gate and the board DC block still charge in about 40 ns during reset. A first try
+put the resistor on the gate side: a search run at ss_cold from the same reset state (scratch
+copy of the calibration deck, 360 ns) put the gate 0.01 mV from vbias at release and within
+0.25 mV during the search, against 7.4 mV before, but lna_ac and lna_noise lost 0.2 dB of gain
+and 0.15 dB of noise figure through the off switches. On the vbias side lna_ac and lna_noise read
+as before (15.61 dB and 1.79 dB at their worst corners), and the whole calibration runs give a
+drift of 0.18 to 0.92 mV over the four corners, worst at ss_cold.
