@@ -262,3 +262,31 @@ C {sg13g2_pr/cap_cpara.sym} 800 1000 0 0 {name=CW5 model=cparasitic C=5f spicepr
 C {lab_pin.sym} 800 970 0 0 {name=l154 lab=hold_b}
 C {lab_pin.sym} 800 1030 0 0 {name=l155 lab=vss}
 T {the tap from the tank and the gate are short; src and the hold nodes run about 30 um to the latch} 0 1080 0 0 0.2 0.2 {}
+T {SOURCE BLEED} 0 1180 0 0 0.3 0.3 {}
+T {Pulls src down while both caps are isolated and neither is reset, so every visit starts from one state} 0 1210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=MBL1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1270 0 1 {name=l900 lab=src}
+C {lab_pin.sym} -20 1300 0 0 {name=l901 lab=track_a_n}
+C {lab_pin.sym} 20 1330 0 1 {name=l902 lab=bleed1}
+C {lab_pin.sym} 20 1300 0 1 {name=l903 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1300 0 0 {name=MBL2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1270 0 1 {name=l904 lab=bleed1}
+C {lab_pin.sym} 380 1300 0 0 {name=l905 lab=track_b_n}
+C {lab_pin.sym} 420 1330 0 1 {name=l906 lab=bleed2}
+C {lab_pin.sym} 420 1300 0 1 {name=l907 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1300 0 0 {name=MBL3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 1270 0 1 {name=l908 lab=bleed2}
+C {lab_pin.sym} 780 1300 0 0 {name=l909 lab=reset_a_n}
+C {lab_pin.sym} 820 1330 0 1 {name=l910 lab=bleed3}
+C {lab_pin.sym} 820 1300 0 1 {name=l911 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1300 0 0 {name=MBL4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1270 0 1 {name=l912 lab=bleed3}
+C {lab_pin.sym} 1180 1300 0 0 {name=l913 lab=reset_b_n}
+C {lab_pin.sym} 1220 1330 0 1 {name=l914 lab=bleed4}
+C {lab_pin.sym} 1220 1300 0 1 {name=l915 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1300 0 0 {name=MBLS l=1u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 1270 0 1 {name=l916 lab=bleed4}
+C {lab_pin.sym} 1580 1300 0 0 {name=l917 lab=ibias}
+C {lab_pin.sym} 1620 1330 0 1 {name=l918 lab=vss}
+C {lab_pin.sym} 1620 1300 0 1 {name=l919 lab=vss}
+T {100 uA: src falls below the weakest tone's level within 10 ns} 1640 1350 0 0 0.2 0.2 {}

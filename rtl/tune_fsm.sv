@@ -20,7 +20,7 @@ module tune_fsm (
 );
 
   localparam logic [1:0] START = 2'd0, SEARCH = 2'd1, FINISH = 2'd2, IDLE = 2'd3;
-  localparam logic [1:0] COARSE = 2'd0, COARSE_BACK = 2'd1, FINE = 2'd2, FINE_BACK = 2'd3;
+  localparam logic [1:0] COARSE = 2'd0, COARSE_BACK = 2'd1, SWEEP = 2'd2;
 
   // RESET SYNCHRONISER
   logic [1:0] sync;
@@ -34,17 +34,22 @@ module tune_fsm (
 
   // STATE
   logic [1:0] state;
-  logic       half;        // next rising edge is the second of the step
-  logic       cap;         // hold cap of the current step (1 = B)
-  logic       primed;      // both hold caps have been filled once
-  logic       rise;        // last decision, as "newer peak larger"
-  logic [1:0] mode;
+  logic       half;          // next rising edge is the second of the step
+  logic       cap;           // hold cap of the current step (1 = B)
+  logic       primed;        // both hold caps have been filled once
+  logic       rise;          // last decision, as "newer peak larger"
+  logic [1:0] walk;
+  logic       walk_open;     // the walk may still step
   logic       down;
-  logic [3:0] origin, head, best, coarse_best;
-  logic       may_reverse;
+  logic       first_step;    // the walk's next step is its first
+  logic [3:0] origin, head, top, centre;
+  logic [3:0] index;         // sweep position
+  logic [3:0] above;         // sweep pairs that put the peak above their midpoint
   logic       clock_on;
   logic [3:0] code_next, code_older;
-  logic       step_newer, step_older;   // the code is a walk step whose comparison counts
+  logic       counted_newer, counted_older;   // the code's comparison with its predecessor counts
+  logic       first_newer, first_older;       // that comparison is the walk's first
+  logic       upward_newer, upward_older;     // the code lies above its predecessor
 
   // Track and reset outputs change on both clock edges. Each is the XOR of a
   // rising-edge and a falling-edge flop, so only one input moves per edge.
@@ -68,112 +73,133 @@ module tune_fsm (
   // Runs at the first rising edge of every step. The decision that arrives
   // there is about the code applied two steps earlier, so one code is always
   // applied before the outcome of the previous step is known.
-  logic [1:0] plan_mode;
-  logic       plan_down, plan_may_reverse, plan_finish, plan_drop;
-  logic [3:0] plan_origin, plan_head, plan_best, plan_coarse_best, plan_code;
-  logic       plan_step;
+  //
+  // The coarse walk climbs in strides of 4 and reverses once if its first
+  // step falls. The sweep then measures codes 4 and 3 apart in turn around
+  // the coarse top, so each comparison tells on which side of the pair's
+  // midpoint the peak lies, and the midpoints advance by half a code. The
+  // final code follows from the number of pairs that put the peak above
+  // their midpoint. A pair 3 or 4 codes apart differs by several times the
+  // latch offset unless the peak lies within about half a code of its
+  // midpoint, where neighbouring codes alone would not.
+  localparam int SWEEP_LENGTH = 9;
 
-  // fine walks stay within 3 codes of the coarse result
-  function automatic int lower_bound(input logic [1:0] walk, input logic [3:0] centre);
-    if (walk == COARSE || walk == COARSE_BACK) return 0;
-    return (centre < 4'd3) ? 0 : int'(centre) - 3;
+  logic [1:0] plan_walk;
+  logic       plan_open, plan_down, plan_first, plan_finish, plan_drop, plan_counted, plan_first_step;
+  logic       plan_upward;
+  logic [3:0] plan_head, plan_top, plan_centre, plan_index, plan_above, plan_code;
+
+  // code of each sweep position, relative to the centre
+  function automatic int sweep_offset(input logic [3:0] position);
+    case (position)
+      4'd0:    return -4;
+      4'd1:    return 0;
+      4'd2:    return -3;
+      4'd3:    return 1;
+      4'd4:    return -2;
+      4'd5:    return 2;
+      4'd6:    return -1;
+      4'd7:    return 3;
+      4'd8:    return 0;
+      default: return 4;
+    endcase
   endfunction
 
-  function automatic int upper_bound(input logic [1:0] walk, input logic [3:0] centre);
-    if (walk == COARSE || walk == COARSE_BACK) return 15;
-    return (centre > 4'd12) ? 15 : int'(centre) + 3;
+  // Near the ends of the bank the sweep's codes are clipped, so its
+  // midpoints are taken from the codes it measures.
+  function automatic logic [3:0] sweep_code(input logic [3:0] middle, input logic [3:0] position);
+    int value;
+    value = int'(middle) + sweep_offset(position);
+    return 4'((value < 0) ? 0 : (value > 15) ? 15 : value);
   endfunction
 
-  function automatic int moved(input logic [3:0] from, input logic [1:0] walk, input logic downward);
-    int stride;
-    stride = (walk == COARSE || walk == COARSE_BACK) ? 4 : 1;
-    return downward ? int'(from) - stride : int'(from) + stride;
-  endfunction
-
-  function automatic logic in_bounds(input int value, input int lo, input int hi);
-    return value >= lo && value <= hi;
+  // twice the midpoint of the pair that ends at a position
+  function automatic int pair_sum(input logic [3:0] middle, input int position);
+    if (position < 1)
+      return int'(sweep_code(middle, 4'd0)) + int'(sweep_code(middle, 4'd1)) - 1;
+    if (position > SWEEP_LENGTH - 1)
+      return int'(sweep_code(middle, 4'(SWEEP_LENGTH - 2))) + int'(sweep_code(middle, 4'(SWEEP_LENGTH - 1))) + 1;
+    return int'(sweep_code(middle, 4'(position - 1))) + int'(sweep_code(middle, 4'(position)));
   endfunction
 
   always_comb begin
-    logic       fell, first_fell, ending;
-    int         target;
+    logic reverse, pending;
+    int   target;
 
-    plan_mode        = mode;
-    plan_down        = down;
-    plan_origin      = origin;
-    plan_head        = head;
-    plan_best        = best;
-    plan_coarse_best = coarse_best;
-    plan_may_reverse = may_reverse;
-    plan_finish      = 1'b0;
-    plan_drop        = 1'b0;
-    fell             = 1'b0;
-    first_fell       = 1'b0;
+    plan_walk       = walk;
+    plan_open       = walk_open;
+    plan_down       = down;
+    plan_first      = first_step;
+    plan_head       = head;
+    plan_top        = top;
+    plan_centre     = centre;
+    plan_index      = index;
+    plan_above      = above;
+    plan_finish     = 1'b0;
+    plan_drop       = 1'b0;
+    plan_counted    = 1'b0;
+    plan_first_step = 1'b0;
+    plan_upward     = 1'b0;
+    plan_code       = head;
+    reverse         = 1'b0;
 
     // decision on the code two steps back
-    if (step_older) begin
-      if (rise) begin
-        plan_best        = code_older;
-        plan_may_reverse = 1'b0;
+    if (counted_older) begin
+      if (walk == SWEEP) begin
+        plan_above = above + 4'(upward_older ? rise : !rise);
+      end else if (rise) begin
+        plan_top = code_older;
       end else begin
-        fell       = 1'b1;
-        first_fell = may_reverse;
-      end
-    end
-
-    // the walk ends on a fall, or at its bound once no step is in flight
-    target = moved(head, mode, down);
-    ending = fell || (!in_bounds(target, lower_bound(mode, coarse_best), upper_bound(mode, coarse_best)) && !step_newer);
-
-    // next walk; a reversed walk that cannot move ends at once
-    for (int hop = 0; hop < 2; hop++) begin
-      if (ending && !plan_finish) begin
+        plan_open = 1'b0;
         plan_drop = 1'b1;
-        if (plan_mode == COARSE && first_fell) begin
-          plan_mode = COARSE_BACK;
-          plan_down = !plan_down;
-        end else if (plan_mode == COARSE || plan_mode == COARSE_BACK) begin
-          plan_mode        = FINE;
-          plan_coarse_best = plan_best;
-          if (!in_bounds(moved(plan_best, FINE, plan_down), lower_bound(FINE, plan_best), upper_bound(FINE, plan_best)))
-            plan_down = !plan_down;
-        end else if (plan_mode == FINE && first_fell) begin
-          plan_mode = FINE_BACK;
-          plan_down = !plan_down;
-        end else begin
-          plan_finish = 1'b1;
-        end
-        plan_origin      = plan_best;
-        plan_head        = plan_best;
-        plan_may_reverse = (plan_mode == COARSE || plan_mode == FINE);
-        ending = !plan_finish && !in_bounds(moved(plan_best, plan_mode, plan_down),
-                                         lower_bound(plan_mode, plan_coarse_best),
-                                         upper_bound(plan_mode, plan_coarse_best));
-        first_fell = ending && plan_may_reverse;
+        reverse   = first_older && walk == COARSE;
       end
     end
+    pending = counted_newer && !plan_drop;
 
-    // next code
-    plan_code = plan_best;
-    plan_step = 1'b0;
-    if (!plan_finish) begin
-      target = moved(plan_head, plan_mode, plan_down);
-      if (plan_mode == FINE && plan_may_reverse && plan_head != plan_origin && code_next == plan_head
-          && in_bounds(moved(plan_origin, FINE, !plan_down), lower_bound(FINE, plan_coarse_best),
-                    upper_bound(FINE, plan_coarse_best))) begin
-        // Return to the origin while the first fine step is undecided, so a
-        // reversal can start from a fresh measurement of the origin.
-        plan_code = plan_origin;
-      end else if (code_next != plan_head) begin
-        plan_code = plan_head;
-      end else if (in_bounds(target, lower_bound(plan_mode, plan_coarse_best), upper_bound(plan_mode, plan_coarse_best))) begin
-        plan_head = 4'(target);
-        plan_code = 4'(target);
-        plan_step = 1'b1;
-      end else begin
-        // at the bound: measure the previous code, the best one if the head falls
-        plan_code = 4'(moved(plan_head, plan_mode, !plan_down));
-      end
+    // a walk at its bound closes
+    if (walk == SWEEP) begin
+      target = int'(sweep_code(centre, index + 4'd1));
+      if (index == 4'(SWEEP_LENGTH - 1)) plan_open = 1'b0;
+    end else begin
+      // the last stride is cut short at the end of the bank
+      target = plan_down ? int'(plan_head) - 4 : int'(plan_head) + 4;
+      target = (target < 0) ? 0 : (target > 15) ? 15 : target;
+      if (target == int'(plan_head)) plan_open = 1'b0;
+    end
+
+    if (plan_open) begin
+      plan_head       = 4'(target);
+      plan_code       = 4'(target);
+      plan_counted    = 1'b1;
+      plan_upward     = target > int'(head);
+      plan_first_step = plan_first;
+      plan_first      = 1'b0;
+      if (walk == SWEEP) plan_index = index + 4'd1;
+    end else if (reverse) begin
+      // measure the origin afresh, then walk the other way
+      plan_walk  = COARSE_BACK;
+      plan_down  = !down;
+      plan_head  = origin;
+      plan_code  = origin;
+      plan_open  = 1'b1;
+      plan_first = 1'b1;
+    end else if (pending) begin
+      // hold the code until the last step of the walk is decided
+      plan_code = plan_head;
+    end else if (walk != SWEEP) begin
+      plan_walk   = SWEEP;
+      plan_centre = (plan_top < 4'd1) ? 4'd1 : (plan_top > 4'd14) ? 4'd14 : plan_top;
+      plan_index  = '0;
+      plan_above  = '0;
+      plan_head   = sweep_code(plan_centre, 4'd0);
+      plan_code   = sweep_code(plan_centre, 4'd0);
+      plan_open   = 1'b1;
+    end else begin
+      // the peak lies between the midpoints of the pairs that end at
+      // positions above and above + 1
+      plan_finish = 1'b1;
+      plan_code   = 4'((pair_sum(centre, int'(plan_above)) + pair_sum(centre, int'(plan_above) + 1) + 2) / 4);
     end
   end
 
@@ -185,30 +211,37 @@ module tune_fsm (
 
   always_ff @(posedge clk or negedge rst_sync_n) begin
     if (!rst_sync_n) begin
-      state       <= START;
-      half        <= 1'b1;
-      cap         <= 1'b0;
-      primed      <= 1'b0;
-      rise        <= 1'b0;
-      mode        <= COARSE;
-      down        <= 1'b0;
-      origin      <= '0;
-      head        <= '0;
-      best        <= '0;
-      coarse_best <= '0;
-      may_reverse <= 1'b1;
-      code_next   <= '0;
-      code_older  <= '0;
-      step_newer  <= 1'b0;
-      step_older  <= 1'b0;
-      strobe_en   <= 1'b0;
-      det_en      <= 1'b1;
-      done        <= 1'b0;
-      clock_on    <= 1'b1;
-      track_a_p   <= 1'b0;
-      track_b_p   <= 1'b0;
-      reset_a_p   <= 1'b1;
-      reset_b_p   <= 1'b1;
+      state         <= START;
+      half          <= 1'b1;
+      cap           <= 1'b0;
+      primed        <= 1'b0;
+      rise          <= 1'b0;
+      walk          <= COARSE;
+      walk_open     <= 1'b1;
+      down          <= 1'b0;
+      first_step    <= 1'b1;
+      origin        <= '0;
+      head          <= '0;
+      top           <= '0;
+      centre        <= '0;
+      index         <= '0;
+      above         <= '0;
+      code_next     <= '0;
+      code_older    <= '0;
+      counted_newer <= 1'b0;
+      counted_older <= 1'b0;
+      first_newer   <= 1'b0;
+      first_older   <= 1'b0;
+      upward_newer  <= 1'b0;
+      upward_older  <= 1'b0;
+      strobe_en     <= 1'b0;
+      det_en        <= 1'b1;
+      done          <= 1'b0;
+      clock_on      <= 1'b1;
+      track_a_p     <= 1'b0;
+      track_b_p     <= 1'b0;
+      reset_a_p     <= 1'b1;
+      reset_b_p     <= 1'b1;
     end else begin
       half <= !half;
 
@@ -219,36 +252,40 @@ module tune_fsm (
         strobe_en <= 1'b0;
       end else if (first_edge) begin
         // step 0 measures the start code on cap A
-        state  <= SEARCH;
-        mode   <= COARSE;
-        down   <= start_code > 4'd11;
-        origin <= start_code;
-        head   <= start_code;
-        best   <= start_code;
+        state     <= SEARCH;
+        walk      <= COARSE;
+        walk_open <= 1'b1;
+        down      <= start_code > 4'd11;
+        first_step <= 1'b1;
+        origin    <= start_code;
+        head      <= start_code;
+        top       <= start_code;
         code_next <= start_code;
       end else if (step_edge) begin
         // isolate the tracking cap and plan the next code
-        track_a_p   <= track_a_n;
-        track_b_p   <= track_b_n;
-        cap         <= !cap;
-        primed      <= 1'b1;
-        mode        <= plan_mode;
-        down        <= plan_down;
-        origin      <= plan_origin;
-        head        <= plan_head;
-        best        <= plan_best;
-        coarse_best <= plan_coarse_best;
-        may_reverse <= plan_may_reverse;
-        code_older  <= code_next;
-        step_older  <= plan_drop ? 1'b0 : step_newer;
-        step_newer  <= plan_step;
-        if (plan_finish) begin
-          state     <= FINISH;
-          code_next <= plan_best;
-        end else begin
-          code_next <= plan_code;
-          strobe_en <= primed;
-        end
+        track_a_p     <= track_a_n;
+        track_b_p     <= track_b_n;
+        cap           <= !cap;
+        primed        <= 1'b1;
+        walk          <= plan_walk;
+        walk_open     <= plan_open;
+        down          <= plan_down;
+        first_step    <= plan_first;
+        head          <= plan_head;
+        top           <= plan_top;
+        centre        <= plan_centre;
+        index         <= plan_index;
+        above         <= plan_above;
+        code_older    <= code_next;
+        counted_older <= plan_drop ? 1'b0 : counted_newer;
+        first_older   <= first_newer;
+        counted_newer <= plan_counted;
+        first_newer   <= plan_first_step;
+        upward_older  <= upward_newer;
+        upward_newer  <= plan_upward;
+        code_next     <= plan_code;
+        if (plan_finish) state <= FINISH;
+        else             strobe_en <= primed;
       end else if (half_edge) begin
         // sample the latch, reset the older cap
         strobe_en <= 1'b0;

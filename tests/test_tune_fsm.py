@@ -106,7 +106,8 @@ def test_cosim_deck(tmp_path):
     assert code == 0, text[-3000:]
     result = figures(text, ["final_code", "clocks"])
     assert result["final_code"] == 10  # peak at code 10.3
-    assert result["clocks"] == 27
+    # 3 clocks to the first step, coarse walk 0 4 8 12 15 and a held step, sweep of 9 and a held step
+    assert result["clocks"] == 35
 
 
 def test_cosim_without_rtl_fails(tmp_path):

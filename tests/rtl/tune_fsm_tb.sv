@@ -7,13 +7,16 @@ module tune_fsm_tb;
   localparam real PERIOD     = 10.0;
   localparam real Q_LOADED   = 8.0;
   localparam real STEP_RATIO = 0.011;  // tank frequency step per code
-  localparam real SWING      = 0.25;   // held peak at resonance, V
   localparam real SETTLE_NS  = 10.0;   // tank settling before the end of tracking
   localparam int  MAX_CLOCKS = 40;
   localparam int  MAX_PRINTS = 30;
 
   real offset;       // latch offset, referred to inp - inn
+  real swing;        // held peak at resonance, V
+  real spread;       // largest visit-to-visit error of a held value, V
+  int  seed;
   int  peak_step;    // peak sweep step, hundredths of a code
+  int  peak_low, peak_high;   // peak sweep ends, hundredths of a code
   bit  ideal;
 
   // DUT AND CLOCK GATES
@@ -65,7 +68,12 @@ module tune_fsm_tb;
   function automatic real held_peak(input int c, input real p);
     real r;
     r = 1.0 + STEP_RATIO * (c - p);
-    return SWING / $sqrt(1.0 + (Q_LOADED * (r - 1.0 / r)) ** 2);
+    return swing / $sqrt(1.0 + (Q_LOADED * (r - 1.0 / r)) ** 2);
+  endfunction
+
+  // uniform in [-spread, spread]
+  function automatic real visit_error();
+    return spread * ($itor($dist_uniform(seed, -1000000, 1000000)) / 1.0e6);
   endfunction
 
   always @(code) begin
@@ -78,13 +86,13 @@ module tune_fsm_tb;
 
   always @(negedge track_a) if (rst_n) begin
     if ($realtime - last_code_change < SETTLE_NS) fail("cap A isolated before the tank settled");
-    hold_a = held_peak(code, peak_position);
+    hold_a = held_peak(code, peak_position) + visit_error();
     filled_a = 1;
   end
 
   always @(negedge track_b) if (rst_n) begin
     if ($realtime - last_code_change < SETTLE_NS) fail("cap B isolated before the tank settled");
-    hold_b = held_peak(code, peak_position);
+    hold_b = held_peak(code, peak_position) + visit_error();
     filled_b = 1;
   end
 
@@ -214,6 +222,7 @@ module tune_fsm_tb;
   int  worst_clocks = 0;
   string worst_case = "";
   real worst_error = 0.0;
+  string worst_error_case = "";
 
   task automatic search(input int start, input real peak);
     int  clocks, best;
@@ -244,8 +253,10 @@ module tune_fsm_tb;
       end
     if (ideal && held_peak(code, peak) < best_value - 1e-12)
       fail($sformatf("final code %0d, best %0d", code, best));
-    if ($itor(code) - peak > worst_error) worst_error = $itor(code) - peak;
-    if (peak - $itor(code) > worst_error) worst_error = peak - $itor(code);
+    if ($itor(code) - peak > worst_error || peak - $itor(code) > worst_error) begin
+      worst_error = ($itor(code) > peak) ? $itor(code) - peak : peak - $itor(code);
+      $sformat(worst_error_case, "%s final %0d", context_text, code);
+    end
 
     repeat (3) @(posedge clk);
     #1;
@@ -298,10 +309,17 @@ module tune_fsm_tb;
     if (!$value$plusargs("offset_mv=%f", offset)) offset = 0.0;
     offset = offset * 1e-3;
     if (!$value$plusargs("peak_step=%d", peak_step)) peak_step = 5;
-    ideal = offset == 0.0;
+    if (!$value$plusargs("peak_low=%d", peak_low)) peak_low = 0;
+    if (!$value$plusargs("peak_high=%d", peak_high)) peak_high = 1500;
+    if (!$value$plusargs("swing_mv=%f", swing)) swing = 250.0;
+    swing = swing * 1e-3;
+    if (!$value$plusargs("spread_mv=%f", spread)) spread = 0.0;
+    spread = spread * 1e-3;
+    if (!$value$plusargs("seed=%d", seed)) seed = 1;
+    ideal = offset == 0.0 && spread == 0.0;
 
     for (int start = 0; start < 16; start++)
-      for (int p = 0; p <= 1500; p += peak_step)
+      for (int p = peak_low; p <= peak_high; p += peak_step)
         search(start, p / 100.0);
 
     for (int c = 0; c < 16; c++) begin
@@ -317,6 +335,8 @@ module tune_fsm_tb;
     $display("worst_clocks = %0d", worst_clocks);
     $display("worst_clocks_case = %s", worst_case);
     $display("worst_code_error = %0.2f", worst_error);
+    $display("worst_error_mhz = %0.1f", worst_error * STEP_RATIO * 2440.0);
+    $display("worst_error_case = %s", worst_error_case);
     $display("failures = %0d", failures);
     if (failures != 0) $fatal(1, "tune_fsm_tb: %0d failed checks", failures);
     $finish;
