@@ -1,9 +1,10 @@
 detector_visits: held value over repeated visits at one tank amplitude, and its change for a 1% step
 
 * TANK
-* Parallel RLC tuned to 2.44 GHz with the core's loaded Q of 8. The tone's amplitude changes with
-* the code 5 ns after each isolation, as in the search, through a sequence of levels relative to top.
-.param top=0.3
+* Parallel RLC tuned to 2.44 GHz with the core's loaded Q of 8. The top level is the 0.24 V peak that
+* the -25 dBm tone gives at 16.5 dB of gain. The amplitude changes with the code 5 ns after each
+* isolation, as in the search, through a sequence of levels relative to the top.
+.param top=0.24
 .param ltank=2n ctank={1/(ltank*(6.2831853*2.44e9)**2)} rtank=245
 vsupply vdd 0 {vdd}
 ltank vdd tank {ltank}
