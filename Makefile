@@ -40,3 +40,8 @@ clean:
 # the design review's recorded runs that hold no row
 review: build
 	signoff sim $(CONFIG) ordinary_decoupling --corner tt
+
+# LU.b and wide-metal spacing of the drawn core, measured apart from the kit's DRC deck
+.PHONY: kit_rules
+kit_rules: build/layout/lna_core.gds
+	$${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module} layout/kit_rules.py $< lna_core
