@@ -35,6 +35,8 @@ METALS = {
 # Values and rule names are those of the SG13G2 layout rules, sections 5.16 Metal1,
 # 5.17 Metal(n=2-5), 5.25 TopMetal2 and 7.2 Latch-up Guidelines, as tabled in the kit's
 # KLayout DRC deck. TM2.bR is a recommended rule there and is checked here as a hard one.
+# The deck leaves IND regions out of TM2.bR. They are kept in here, since the core holds
+# no drawn inductor.
 LU_B_REACH = 20.0  # um from N+ active in PWell to a pSD-PWell tie
 
 WideRule = namedtuple("WideRule", "name layer width run space")
@@ -120,9 +122,11 @@ def check_lu_b(layout, cell):
     ties = (activ & psd) & pwell
     if nplus.is_empty():
         raise CannotJudge("no N+ active outside NWell")
-    print(f"LU.b: N+ active in PWell {nplus.count()} shapes {nplus.area() * dbu * dbu:.3f} um2, "
-          f"substrate ties {ties.count()} shapes")
+    print(f"LU.b: N+ active in PWell {nplus.area() * dbu * dbu:.3f} um2 in {nplus.count()} shapes, "
+          f"substrate ties in {ties.count()} shapes")
 
+    # Every part of N+ beyond the reach is flagged, where the deck flags only N+ shapes
+    # that lie wholly beyond it.
     reach = round(LU_B_REACH / dbu)
     if ties.is_empty():
         outside = nplus.merged()
@@ -189,16 +193,16 @@ def check_wide_space(layout, cell):
             # Shielding stays off because a wide line's own edges would hide a wide neighbour
             def pairs(distance):
                 return metal.separation_check(wide, units(distance), False, db.Region.Projection, None,
-                                              units(rule.run) + 1, None, False)
+                                              units(rule.run) + 1, None, False).each()
 
-            window = [pair.distance() * half for pair in pairs(2 * rule.space).each()]
+            window = [pair.distance() * half for pair in pairs(2 * rule.space)]
             if window:
                 margins.append(min(window) - rule.space)
                 notes.append(f"{rule.name} tightest {min(window):.3f} um")
             else:
                 notes.append(f"{rule.name} no covered neighbour within {2 * rule.space:g} um")
 
-            found = [(pair.polygon(1), pair.distance()) for pair in pairs(rule.space).each()]
+            found = [(pair.polygon(1), pair.distance()) for pair in pairs(rule.space)]
             markers = db.Region([polygon for polygon, _ in found]).merged()
             for marker in markers.each():
                 space = min(distance for polygon, distance in found

@@ -52,6 +52,8 @@ def judged(layouts, case):
     ("lu_b_21", 1, 1, 21.0),
     ("lu_b_nwell", 0, 0, 3.0),
     ("lu_b_pplus_in_nwell", 1, 1, 29.0),
+    ("lu_b_pwell_block", 0, 0, 3.0),
+    ("lu_b_nsd_block", 0, 0, 3.0),
     ("lu_b_diagonal_pass", 0, 0, 13 * 2 ** 0.5),
     ("lu_b_diagonal_fail", 1, 1, 15 * 2 ** 0.5),
     ("lu_b_pair_near_right", 1, 2, 23.0),

@@ -9,8 +9,8 @@ import klayout.db as db
 # so that a wrong number in the script under test shows up as a failed case.
 LAYER_PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                                 "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
-NAMES = ["Activ.drawing", "pSD.drawing", "NWell.drawing", "Metal1.drawing", "Metal2.drawing",
-         "Metal3.drawing", "Metal4.drawing", "Metal5.drawing", "TopMetal2.drawing"]
+NAMES = ["Activ.drawing", "pSD.drawing", "nSD.block", "NWell.drawing", "PWell.block", "Metal1.drawing",
+         "Metal2.drawing", "Metal3.drawing", "Metal4.drawing", "Metal5.drawing", "TopMetal2.drawing"]
 DBU = 0.001
 
 
@@ -22,8 +22,8 @@ def kit_layers():
         name = re.search(r"<name>([^<]*)</name>", block)
         source = re.search(r"<source>(\d+)/(\d+)", block)
         if name and source and name.group(1) in NAMES:
-            layers[name.group(1).split(".")[0]] = (int(source.group(1)), int(source.group(2)))
-    missing = [name for name in NAMES if name.split(".")[0] not in layers]
+            layers[name.group(1).replace(".drawing", "")] = (int(source.group(1)), int(source.group(2)))
+    missing = [name for name in NAMES if name.replace(".drawing", "") not in layers]
     if missing:
         raise SystemExit(f"not in {LAYER_PROPERTIES}: {', '.join(missing)}")
     return layers
@@ -92,6 +92,18 @@ def lu_b_pplus_in_nwell(sketch):
     lu_b_line(sketch, 29.0)
     sketch.box("NWell", 20, -5, 27, 10)
     sketch.tie(23, 0, 24, 1)
+
+
+def lu_b_pwell_block(sketch):
+    lu_b_line(sketch, 3.0)
+    sketch.box("PWell.block", 25, -5, 35, 5)
+    sketch.box("Activ", 30, 0, 31, 1)
+
+
+def lu_b_nsd_block(sketch):
+    lu_b_line(sketch, 3.0)
+    sketch.box("nSD.block", 29, -1, 32, 2)
+    sketch.box("Activ", 30, 0, 31, 1)
 
 
 def lu_b_diagonal_pass(sketch):
@@ -219,6 +231,8 @@ CASES = {
     "lu_b_21": (lu_b_21, True),
     "lu_b_nwell": (lu_b_nwell, True),
     "lu_b_pplus_in_nwell": (lu_b_pplus_in_nwell, True),
+    "lu_b_pwell_block": (lu_b_pwell_block, True),
+    "lu_b_nsd_block": (lu_b_nsd_block, True),
     "lu_b_diagonal_pass": (lu_b_diagonal_pass, True),
     "lu_b_diagonal_fail": (lu_b_diagonal_fail, True),
     "lu_b_pair_near_right": (lu_b_pair_near_right, True),
