@@ -88,17 +88,3 @@ C {lab_pin.sym} 820 -120 0 0 {name=l26 lab=code1}
 C {lab_pin.sym} 820 -100 0 0 {name=l27 lab=code0}
 C {lab_pin.sym} 980 -140 0 1 {name=l28 lab=vdd}
 C {lab_pin.sym} 900 0 0 0 {name=l29 lab=vss}
-T {WIRE LOADS} -400 0 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} -400 100 0 0 {name=CW1 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} -400 70 0 0 {name=l30 lab=rfin}
-C {lab_pin.sym} -400 130 0 0 {name=l31 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -250 100 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} -250 70 0 0 {name=l32 lab=rfsrc}
-C {lab_pin.sym} -250 130 0 0 {name=l33 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -100 100 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} -100 70 0 0 {name=l34 lab=cascode}
-C {lab_pin.sym} -100 130 0 0 {name=l35 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 50 100 0 0 {name=CW4 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 50 70 0 0 {name=l36 lab=tank}
-C {lab_pin.sym} 50 130 0 0 {name=l37 lab=vss}
-T {rfin, rfsrc and tank routes of 50 to 100 um; the cascode node between the device rows} -400 160 0 0 0.2 0.2 {}

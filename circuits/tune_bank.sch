@@ -109,7 +109,3 @@ C {sg13g2_pr/rppd.sym} -400 200 0 0 {name=RD2 w=0.5e-6 l=100e-6 model=rppd body=
 C {lab_pin.sym} -400 170 0 0 {name=l59 lab=halfvdd}
 C {lab_pin.sym} -400 230 0 0 {name=l60 lab=vss}
 T {2 x 52 kohm: 12 uA} -380 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 100 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 0 70 0 0 {name=l61 lab=tank}
-C {lab_pin.sym} 0 130 0 0 {name=l62 lab=vss}
-T {tank route across the array} 20 100 0 0 0.2 0.2 {}
