@@ -3,13 +3,15 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 BLOCKS := lna_core bias_gen peak_detector strongarm decap
 NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIG := signoff/enktune_lna.toml
 
-.PHONY: all build netlists rtl test main review clean
+.PHONY: all build netlists rtl layout test main review clean
 
 all: main
 
-build: netlists rtl
+build: netlists rtl layout
 
 netlists: $(NETLISTS)
 
@@ -20,6 +22,14 @@ build/netlist/%.spice: circuits/%.sch $(wildcard circuits/*.sym) $(wildcard circ
 	  --rcfile $(XSCHEMRC) -o $(@D) $<
 	@grep -q '^\.subckt $*\b' $@ || { echo "no subckt $* in $@"; rm -f $@; exit 1; }
 	@! grep -n 'IS MISSING' $@ || { rm -f $@; exit 1; }
+
+# Magic writes rppd without EXTBlock, which add_extblock.py adds
+layout: build/layout/lna_core.gds
+
+build/layout/lna_core.gds: layout/lna_core.tcl layout/add_extblock.py
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_core.tcl </dev/null
+	$(KLAYOUT_PYTHON) layout/add_extblock.py $@
 
 rtl: build/rtl/tune_fsm.vvp
 
