@@ -7,7 +7,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIG := signoff/enktune_lna.toml
 
-.PHONY: all build netlists rtl layout test main review clean
+.PHONY: all build netlists rtl layout layout-plot test main review clean
 
 all: main
 
@@ -30,6 +30,10 @@ build/layout/lna_core.gds: layout/lna_core.tcl layout/add_extblock.py
 	@mkdir -p $(@D)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_core.tcl </dev/null
 	$(KLAYOUT_PYTHON) layout/add_extblock.py $@
+
+# the committed picture doc/lna_core_layout.png
+layout-plot: build/layout/lna_core.gds
+	klayout -zz -rd gds=$< -rd png=doc/lna_core_layout.png -r layout/plot_layout.py
 
 rtl: build/rtl/tune_fsm.vvp
 

@@ -69,9 +69,9 @@ Two commands:
 
 The project needs `signoff`, the sign-off command of this design flow. Only a last line of
 `SIGNOFF PASS` from it is signed off; `SIGNOFF OPEN` means that every failing item is listed in
-`signoff/pending`. It also needs ngspice 45 with the kit's OSDI models, xschem, Icarus Verilog,
+`signoff/pending`. It also needs ngspice 45 with the kit's OSDI models, xschem, Magic, KLayout, Icarus Verilog,
 Yosys, OpenROAD-flow-scripts with the ihp-sg13g2 platform, the IHP SG13G2 kit under `PDK_ROOT`,
-and Python 3 with NumPy and pytest.
+and Python 3 with NumPy, pytest and the klayout module.
 
 RST_N must stay low until at least 2 µs after VDD reaches 90% of its final value, so that the
 bias has settled before the search starts.
@@ -82,8 +82,9 @@ bias has settled before the search starts.
 |---|---|
 | circuits/ | xschem leaf blocks and the hand-written SPICE above them (enktune_lna.spice, tank_inductor.spice, package.spice, tune_fsm_cosim.spice) |
 | rtl/ | tune_fsm.sv, the search |
+| layout/ | lna_core.tcl, the core's layout script, and the GDS post-step and picture scripts |
 | benches/ | ngspice decks, the calibration and review command benches, the logic benches and their measurement code |
 | flow/ | the stock OpenROAD flow settings for tune_fsm |
-| signoff/ | enktune_lna.toml, the locked enktune_lna.limits.toml and pending |
+| signoff/ | enktune_lna.toml, the locked enktune_lna.limits.toml, lna_core.toml (the drawn core) and pending |
 | tests/ | tests of the measurement code and the logic; cases/ (written here), faults/ (planted-bug patches) |
 | doc/ | datasheet, design review, notes on each design failure |

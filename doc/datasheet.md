@@ -2,7 +2,8 @@
 
 enktune-lna amplifies a 2.44 GHz signal from a 50 ohm source into a mixer input of about 500 fF.
 At start-up it tunes its output tank to the incoming tone by itself. Every figure below names
-the run that made it; all come from the schematic, because no block is drawn yet.
+the run that made it. The performance table comes from the schematic, run before the core was
+drawn; the drawn core's figures are under Layout.
 
 ## Pins
 
@@ -66,3 +67,38 @@ for power and the series-resonant network sets the source impedance that M1 sees
 
 The noise figure comes from .noise with the detector off. ngspice has no periodic noise analysis,
 so the noise of the clocked detector and latch during the search is not simulated.
+
+## Layout
+
+The core (lna_core with its bank tune_bank) is drawn by layout/lna_core.tcl with Magic's IHP
+device generators and straight wires, and `make layout` writes build/layout/lna_core.gds. M1 and
+M2 are 48 fingers of 2 um with gate contacts at both ends, Cex sits beside M1's gate and source,
+and CCAS above M2. The bank is a 7 by 5 array of equal 6 um MIM units on a 9 um pitch: the 15
+active units sit in the inner 5 by 3, each bit symmetric about the centre unit (bit 0), and the 20
+units of the outer ring are dummies with both plates on VSS. CF stands beside the array, and the
+tank crosses the dummy ring in TopMetal2. The switches MS0 to MS3 are below the array, and each
+of RH0 to RH3 (190 um) and RD1, RD2 (100 um) is drawn as rppd pieces in series. Every transistor
+has its own guard ring. doc/lna_core_layout.png is drawn from the GDS by layout/plot_layout.py
+(`make layout-plot`).
+
+Figures of the extracted layout, from `signoff run signoff/lna_core.toml`:
+
+| Item | Value |
+|---|---|
+| DRC, kit KLayout deck | no violation (antenna and density rules not run) |
+| LVS | 38 devices and 12 ports match |
+| size | 189.3 um by 116.8 um, 22110 um2 |
+| wiring capacitance, Magic, all nets | 744 fF |
+| of which on rfin, rfsrc, cascode, tank | 48, 42, 76, 83 fF (couplings included) |
+| core_gain: core alone at 2.44 GHz, best code, replica bias | 20.4 dB at tt, 19.3 dB at ss_hot (worst) |
+
+lna_ac at tt on the extracted core against the schematic without its wire-load estimates, from
+`signoff sim signoff/enktune_lna.toml lna_ac --corner tt` (with `--schematic` for the schematic):
+
+| Figure | Schematic | Extracted layout | Limit |
+|---|---|---|---|
+| gain, worst tuned code | 17.80 dB | 17.19 dB | ≥ 15 dB |
+| S11, 2.40 to 2.48 GHz | -11.82 dB | -10.24 dB | ≤ -7 dB |
+| tuning range margin | 145.0 MHz | 91.6 MHz | ≥ 0 MHz |
+
+The other corners and benches have not been run on the extracted core yet.
