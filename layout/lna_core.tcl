@@ -141,24 +141,35 @@ proc resistor {x y length width} {
 }
 
 # INPUT PAIR
-set m1 [finger_mos sg13_lv_nmos $m1_nf $m1_finger 40 12 [list 18.9 [expr {40 + $m1_nf*0.255 + 0.3}]] {27.5 54.2}]
-set m2 [finger_mos sg13_lv_nmos $m2_nf $m2_finger 40 18 {27.5 54.2} {27.5 70.3}]
+set tank_x 70.0
+set m1_half [expr {$m1_nf * 0.255}]
+set m2_half [expr {$m2_nf * 0.255}]
+set pair_half [expr {max($m1_half, $m2_half)}]
+set m2_y [expr {12 + ($m1_finger + $m2_finger) / 2.0 + 4.0}]
+set cex_x [expr {40 - $m1_half - 8.76 - $cex_side / 2.0}]
+set cex_edge [expr {$cex_x + $cex_side / 2.0}]
+set m1 [finger_mos sg13_lv_nmos $m1_nf $m1_finger 40 12 \
+    [list [expr {$cex_edge - 0.1}] [expr {40 + $m1_half + 0.3}]] \
+    [list [expr {40 - $m1_half - 0.3}] [expr {40 + $pair_half + 1.96}]]]
+set m2 [finger_mos sg13_lv_nmos $m2_nf $m2_finger 40 $m2_y \
+    [list [expr {40 - $m2_half - 0.3}] [expr {40 + $pair_half + 1.96}]] \
+    [list [expr {40 - $m2_half - 0.3}] [expr {$tank_x + 0.3}]]]
 set gate_x [lindex $m1 0]
 
 # cascode node between the rows
-vwire metal4 53.6 [lindex $m1 2] [lindex $m2 1]
-stack 53.6 [lindex $m1 2] 3 4
-stack 53.6 [lindex $m2 1] 3 4
+set cascode_x [expr {40 + $pair_half + 1.36}]
+vwire metal4 $cascode_x [lindex $m1 2] [lindex $m2 1]
+stack $cascode_x [lindex $m1 2] 3 4
+stack $cascode_x [lindex $m2 1] 3 4
 
 # Cex beside M1: top plate rfin, bottom plate rfsrc
-place cap_cmim 14 12 w $cex_side l $cex_side
-set cex_edge [expr {14 + $cex_side / 2.0}]
+place cap_cmim $cex_x 12 w $cex_side l $cex_side
 stack [expr {$cex_edge + 0.2}] [lindex $m1 1] 3 5
 vwire metal4 $gate_x [lindex $m1 1] 12
 stack $gate_x 12 4 6
 rect metal6 [expr {$cex_edge - 1.2}] 11.15 [expr {$gate_x + 0.85}] 12.85
-pin rfin metal6 22 12
-pin rfsrc metal3 21 [lindex $m1 1]
+pin rfin metal6 [expr {$gate_x - 4.56}] 12
+pin rfsrc metal3 [expr {$cex_edge + 1.4}] [lindex $m1 1]
 
 # CASCODE GATE
 set ccas_cx 24.0
@@ -166,7 +177,7 @@ set ccas_cy 46.0
 set ccas_low [expr {$ccas_cy - $ccas_side / 2.0}]
 place cap_cmim $ccas_cx $ccas_cy w $ccas_side l $ccas_side
 set vcas_x [lindex $m2 0]
-vwire metal4 $vcas_x 18 24.2
+vwire metal4 $vcas_x $m2_y 24.2
 stack $vcas_x 24.2 4 6
 rect metal6 [expr {$vcas_x - 0.85}] 23.3 [expr {$vcas_x + 0.85}] [expr {$ccas_low + 0.4}]
 lassign [resistor 48 40 $rcas_length $res_width] rcas_top rcas_bottom
@@ -186,7 +197,7 @@ stack 1.0 -30 3 4
 # GATE FEED AND RESET BYPASS
 lassign [resistor 8 -10 $rb_length $res_width] rb_top rb_bottom
 lassign [resistor 12 -14.5 $rbs_length $res_width] rbs_top rbs_bottom
-set mrb [finger_mos sg13_lv_nmos $mrb_nf 2.0 32 -4 {30.7 37.0} {25.9 36.0}]
+set mrb [finger_mos sg13_lv_nmos $mrb_nf 2.0 32 -4 {30.7 37.0} [list [expr {$gate_x - 0.66}] 36.0]]
 set mrbp [finger_mos sg13_lv_pmos $mrbp_nf 2.0 32 -12 {11.8 37.0} {29.7 36.0}]
 set invp_gate [single_mos sg13_lv_pmos $minvp_width 48 -12]
 
@@ -266,7 +277,6 @@ stack 47.5 -32 3 4
 
 # OUTPUT
 lassign [resistor 62 30 $rout_length $rout_width] rout_top rout_bottom
-set tank_x 70.0
 vwire metal4 $tank_x [lindex $m2 2] 58 1.0
 stack $tank_x [lindex $m2 2] 3 4
 stack $tank_x $rout_top 2 4
