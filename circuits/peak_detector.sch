@@ -284,9 +284,9 @@ C {lab_pin.sym} 1220 1270 0 1 {name=l912 lab=bleed3}
 C {lab_pin.sym} 1180 1300 0 0 {name=l913 lab=reset_b_n}
 C {lab_pin.sym} 1220 1330 0 1 {name=l914 lab=bleed4}
 C {lab_pin.sym} 1220 1300 0 1 {name=l915 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1300 0 0 {name=MBLS l=1u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1300 0 0 {name=MBLS l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 1270 0 1 {name=l916 lab=bleed4}
 C {lab_pin.sym} 1580 1300 0 0 {name=l917 lab=ibias}
 C {lab_pin.sym} 1620 1330 0 1 {name=l918 lab=vss}
 C {lab_pin.sym} 1620 1300 0 1 {name=l919 lab=vss}
-T {100 uA: src falls below the weakest tone's level within 10 ns} 1640 1350 0 0 0.2 0.2 {}
+T {40 uA: src falls below the weakest level of a step within 10 ns, and is left near the peak for the track} 1640 1350 0 0 0.2 0.2 {}
