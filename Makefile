@@ -7,11 +7,11 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIG := signoff/enktune_lna.toml
 
-.PHONY: all build netlists rtl layout layout-plot test main review clean
+.PHONY: all build netlists rtl layout extracted layout-plot test main review clean
 
 all: main
 
-build: netlists rtl layout
+build: netlists rtl layout extracted
 
 netlists: $(NETLISTS)
 
@@ -30,6 +30,13 @@ build/layout/lna_core.gds: layout/lna_core.tcl layout/add_extblock.py
 	@mkdir -p $(@D)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_core.tcl </dev/null
 	$(KLAYOUT_PYTHON) layout/add_extblock.py $@
+
+# Magic extracts each finger as a device; the benches take the merged netlist
+extracted: build/extracted/lna_core_merged.spice
+
+build/extracted/lna_core_merged.spice: build/layout/lna_core.gds build/netlist/lna_core.spice layout/merge_fingers.py
+	signoff extract signoff/lna_core.toml lna_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/lna_core.spice $@
 
 # the committed picture doc/lna_core_layout.png
 layout-plot: build/layout/lna_core.gds

@@ -28,9 +28,19 @@ STEP_S = 10e-12  # .tran's step, which is also its largest step
 
 SAVED = ["v(rfout)", "v(rfin)", "v(rfsrc)", "v(vss)", "v(vdd)", "v(clk)", "v(rst_n)", "v(done)",
          "v(code3)", "v(code2)", "v(code1)", "v(code0)", "v(cmp)", "v(det_en)", "v(track_a)", "v(track_b)",
-         "v(xdut.hold_a)", "v(xdut.hold_b)", "v(xdut.strobe)", "v(xdut.vbias)",
-         "v(xdut.xcore.xbank.drain0)", "v(xdut.xcore.xbank.drain1)",
-         "v(xdut.xcore.xbank.drain2)", "v(xdut.xcore.xbank.drain3)", "i(vsupply)"]
+         "v(xdut.hold_a)", "v(xdut.hold_b)", "v(xdut.strobe)", "v(xdut.vbias)", "i(vsupply)"]
+
+
+def bank_drains(netlist):
+    """The bank switches' drain nets: inside the bank's instance on the schematic, flattened
+    to xbank_drainN in an extracted core."""
+    with open(netlist) as handle:
+        text = handle.read()
+    if "xbank_drain0" in text:
+        return [f"v(xdut.xcore.xbank_drain{bit})" for bit in range(4)]
+    if "tune_bank" in text:
+        return [f"v(xdut.xcore.xbank.drain{bit})" for bit in range(4)]
+    raise rf.MeasureError(f"no bank drain nets in {netlist}")
 
 
 def includes(root):
@@ -80,7 +90,7 @@ write calibration_reset.raw
 """
 
 
-def search_deck(root, vdd, initial):
+def search_deck(root, vdd, initial, saved):
     """The search from the reset phase's last state, at steps of at most 10 ps."""
     stop = SEARCH_LEAD_S + SEARCH_S + SETTLE_AFTER_DONE_S + 2 * WINDOW_S
     conditions = "\n".join(f".ic v({node})={value:.9g}" for node, value in initial.items())
@@ -94,14 +104,14 @@ vsource source 0 sin(0 {SOURCE_PEAK_V} {TONE_HZ} {SEARCH_LEAD_S - TONE_LEAD_S} 0
 * STATE AT THE END OF THE RESET PHASE
 {conditions}
 
-.save {" ".join(SAVED)}
+.save {" ".join(saved)}
 .tran {STEP_S} {stop}
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata calibration_tran.txt {" ".join(SAVED)}
+wrdata calibration_tran.txt {" ".join(saved)}
 .endc
 .end
 """
@@ -179,7 +189,7 @@ def code_at(table, at_time, vdd):
     return value
 
 
-def transient_figures(table, vdd):
+def transient_figures(table, vdd, drains):
     time = table["time"]
     release = rf.first_rise(time, table["v(rst_n)"], vdd / 2)
     done = rf.first_rise(time, table["v(done)"], vdd / 2)
@@ -195,8 +205,7 @@ def transient_figures(table, vdd):
     drift = (rf.window_mean(time, gate, done - DRIFT_WINDOW_S, done)
              - rf.window_mean(time, gate, release + 20e-9, release + 20e-9 + DRIFT_WINDOW_S))
     after = time >= release
-    switch_vds = max(float(np.max(table[f"v(xdut.xcore.xbank.drain{bit})"][after] - table["v(vss)"][after]))
-                     for bit in range(4))
+    switch_vds = max(float(np.max(table[drain][after] - table["v(vss)"][after])) for drain in drains)
     vbias = table["v(xdut.vbias)"]
     bias_error = float(np.interp(release, time, vbias)) - rf.window_mean(time, vbias, start, start + WINDOW_S)
     figures = {
@@ -242,10 +251,12 @@ def main():
         begin = time.monotonic()
         run_ngspice(folder, "calibration_reset.sp", reset_deck(root, vdd), ["calibration_reset.raw"])
         initial = final_state(os.path.join(folder, "calibration_reset.raw"))
-        run_ngspice(folder, "calibration_tran.sp", search_deck(root, vdd, initial), ["calibration_tran.txt"])
+        drains = bank_drains(os.environ["SIGNOFF_NETLIST"])
+        run_ngspice(folder, "calibration_tran.sp", search_deck(root, vdd, initial, SAVED + drains),
+                    ["calibration_tran.txt"])
         table = rf.read_table(os.path.join(folder, "calibration_tran.txt"))
         seconds = time.monotonic() - begin
-        figures, release, done = transient_figures(table, vdd)
+        figures, release, done = transient_figures(table, vdd, drains)
         strobe_log(table, vdd, release, done)
 
         run_ngspice(folder, "calibration_ac.sp", ac_deck(root, figures["final_code"]), ["calibration_ac.txt"])
