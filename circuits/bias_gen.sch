@@ -66,18 +66,25 @@ C {lab_pin.sym} 1120 -300 0 1 {name=l34 lab=vss}
 T {sinks far more than MSP at any corner once vbias is up} 1250 -310 0 0 0.2 0.2 {}
 T {Gated by vbias, not vn: vn rises first and would starve the injection before the cascode opens.} 1250 -280 0 0 0.2 0.2 {}
 T {M1 REPLICA} 2000 -780 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -600 0 0 {name=MP3 l=2u w=320u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -600 0 0 {name=MP3 l=2u w=400u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 -630 0 1 {name=l35 lab=vdd}
 C {lab_pin.sym} 1980 -600 0 0 {name=l36 lab=vp}
 C {lab_pin.sym} 2020 -570 0 1 {name=l37 lab=vbias}
 C {lab_pin.sym} 2020 -600 0 1 {name=l38 lab=vdd}
-T {4x the mirror unit: 100 uA} 2150 -610 0 0 0.2 0.2 {}
+T {5x the mirror unit: 125 uA, for M1 above 20 mS at ss_cold} 2150 -610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -450 0 0 {name=MR l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 -480 0 1 {name=l39 lab=vbias}
+C {lab_pin.sym} 2020 -480 0 1 {name=l39 lab=replica}
 C {lab_pin.sym} 1980 -450 0 0 {name=l40 lab=vbias}
 C {lab_pin.sym} 2020 -420 0 1 {name=l41 lab=vss}
 C {lab_pin.sym} 2020 -450 0 1 {name=l42 lab=vss}
-T {1/24 of M1 in its own 2 um fingers, so M1 carries about 2.4 mA at the same density} 2150 -460 0 0 0.2 0.2 {}
+T {1/24 of M1 in its own 2 um fingers, so M1 carries about 3 mA at the same density} 2150 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -550 0 0 {name=MRC l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 -580 0 1 {name=l73 lab=vbias}
+C {lab_pin.sym} 2380 -550 0 0 {name=l74 lab=vdd}
+C {lab_pin.sym} 2420 -520 0 1 {name=l75 lab=replica}
+C {lab_pin.sym} 2420 -550 0 1 {name=l76 lab=vss}
+T {1/24 of M2 with its gate at VDD like Vcas: MR's drain then sits near M1's, and at 1.08 V} 2460 -560 0 0 0.2 0.2 {}
+T {M1 no longer runs 10% below the ratio at its 0.4 V drain. From about 1.2 V up MRC is in triode and MR drain sits a little below M1 drain.} 2460 -535 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2020 -300 0 0 {name=CB model=cap_cmim w=39e-6 l=39e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2020 -330 0 0 {name=l43 lab=vbias}
 C {lab_pin.sym} 2020 -270 0 0 {name=l44 lab=vss}
