@@ -9,7 +9,7 @@ its gain and noise figure without factory trim.
 
 ```
           board and package (bench side)                 enktune_lna
- 50 ohm -- 10 pF -- Lg 9.5 nH (Q 40) --+-- RFIN -- M1/M2 cascode -- tank -- Rout 5 ohm -- RFOUT -- mixer, 500 fF
+ 50 ohm -- 10 pF -- Lg 9.5 nH (Q 40) --+-- RFIN -- M1/M2 cascode -- tank -- Rout 7 ohm -- RFOUT -- mixer, 500 fF
                       pad + ESD 100 fF |    | RFSRC               |   Ltank 2 nH (Q 10) to VDDT
                                        |    Ls 1.0 nH (Q 15)      |   tune_bank, 4 bits
                                             vbias <-- bias_gen    +-- peak_detector -- hold A/B -- strongarm -- CMP
@@ -19,24 +19,28 @@ its gain and noise figure without factory trim.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) and comes from the whole
-`signoff run signoff/enktune_lna.toml` of 2026-12-24 (bench and corners named in each row; `.ci/run`
-repeats it). Transistor rows run at the four corners tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C),
-ff_cold (1.32 V, -40 C) and ss_cold (1.08 V, -40 C).
+Every figure below is from the schematic (no block is drawn yet). Transistor rows run at the four
+corners tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ff_cold (1.32 V, -40 C) and ss_cold (1.08 V, -40 C).
+The rows of lna_ac, lna_noise, lna_stability and bias_startup come from single `signoff sim
+signoff/enktune_lna.toml` runs at each corner after the replica cascode, the 5x replica mirror and
+the 7 ohm Rout went in (see the engineering note on the gain at ss_cold). The calibration rows were
+rerun at tt and ss_cold only, and their ss_hot and ff_cold figures are still those of the whole
+`signoff run signoff/enktune_lna.toml` of 2026-12-24, made before that change. The other rows are
+from that whole run as well (`.ci/run` repeats it).
 
 | Row | Limit | Worst (corner) | Range over corners | Run |
 |---|---|---|---|---|
-| gain at 2.44 GHz, worst code whose peak is within 60 MHz | ≥ 15 dB | 15.61 dB (ss_cold) | 15.61 to 18.34 dB | lna_ac, 4 corners |
-| noise figure at 2.44 GHz, source at 290 K | ≤ 4.0 dB | 1.79 dB (ss_hot) | 1.28 to 1.79 dB | lna_noise, 4 corners |
-| noise figure, typical (stretch) | ≤ 3.0 dB | 1.52 dB (tt) | | lna_noise@tt |
-| S11, 2.40 to 2.48 GHz | ≤ -7 dB | -9.97 dB (ss_cold) | -11.96 to -9.97 dB | lna_ac, 4 corners |
-| μ, 0.5 to 10 GHz, all 16 codes | ≥ 1.05 | 1.073 (ff_cold) | 1.073 to 1.111 | lna_stability, 4 corners |
-| tuning range past 2.44 GHz | ≥ 0 MHz | 78 MHz (ff_cold) | 78 to 164 MHz | lna_ac, 4 corners |
-| calibrated peak from 2.44 GHz, start code 0 | ≤ 60 MHz | 48.9 MHz (tt) | 14.3 to 48.9 MHz | calibration, 4 corners |
-| clocks from reset release to done | ≤ 40 | 27 (ff_cold) | 23 to 27 | calibration, 4 corners |
-| gain of the -25 dBm tone after calibration | ≥ 15 dB | 15.89 dB (ss_cold) | 15.89 to 18.75 dB | calibration, 4 corners |
-| power after calibration | ≤ 6 mW | 3.02 mW (tt) | | calibration@tt |
-| bias start-up, fast and 100 µs ramps | ≤ 2 µs | 0.67 µs (ss_cold) | 0 to 0.67 µs | bias_startup, 4 corners |
+| gain at 2.44 GHz, worst code whose peak is within 60 MHz | ≥ 15 dB | 16.80 dB (ss_cold) | 16.80 to 18.83 dB | lna_ac, 4 corners |
+| noise figure at 2.44 GHz, source at 290 K | ≤ 4.0 dB | 1.66 dB (ss_hot) | 1.21 to 1.66 dB | lna_noise, 4 corners |
+| noise figure, typical (stretch) | ≤ 3.0 dB | 1.43 dB (tt) | | lna_noise@tt |
+| S11, 2.40 to 2.48 GHz | ≤ -7 dB | -12.07 dB (ss_cold) | -13.91 to -12.07 dB | lna_ac, 4 corners |
+| μ, 0.5 to 10 GHz, all 16 codes | ≥ 1.05 | 1.090 (ff_cold) | 1.090 to 1.130 | lna_stability, 4 corners |
+| tuning range past 2.44 GHz | ≥ 0 MHz | 79 MHz (ff_cold) | 79 to 165 MHz | lna_ac, 4 corners |
+| calibrated peak from 2.44 GHz, start code 0 | ≤ 60 MHz | 50.2 MHz (tt) | 26.8 MHz (ss_cold), 50.2 MHz (tt) | calibration@tt, @ss_cold |
+| clocks from reset release to done | ≤ 40 | 27 (ff_cold, before the change) | 23 at tt and ss_cold | calibration, 4 corners |
+| gain of the -25 dBm tone after calibration | ≥ 15 dB | 17.01 dB (ss_cold) | 17.01 dB (ss_cold), 18.29 dB (tt) | calibration@tt, @ss_cold |
+| power after calibration | ≤ 6 mW | 3.98 mW (tt) | | calibration@tt |
+| bias start-up, fast and 100 µs ramps | ≤ 2 µs | 0.71 µs (ss_cold) | 0 to 0.71 µs | bias_startup, 4 corners |
 | latch offset σ, 30 samples | ≤ 3 mV | 1.82 mV (tt) | | comparator_offset@tt |
 | logic testbench failures | 0 | 0 | | logic_bench |
 | unknown outputs after reset | 0 | 0 | | logic_reset |

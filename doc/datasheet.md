@@ -10,7 +10,7 @@ the run that made it; all come from the schematic, because no block is drawn yet
 |---|---|---|
 | RFIN | input | gate of M1, through the board DC block and Lg |
 | RFSRC | inout | source of M1, to ground through the Ls bondwire |
-| RFOUT | output | tank output through 5 ohm, to the mixer |
+| RFOUT | output | tank output through 7 ohm, to the mixer |
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | RST_N | input | active-low reset; also shorts the gate feed resistor while low |
 | CLK | input | 100 MHz search clock |
@@ -41,23 +41,26 @@ det_en, stops the latch clock and gates its own clock.
 
 ## Performance
 
-Figures from the schematic, whole `signoff run` of 2026-12-24; "typical" is tt (1.2 V, 27 C),
-"worst" the worst of tt, ss_hot, ff_cold and ss_cold.
+Figures from the schematic; "typical" is tt (1.2 V, 27 C), "worst" the worst of tt, ss_hot,
+ff_cold and ss_cold. The lna_ac, lna_noise, lna_stability and bias_startup rows are single
+`signoff sim` runs at every corner after the replica cascode, the 5x replica mirror and the 7 ohm
+Rout went in. The calibration rows were rerun at tt and ss_cold only, so their worst is taken
+over those two corners. The other rows come from the whole `signoff run` of 2026-12-24.
 
 | Parameter | Typical | Worst | Limit | Run |
 |---|---|---|---|---|
-| voltage gain into 500 fF at 2.44 GHz after calibration | 17.6 dB | 15.9 dB (ss_cold) | ≥ 15 dB | calibration |
-| small-signal gain, worst tuned code | 17.8 dB | 15.6 dB (ss_cold) | ≥ 15 dB | lna_ac |
-| noise figure at 2.44 GHz | 1.52 dB | 1.79 dB (ss_hot) | ≤ 4.0 dB | lna_noise |
-| hand values beside it: Rs,opt and Fmin of M1 | 176 ohm, 0.44 dB | | | lna_noise |
-| S11, 2.40 to 2.48 GHz | -12.0 dB | -10.0 dB (ss_cold) | ≤ -7 dB | lna_ac |
-| least μ, 0.5 to 10 GHz, every code | 1.088 | 1.073 (ff_cold) | ≥ 1.05 | lna_stability |
-| gain peak of the calibrated code from 2.44 GHz | 48.9 MHz | 48.9 MHz (tt) | ≤ 60 MHz | calibration |
-| clocks from reset release to done | 23 | 27 (ff_cold) | ≤ 40 | calibration |
-| supply power after calibration | 3.02 mW | | ≤ 6 mW at tt | calibration |
-| bias start-up after VDD reaches 90% | 0.44 µs | 0.67 µs (ss_cold) | ≤ 2 µs | bias_startup |
+| voltage gain into 500 fF at 2.44 GHz after calibration | 18.3 dB | 17.0 dB (ss_cold) | ≥ 15 dB | calibration |
+| small-signal gain, worst tuned code | 18.4 dB | 16.8 dB (ss_cold) | ≥ 15 dB | lna_ac |
+| noise figure at 2.44 GHz | 1.43 dB | 1.66 dB (ss_hot) | ≤ 4.0 dB | lna_noise |
+| hand values beside it: Rs,opt and Fmin of M1 | 172 ohm, 0.37 dB | | | lna_noise |
+| S11, 2.40 to 2.48 GHz | -13.9 dB | -12.1 dB (ss_cold) | ≤ -7 dB | lna_ac |
+| least μ, 0.5 to 10 GHz, every code | 1.106 | 1.090 (ff_cold) | ≥ 1.05 | lna_stability |
+| gain peak of the calibrated code from 2.44 GHz | 50.2 MHz | 50.2 MHz (tt) | ≤ 60 MHz | calibration |
+| clocks from reset release to done | 23 | 23 (tt, ss_cold) | ≤ 40 | calibration |
+| supply power after calibration | 3.98 mW | | ≤ 6 mW at tt | calibration |
+| bias start-up after VDD reaches 90% | 0.48 µs | 0.71 µs (ss_cold) | ≤ 2 µs | bias_startup |
 | latch offset σ (30 samples) | 1.82 mV | | ≤ 3 mV | comparator_offset |
-| tuning range, code 0 to 15 | 2.615 to 2.276 GHz | | covers 2.44 GHz | lna_ac@tt |
+| tuning range, code 0 to 15 | 2.613 to 2.275 GHz | | covers 2.44 GHz | lna_ac@tt |
 
 The hand values use the equations of the "MOSFET LNA Design" lecture (A. M. Niknejad), section
 "Minimum Noise for MOS Amp", with Rg = Rpoly + 1/(5gm) and γ/α = 2, and gm and Cgs read from a copy
