@@ -3,13 +3,16 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had no part in it and got only
 the requirements and the plan. They worked concrete cases through it by hand and reported only
-faults they could show. A second review of the plan added three cases (S1 to S3). The table
-keeps each finding with its failing case, its severity, the fix, and the test or run that covers
-it. "Pending" marks a run that does not exist yet; every pending item is also a row of
+faults they could show. A second review of the plan added three cases (S1 to S3), and a review
+of the whole circuit at typical on the schematic added four (V1 to V4). The table keeps each
+finding with its failing case, its severity, the fix, and the test or run that covers it.
+"Pending" marks a run that does not exist yet; every pending item is also a row of
 ``signoff/pending``.
 
 Runs are named by bench and corner as ``signoff`` names them, for example
-``calibration@tt``. Every figure here comes from the schematic (no block is drawn yet).
+``calibration@tt``. The core (lna_core with its bank) is drawn, and every bench of
+``signoff/enktune_lna.toml`` simulates its extraction; the other blocks are schematics. Each
+figure says which.
 
 .. list-table::
    :header-rows: 1
@@ -34,7 +37,7 @@ Runs are named by bench and corner as ``signoff`` names them, for example
    * - R2
      - μ falls below 1.05 above about 4 GHz with a lossless 2 pF output.
      - fatal
-     - Rout, 5 ohm of rppd between the tank and RFOUT.
+     - Rout, 5 ohm of rppd between the tank and RFOUT (7 ohm since V3).
      - Row ``stability`` (lna_stability, all 16 codes, 0.5 to 10 GHz, every corner).
    * - R3
      - Strobe, hold-cap reset and code change on one edge: the old cap is pulled down before the
@@ -49,8 +52,10 @@ Runs are named by bench and corner as ``signoff`` names them, for example
      - serious
      - Held swing of at least 250 mV, latch σ 2 mV, offset applied with each cap's sign in the
        model, numerical error counted; chopped comparison in reserve.
-     - Pending: model rows and the forced ±4σ model run (the model is not built yet). The RTL
-       testbench runs ±5 mV offsets on a behavioural resonance.
+     - Row ``search_offset_4sigma``: the search RTL on each corner's own detector runs at +8 and
+       -8 mV, 51 to 56 MHz at the four corners (``search_offset``, detector and latch on the
+       schematic). Pending: the model rows and the forced ±4σ model run (the model is not built
+       yet).
    * - R5
      - The follower's pull-down drains the hold cap between RF crests, so the held value depends
        on the RF phase at isolation.
@@ -77,7 +82,8 @@ Runs are named by bench and corner as ``signoff`` names them, for example
      - minor
      - Follower gate biased from a replica follower.
      - Rows ``latch_decisions`` and ``detector_phase`` at ss_cold and ff_cold, where the
-       zero-signal held level is 0.640 and 0.678 V; the crossing runs are pending.
+       zero-signal held level is 0.640 and 0.678 V; the crossing runs (``make crossings``,
+       doc/crossings.md).
    * - R9
      - An off bank switch sees 1.55 V drain to source at ff_cold.
      - minor
@@ -92,10 +98,11 @@ Runs are named by bench and corner as ``signoff`` names them, for example
      - A cap tracks only 5 ns (2.5 RC) per step, so the held swing is below the 250 mV that the
        4σ budget assumes, and the search error at 4σ can pass 60 MHz.
      - serious
-     - Not fixed yet. The chopped comparison is not the baseline; the detector's settled fraction
-       is printed by ``detector_phase``.
-     - Still open, listed in ``signoff/pending`` until the model runs the ±4σ case with the real
-       tracking window.
+     - The held swing stays at 120 to 155 mV for a 0.3 V tank (``detector_phase``). The budget
+       now closes without 250 mV, because the search compares codes 4 and 3 apart near the peak
+       (V1) and each corner's own held step and spread are fed to the search RTL.
+     - Row ``search_offset_4sigma`` (every corner) with rows ``held_step`` and ``held_spread``
+       (``detector_visits``, every corner).
    * - S2
      - Two 1-bit hold controls cannot encode the five switch states of the sequence.
      - serious
@@ -110,3 +117,39 @@ Runs are named by bench and corner as ``signoff`` names them, for example
        bench ramps the supply in 1 µs and releases reset exactly at that minimum.
      - Row ``bias_at_release`` (vbias at release within 4 mV, 5% of M1's current, of its final
        value) and row ``startup``.
+   * - V1
+     - The search decided near the peak at noise level. A held value carried part of the previous
+       code's amplitude (16.7 mV spread at one tank amplitude, ``detector_visits@tt`` before the
+       fix), and no two neighbouring codes differ by more than a 4σ latch offset of 8 mV, so the
+       fine walk stopped up to 3.7 codes off in the RTL testbench.
+     - serious
+     - A 40 µA bleed pulls the follower's source down while both caps are isolated and neither
+       is reset, so every visit starts from one state. The fine walk is replaced by a sweep of
+       pairs 4 and 3 codes apart whose midpoints step by half a code; the final code lies
+       between the last midpoint judged below the peak and the first judged above. The phase
+       plan is unchanged. Notes: calibration-held-value-spread.md, search-offset-budget.md.
+     - Rows ``held_spread`` (at most 4 mV) and ``held_step`` (at least 1.5 mV), the visit bench
+       at every corner; row ``search_offset_4sigma`` (at most 60 MHz at ±8 mV, every corner);
+       row ``calibration_mismatch`` (whole circuit, 4 mismatch samples at tt).
+   * - V2
+     - Worst gain 15.61 dB at ss_cold on the schematic, 0.6 dB above the limit before drawn
+       parasitics.
+     - serious
+     - A replica cascode in bias_gen keeps M1 at its current ratio at 1.08 V, and the replica
+       mirror gives 25% more current for the loss at cold and with wcs resistors
+       (note ss-cold-gain.md). Noise figure and S11 improve with it.
+     - Row ``gain`` (lna_ac, every corner): 16.80 dB at ss_cold on the schematic, and the figure
+       on the extracted core in the README.
+   * - V3
+     - μ 1.073 at ff_cold against 1.05.
+     - minor
+     - Rout 7 ohm instead of 5 ohm, about 0.3 dB of gain.
+     - Row ``stability`` (lna_stability, every code and corner): 1.090 at ff_cold on the
+       schematic, and the figure on the extracted core in the README.
+   * - V4
+     - Mismatch was only in the latch offset row at tt.
+     - minor
+     - The latch offset σ at every corner, and a short fixed-seed mismatch run of the whole
+       circuit at tt.
+     - Row ``comparator_offset_corners`` (30 samples at each corner, at most 2 mV, the σ the
+       ±8 mV case assumes) and row ``calibration_mismatch`` (4 samples at tt).
