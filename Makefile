@@ -5,7 +5,7 @@ NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 PYTHON ?= python3
 CONFIG := signoff/enktune_lna.toml
 
-.PHONY: all build netlists rtl test main review clean
+.PHONY: all build netlists rtl test main review crossings clean
 
 all: main
 
@@ -40,3 +40,27 @@ clean:
 # the design review's recorded runs that hold no row
 review: build
 	signoff sim $(CONFIG) ordinary_decoupling --corner tt
+
+# CROSSINGS
+# Each block's shortest bench at the crossings of the supply, temperature and process ranges,
+# outside CI. ss_cold is already one of the signoff corners and is repeated here.
+CROSSING_CONFIG := benches/crossings.toml
+CROSSING_CORNERS := ss_cold ss_cold_high ff_hot_low ss_hot_fast_passives ff_cold_slow_passives
+CROSSING_BENCHES := lna_ac lna_stability bias_startup detector_latch detector_phase comparator_offset
+CROSSING_SAMPLES := 6
+
+crossings: build
+	@mkdir -p build/crossings
+	@rm -f build/crossings/figures.txt
+	@status=0; \
+	for corner in $(CROSSING_CORNERS); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    samples=0; [ $$bench = comparator_offset ] && samples=$(CROSSING_SAMPLES); \
+	    log=build/crossings/$$bench.$$corner.log; \
+	    signoff sim $(CROSSING_CONFIG) $$bench --corner $$corner --samples $$samples -j 1 \
+	      --out build/crossings/$$bench.$$corner > $$log 2>&1 || status=1; \
+	    grep -E "^$$bench $$corner( mismatch)?:|^row " $$log >> build/crossings/figures.txt \
+	      || { echo "$$bench $$corner: no figures, see $$log" >> build/crossings/figures.txt; status=1; }; \
+	  done; \
+	done; \
+	cat build/crossings/figures.txt; exit $$status

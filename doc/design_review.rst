@@ -77,7 +77,8 @@ Runs are named by bench and corner as ``signoff`` names them, for example
      - minor
      - Follower gate biased from a replica follower.
      - Rows ``latch_decisions`` and ``detector_phase`` at ss_cold and ff_cold, where the
-       zero-signal held level is 0.640 and 0.678 V; the crossing runs are pending.
+       zero-signal held level is 0.640 and 0.678 V. The crossing runs (``make crossings``)
+       give 0.641 to 0.760 V with no wrong decision.
    * - R9
      - An off bank switch sees 1.55 V drain to source at ff_cold.
      - minor
