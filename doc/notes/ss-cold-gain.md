@@ -36,8 +36,8 @@ effects added up there.
 - Supply headroom of the replica. Vcas is VDD, so at 1.08 V the cascode leaves M1's drain at
   0.40 V, while the diode-connected MR sat at vbias (0.66 V). A 0.13 µm device has a large output
   conductance (0.9 mS at 1.2 mA), so M1 carried 20 times MR's current instead of 24. This cost
-  0.7 dB of gain at ss_cold (lna_ac with the replica cascode alone, 16.29 dB) and 0.5 dB at
-  ss_hot.
+  0.7 dB of gain at ss_cold (lna_ac with the replica cascode alone gave 16.29 dB) and 0.5 dB at
+  ss_hot (17.38 dB from a scratch copy of the same deck).
 - Temperature. The beta multiplier holds gm·RS of MN1 at 0.88 to 0.90 at every corner, as it
   should, so its current falls to 15.4 µA at ss_cold. At -40 C the gm/ID of the 1 µm unit device
   rises faster than that of M1, and M1 ends up 13% short of its share of gm at both cold corners.
