@@ -72,8 +72,8 @@ kit_rules: build/layout/lna_core.gds
 # outside CI. ss_cold is already one of the signoff corners and is repeated here.
 CROSSING_CONFIG := benches/crossings.toml
 CROSSING_CORNERS := ss_cold ss_cold_high ff_hot_low ss_hot_fast_passives ff_cold_slow_passives
-CROSSING_BENCHES := lna_ac lna_stability bias_startup detector_latch detector_phase comparator_offset
-CROSSING_SAMPLES := 6
+CROSSING_BENCHES := lna_ac lna_stability bias_startup detector_latch detector_phase detector_visits search_offset comparator_offset
+CROSSING_SAMPLES := 30
 
 crossings: build
 	@mkdir -p build/crossings

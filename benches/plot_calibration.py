@@ -46,7 +46,7 @@ def main(argv):
     if len(argv) == 4:
         axes[0].set_title(argv[3], fontsize=9)
     for axis in axes:
-        axis.set_xlim(90, 400)
+        axis.set_xlim(90, 480)
         axis.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(argv[2], dpi=90)

@@ -19,59 +19,69 @@ its gain and noise figure without factory trim.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet). Transistor rows run at the four
-corners tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ff_cold (1.32 V, -40 C) and ss_cold (1.08 V, -40 C).
-The rows of lna_ac, lna_noise, lna_stability and bias_startup come from single `signoff sim
-signoff/enktune_lna.toml` runs at each corner after the replica cascode, the 5x replica mirror and
-the 7 ohm Rout went in (see the engineering note on the gain at ss_cold). The calibration rows were
-rerun at tt and ss_cold only, and their ss_hot and ff_cold figures are still those of the whole
-`signoff run signoff/enktune_lna.toml` of 2026-12-24, made before that change. The other rows are
-from that whole run as well (`.ci/run` repeats it).
+The core (lna_core with its bank) is drawn and every bench simulates its extraction, with the
+fingers of each transistor merged back into one multi-finger device (see the engineering note on
+the extracted core's fingers). The bias generator, detector, latch and decoupling block are
+schematics. Transistor rows run at the four corners tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C),
+ff_cold (1.32 V, -40 C) and ss_cold (1.08 V, -40 C). Every figure below comes from the whole
+`signoff run signoff/enktune_lna.toml` of 2026-12-24 (bench and corners named in each row;
+`.ci/run` repeats it).
 
 | Row | Limit | Worst (corner) | Range over corners | Run |
 |---|---|---|---|---|
-| gain at 2.44 GHz, worst code whose peak is within 60 MHz | ≥ 15 dB | 16.80 dB (ss_cold) | 16.80 to 18.83 dB | lna_ac, 4 corners |
-| noise figure at 2.44 GHz, source at 290 K | ≤ 4.0 dB | 1.66 dB (ss_hot) | 1.21 to 1.66 dB | lna_noise, 4 corners |
-| noise figure, typical (stretch) | ≤ 3.0 dB | 1.43 dB (tt) | | lna_noise@tt |
-| S11, 2.40 to 2.48 GHz | ≤ -7 dB | -12.07 dB (ss_cold) | -13.91 to -12.07 dB | lna_ac, 4 corners |
-| μ, 0.5 to 10 GHz, all 16 codes | ≥ 1.05 | 1.090 (ff_cold) | 1.090 to 1.130 | lna_stability, 4 corners |
-| tuning range past 2.44 GHz | ≥ 0 MHz | 79 MHz (ff_cold) | 79 to 165 MHz | lna_ac, 4 corners |
-| calibrated peak from 2.44 GHz, start code 0 | ≤ 60 MHz | 50.2 MHz (tt) | 26.8 MHz (ss_cold), 50.2 MHz (tt) | calibration@tt, @ss_cold |
-| clocks from reset release to done | ≤ 40 | 27 (ff_cold, before the change) | 23 at tt and ss_cold | calibration, 4 corners |
-| gain of the -25 dBm tone after calibration | ≥ 15 dB | 17.01 dB (ss_cold) | 17.01 dB (ss_cold), 18.29 dB (tt) | calibration@tt, @ss_cold |
-| power after calibration | ≤ 6 mW | 3.98 mW (tt) | | calibration@tt |
+| gain at 2.44 GHz, worst code whose peak is within 60 MHz | ≥ 15 dB | 17.16 dB (ss_cold) | 17.16 to 19.08 dB | lna_ac, 4 corners |
+| noise figure at 2.44 GHz, source at 290 K | ≤ 4.0 dB | 1.67 dB (ss_hot) | 1.23 to 1.67 dB | lna_noise, 4 corners |
+| noise figure, typical (stretch) | ≤ 3.0 dB | 1.45 dB (tt) | | lna_noise@tt |
+| S11, 2.40 to 2.48 GHz | ≤ -7 dB | -10.81 dB (ff_cold) | -12.12 to -10.81 dB | lna_ac, 4 corners |
+| μ, 0.5 to 10 GHz, all 16 codes | ≥ 1.05 | 1.072 (ff_cold) | 1.072 to 1.114 | lna_stability, 4 corners |
+| tuning range past 2.44 GHz | ≥ 0 MHz | 63.5 MHz (ss_hot) | 63.5 to 130.5 MHz | lna_ac, 4 corners |
+| calibrated peak from 2.44 GHz, start code 0 | ≤ 60 MHz | 16.7 MHz (ff_cold) | 11.1 to 16.7 MHz | calibration, 4 corners |
+| clocks from reset release to done | ≤ 40 | 33 (ff_cold) | 31 to 33 | calibration, 4 corners |
+| gain of the -25 dBm tone after calibration | ≥ 15 dB | 17.80 dB (ss_cold) | 17.80 to 19.62 dB | calibration, 4 corners |
+| power after calibration | ≤ 6 mW | 3.99 mW (tt) | | calibration@tt |
 | bias start-up, fast and 100 µs ramps | ≤ 2 µs | 0.71 µs (ss_cold) | 0 to 0.71 µs | bias_startup, 4 corners |
 | latch offset σ, 30 samples | ≤ 3 mV | 1.82 mV (tt) | | comparator_offset@tt |
 | logic testbench failures | 0 | 0 | | logic_bench |
 | unknown outputs after reset | 0 | 0 | | logic_reset |
-| logic flow: routing violations, setup and hold slack | 0, ≥ 0, ≥ 0 | 0, 1.716 ns, 0.114 ns | | logic_flow |
+| logic flow: routing violations, setup and hold slack | 0, ≥ 0, ≥ 0 | 0, 1.676 ns, 0.114 ns | | logic_flow |
 | model rows (agreement, calibration from 16 start codes, IIP3) | | not built yet | | pending |
 
-The project's own rows from the design review: M1's gate drift over the search is at most
-0.92 mV (ss_cold, budget 1 mV), the largest bank-switch Vds is 0.85 V (ff_cold, limit 1.5 V),
-and vbias is within 2.0 mV of its final value at reset release (limit 4 mV). The detector and
-latch decide a held difference of about 4.4 mV right in both orders at every corner
-(detector_latch). The whole-circuit transient takes 5.5 to 7.5 minutes a corner on one thread
-(calibration, 2026-12-24, on a 2-core machine shared with other runs).
+The project's own rows, from the design review and from the same run:
+
+| Row | Limit | Worst (corner) | Run |
+|---|---|---|---|
+| search error at a latch offset of ±8 mV, 16 start codes, peak anywhere in the bank | ≤ 60 MHz | 56.4 MHz (ff_cold) | search_offset, 4 corners |
+| held-value spread over nine visits at one tank amplitude | ≤ 4 mV | 3.64 mV (ss_hot) | detector_visits, 4 corners |
+| held difference for a 1% tank step at the top | ≥ 1.5 mV | 1.57 mV (tt) | detector_visits, 4 corners |
+| latch offset σ, 30 samples, every corner | ≤ 2 mV | 1.99 mV (ss_hot) | comparator_offset, 4 corners |
+| calibrated peak with mismatch, 4 samples | ≤ 60 MHz | 12.1 MHz | calibration@tt |
+| M1's gate drift over the search | ≤ 1 mV | 0.94 mV (ss_cold) | calibration, 4 corners |
+| largest bank-switch Vds | ≤ 1.5 V | 0.83 V (ff_cold) | calibration, 4 corners |
+| vbias at reset release from its final value | ≤ 4 mV | 3.03 mV (ss_hot) | calibration, 4 corners |
+
+The detector and latch decide a held difference of about 4.4 mV right in both orders at every
+corner (detector_latch). The whole-circuit transient on the extracted core takes 6.6 to 7.3
+minutes a corner on one thread (calibration, transient_s, on an 8-core machine shared with
+other runs). signoff/lna_core.toml judges the drawn core itself: DRC and LVS clean, and the core
+alone at 2.44 GHz (core_gain).
 
 ![calibration at tt](doc/calibration_tt.png)
 
-The plot (generated by `benches/plot_calibration.py` from `calibration@tt`) shows the search from
-start code 0: steps of four to code 12, back to 8, then single steps. Code 9 is kept, 49 MHz from
-2.44 GHz. During each 5 ns strobe both held levels dip by about 190 mV in common mode and come
-back, and the older cap keeps its value to within 1 to 2 mV. The plot comes from the calibration@tt
-run before the replica and Rout change. The run after it keeps code 9 as well, 50.2 MHz from
-2.44 GHz.
+The plot (generated by `benches/plot_calibration.py` from `calibration@tt` of the same run)
+shows the search from start code 0. The coarse walk steps by four to code 8, finds it lower than
+code 4, and the sweep then measures codes 0, 4, 1, 5, 2, 6, 3, 7 and 4, each against the one
+before. Code 5 is kept, 11.7 MHz from 2.44 GHz.
 
 ## Using it
 
 Two commands:
 
-- `make` runs the main job: the whole circuit at the typical corner (netlists, RTL, then the
-  calibration bench through `signoff sim`).
-- `.ci/run` builds everything from source, runs the project's tests (`make test`) and
-  `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` and the wall
-  time of each configuration.
+- `make` runs the main job: the whole circuit at the typical corner (netlists, RTL, the core's
+  layout and its extraction, then the calibration bench through `signoff sim`).
+- `.ci/run` installs what is missing, builds everything from source, runs the project's tests
+  (`make test`) and its own measurement of the kit's rules LU.b and the wide-metal spacing on the
+  drawn core (`make kit_rules`), then `signoff run` on every configuration in `signoff/`, and
+  prints `signoff/pending` and the wall time of each configuration.
 
 Outside CI, `make crossings` runs each block's shortest bench at the crossing corners of
 benches/crossings.toml (slow and cold at high supply, fast and hot at low supply, passives against
@@ -81,7 +91,7 @@ The project needs `signoff`, the sign-off command of this design flow. Only a la
 `SIGNOFF PASS` from it is signed off; `SIGNOFF OPEN` means that every failing item is listed in
 `signoff/pending`. It also needs ngspice 45 with the kit's OSDI models, xschem, Magic, KLayout, Icarus Verilog,
 Yosys, OpenROAD-flow-scripts with the ihp-sg13g2 platform, the IHP SG13G2 kit under `PDK_ROOT`,
-and Python 3 with NumPy, pytest and the klayout module.
+Netgen, and Python 3 with NumPy, pytest and the klayout module (matplotlib for the plots).
 
 RST_N must stay low until at least 2 µs after VDD reaches 90% of its final value, so that the
 bias has settled before the search starts.
@@ -92,7 +102,7 @@ bias has settled before the search starts.
 |---|---|
 | circuits/ | xschem leaf blocks and the hand-written SPICE above them (enktune_lna.spice, tank_inductor.spice, package.spice, tune_fsm_cosim.spice) |
 | rtl/ | tune_fsm.sv, the search |
-| layout/ | lna_core.tcl, the core's layout script, and the GDS post-step and picture scripts |
+| layout/ | lna_core.tcl, the core's layout script; the GDS post-step, the finger merge of the extraction, the kit-rule measurement and the picture script |
 | benches/ | ngspice decks, the calibration and review command benches, the logic benches and their measurement code |
 | flow/ | the stock OpenROAD flow settings for tune_fsm |
 | signoff/ | enktune_lna.toml, the locked enktune_lna.limits.toml, lna_core.toml (the drawn core) and pending |

@@ -2,8 +2,8 @@
 
 enktune-lna amplifies a 2.44 GHz signal from a 50 ohm source into a mixer input of about 500 fF.
 At start-up it tunes its output tank to the incoming tone by itself. Every figure below names
-the run that made it. The performance table comes from the schematic, run before the core was
-drawn; the drawn core's figures are under Layout.
+the run that made it. The core is drawn, and the performance table comes from its extraction
+with the bias generator, detector, latch and decoupling block as schematics.
 
 ## Pins
 
@@ -36,32 +36,38 @@ high the code follows FORCE_CODE, no search runs and done rises at once.
 
 The bias generator starts within about 0.7 µs of the supply (bias_startup). While RST_N is low
 the detector is biased, both hold caps sit at their reset level and the code is the start code.
-After release the search takes two clocks a step. It first steps the code by four, then by one,
-and at most 29 clocks pass from release to done in the RTL testbench (logic_bench). It then drops
-det_en, stops the latch clock and gates its own clock.
+After release the search takes two clocks a step. It first walks the code in strides of four
+from the start code, then sweeps nine codes around the best of that walk, 4 and 3 codes apart
+in turn, and takes the final code from the side of each pair's midpoint on which the peak was
+found. At most 39 clocks pass from release to done in the RTL testbench (logic_bench), and 31 to
+33 in the whole circuit from start code 0 (calibration). It then drops det_en, stops the latch
+clock and gates its own clock.
+
+The search holds its 60 MHz with a latch offset of 4σ (8 mV): run `search_offset` drives the
+search RTL with the held step and the visit-to-visit spread of the detector at its own corner,
+from all 16 start codes and with the tank peak anywhere in the bank. Its worst error is 51 to
+56 MHz over the four corners (detector and latch schematic).
 
 ## Performance
 
-Figures from the schematic; "typical" is tt (1.2 V, 27 C), "worst" the worst of tt, ss_hot,
-ff_cold and ss_cold. The lna_ac, lna_noise, lna_stability and bias_startup rows are single
-`signoff sim` runs at every corner after the replica cascode, the 5x replica mirror and the 7 ohm
-Rout went in. The calibration rows were rerun at tt and ss_cold only, so their worst is taken
-over those two corners. The other rows come from the whole `signoff run` of 2026-12-24.
+Whole `signoff run signoff/enktune_lna.toml` of 2026-12-24, extracted core; "typical" is tt
+(1.2 V, 27 C), "worst" the worst of tt, ss_hot, ff_cold and ss_cold.
 
 | Parameter | Typical | Worst | Limit | Run |
 |---|---|---|---|---|
-| voltage gain into 500 fF at 2.44 GHz after calibration | 18.3 dB | 17.0 dB (ss_cold) | ≥ 15 dB | calibration |
-| small-signal gain, worst tuned code | 18.4 dB | 16.8 dB (ss_cold) | ≥ 15 dB | lna_ac |
-| noise figure at 2.44 GHz | 1.43 dB | 1.66 dB (ss_hot) | ≤ 4.0 dB | lna_noise |
+| voltage gain into 500 fF at 2.44 GHz after calibration | 19.3 dB | 17.8 dB (ss_cold) | ≥ 15 dB | calibration |
+| small-signal gain, worst tuned code | 18.8 dB | 17.2 dB (ss_cold) | ≥ 15 dB | lna_ac |
+| noise figure at 2.44 GHz | 1.45 dB | 1.67 dB (ss_hot) | ≤ 4.0 dB | lna_noise |
 | hand values beside it: Rs,opt and Fmin of M1 | 172 ohm, 0.37 dB | | | lna_noise |
-| S11, 2.40 to 2.48 GHz | -13.9 dB | -12.1 dB (ss_cold) | ≤ -7 dB | lna_ac |
-| least μ, 0.5 to 10 GHz, every code | 1.106 | 1.090 (ff_cold) | ≥ 1.05 | lna_stability |
-| gain peak of the calibrated code from 2.44 GHz | 50.2 MHz | 50.2 MHz (tt) | ≤ 60 MHz | calibration |
-| clocks from reset release to done | 23 | 23 (tt, ss_cold) | ≤ 40 | calibration |
-| supply power after calibration | 3.98 mW | | ≤ 6 mW at tt | calibration |
+| S11, 2.40 to 2.48 GHz | -11.4 dB | -10.8 dB (ff_cold) | ≤ -7 dB | lna_ac |
+| least μ, 0.5 to 10 GHz, every code | 1.090 | 1.072 (ff_cold) | ≥ 1.05 | lna_stability |
+| tuning range past 2.44 GHz | 130 MHz | 64 MHz (ss_hot) | ≥ 0 MHz | lna_ac |
+| gain peak of the calibrated code from 2.44 GHz | 11.7 MHz | 16.7 MHz (ff_cold) | ≤ 60 MHz | calibration |
+| the same with mismatch, 4 samples | 11.1 to 12.1 MHz | | ≤ 60 MHz | calibration@tt |
+| clocks from reset release to done | 31 | 33 (ff_cold) | ≤ 40 | calibration |
+| supply power after calibration | 3.99 mW | | ≤ 6 mW at tt | calibration |
 | bias start-up after VDD reaches 90% | 0.48 µs | 0.71 µs (ss_cold) | ≤ 2 µs | bias_startup |
-| latch offset σ (30 samples) | 1.82 mV | | ≤ 3 mV | comparator_offset |
-| tuning range, code 0 to 15 | 2.613 to 2.275 GHz | | covers 2.44 GHz | lna_ac@tt |
+| latch offset σ (30 samples) | 1.82 mV | 1.99 mV (ss_hot) | ≤ 3 mV | comparator_offset |
 
 The hand values use the equations of the "MOSFET LNA Design" lecture (A. M. Niknejad), section
 "Minimum Noise for MOS Amp", with Rg = Rpoly + 1/(5gm) and γ/α = 2, and gm and Cgs read from a copy
@@ -84,24 +90,29 @@ of RH0 to RH3 (190 um) and RD1, RD2 (100 um) is drawn as rppd pieces in series. 
 has its own guard ring. doc/lna_core_layout.png is drawn from the GDS by layout/plot_layout.py
 (`make layout-plot`).
 
-Figures of the extracted layout, from `signoff run signoff/lna_core.toml`:
+Figures of the extracted layout, from `signoff run signoff/lna_core.toml` of 2026-12-24:
 
 | Item | Value |
 |---|---|
 | DRC, kit KLayout deck | no violation (antenna and density rules not run) |
 | LVS | 38 devices and 12 ports match |
 | size | 189.3 um by 116.8 um, 22110 um2 |
-| wiring capacitance, Magic, all nets | 744 fF |
-| of which on rfin, rfsrc, cascode, tank | 48, 42, 76, 83 fF (couplings included) |
-| core_gain: core alone at 2.44 GHz, best code, replica bias | 20.4 dB at tt, 19.3 dB at ss_hot (worst) |
+| wiring capacitance, Magic, all nets | 741 fF |
+| core_gain: core alone at 2.44 GHz, best code, replica bias | 20.0 dB at tt, 18.9 dB at ss_hot (worst) |
 
-lna_ac at tt on the extracted core against the schematic without its wire-load estimates, from
-`signoff sim signoff/enktune_lna.toml lna_ac --corner tt` (with `--schematic` for the schematic):
+The project's own measurement of two kit rules on the same GDS (`make kit_rules`,
+layout/kit_rules.py) finds no LU.b violation (the farthest N+ point lies 1.44 um from a
+substrate tie) and no wide-metal spacing violation (the tightest covered space is 0.06 um above
+its rule).
 
-| Figure | Schematic | Extracted layout | Limit |
-|---|---|---|---|
-| gain, worst tuned code | 17.80 dB | 17.19 dB | ≥ 15 dB |
-| S11, 2.40 to 2.48 GHz | -11.82 dB | -10.24 dB | ≤ -7 dB |
-| tuning range margin | 145.0 MHz | 91.6 MHz | ≥ 0 MHz |
+Magic extracts each finger as a transistor of its own; the benches of signoff/enktune_lna.toml
+simulate the extraction with the fingers merged back into multi-finger devices, every parasitic
+capacitor kept (engineering note on the extracted core's fingers). lna_ac at tt, from `signoff
+sim signoff/enktune_lna.toml lna_ac --corner tt`, with `--schematic` for the schematic and with
+the fingers one by one from a copy of the configuration without the merged netlist:
 
-The other corners and benches have not been run on the extracted core yet.
+| Figure | Schematic | Extracted, fingers merged | Extracted, fingers one by one | Limit |
+|---|---|---|---|---|
+| gain, worst tuned code | 18.45 dB | 18.83 dB | 17.93 dB | ≥ 15 dB |
+| S11, 2.40 to 2.48 GHz | -13.50 dB | -11.39 dB | -11.55 dB | ≤ -7 dB |
+| tuning range margin | 146.3 MHz | 130.5 MHz | 90.9 MHz | ≥ 0 MHz |
