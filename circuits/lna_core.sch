@@ -75,10 +75,10 @@ C {lab_pin.sym} 620 290 0 1 {name=l50 lab=vss}
 C {lab_pin.sym} 620 260 0 1 {name=l51 lab=vss}
 T {minimum inverter for the pMOS gate; it switches once} 660 210 0 0 0.2 0.2 {}
 T {OUTPUT} 800 -560 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 800 -450 0 0 {name=ROUT w=19e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 -450 0 0 {name=ROUT w=15e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -480 0 0 {name=l21 lab=tank}
 C {lab_pin.sym} 800 -420 0 0 {name=l22 lab=rfout}
-T {7 ohm of broadband loss so that mu holds to 10 GHz; 5 ohm left mu at 1.07 near 4.6 GHz at ff_cold} 820 -450 0 0 0.2 0.2 {}
+T {8.7 ohm of broadband loss so that mu holds to 10 GHz on the extracted core; 5 ohm left mu at 1.07 near 4.6 GHz at ff_cold on the schematic, 7 ohm at 1.072 on the extracted core} 820 -450 0 0 0.2 0.2 {}
 T {CAPACITOR BANK} 800 -240 0 0 0.3 0.3 {}
 C {circuits/tune_bank.sym} 900 -100 0 0 {name=XBANK}
 C {lab_pin.sym} 900 -200 0 0 {name=l23 lab=tank}

@@ -37,7 +37,7 @@ figure says which.
    * - R2
      - μ falls below 1.05 above about 4 GHz with a lossless 2 pF output.
      - fatal
-     - Rout, 5 ohm of rppd between the tank and RFOUT (7 ohm since V3).
+     - Rout, 5 ohm of rppd between the tank and RFOUT (8.7 ohm since V3).
      - Row ``stability`` (lna_stability, all 16 codes, 0.5 to 10 GHz, every corner).
    * - R3
      - Strobe, hold-cap reset and code change on one edge: the old cap is pulled down before the
@@ -143,8 +143,9 @@ figure says which.
    * - V3
      - μ 1.073 at ff_cold against 1.05.
      - minor
-     - Rout 7 ohm instead of 5 ohm, about 0.3 dB of gain.
-     - Row ``stability`` (lna_stability, every code and corner): 1.090 at ff_cold on the
+     - Rout 7 ohm instead of 5 ohm (1.090 at ff_cold on the schematic), then 8.7 ohm once the
+       extracted core gave 1.072 there (note mu-extracted-core.md), about 0.55 dB of gain in all.
+     - Row ``stability`` (lna_stability, every code and corner): 1.110 at ff_cold on the
        schematic, and the figure on the extracted core in the README.
    * - V4
      - Mismatch was only in the latch offset row at tt.

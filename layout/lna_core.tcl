@@ -8,7 +8,7 @@ set ccas_side 36.0
 set rb_length 19.0
 set rbs_length 9.5
 set rcas_length 10.0
-set rout_width 19.0
+set rout_width 15.0
 set rout_length 0.5
 set res_width 0.5
 set mrb_nf 4
@@ -276,11 +276,12 @@ vwire metal4 47.5 [expr {-12 - $minvp_width / 2.0 - 0.99}] -32
 stack 47.5 -32 3 4
 
 # OUTPUT
-lassign [resistor 62 30 $rout_length $rout_width] rout_top rout_bottom
+set rout_x [expr {$tank_x - $rout_width / 2.0 + 1.5}]
+lassign [resistor $rout_x 30 $rout_length $rout_width] rout_top rout_bottom
 vwire metal4 $tank_x [lindex $m2 2] 58 1.0
 stack $tank_x [lindex $m2 2] 3 4
 stack $tank_x $rout_top 2 4
-set rfout_x [expr {62 - $rout_width / 2.0 + 3.0}]
+set rfout_x [expr {$rout_x - $rout_width / 2.0 + 3.0}]
 stack $rfout_x $rout_bottom 2 3
 pin rfout metal3 $rfout_x $rout_bottom
 pin tank metal4 $tank_x 40

@@ -9,7 +9,7 @@ its gain and noise figure without factory trim.
 
 ```
           board and package (bench side)                 enktune_lna
- 50 ohm -- 10 pF -- Lg 9.5 nH (Q 40) --+-- RFIN -- M1/M2 cascode -- tank -- Rout 7 ohm -- RFOUT -- mixer, 500 fF
+ 50 ohm -- 10 pF -- Lg 9.5 nH (Q 40) --+-- RFIN -- M1/M2 cascode -- tank -- Rout 8.7 ohm -- RFOUT -- mixer, 500 fF
                       pad + ESD 100 fF |    | RFSRC               |   Ltank 2 nH (Q 10) to VDDT
                                        |    Ls 1.0 nH (Q 15)      |   tune_bank, 4 bits
                                             vbias <-- bias_gen    +-- peak_detector -- hold A/B -- strongarm -- CMP

@@ -11,7 +11,7 @@ with the bias generator, detector, latch and decoupling block as schematics.
 |---|---|---|
 | RFIN | input | gate of M1, through the board DC block and Lg |
 | RFSRC | inout | source of M1, to ground through the Ls bondwire |
-| RFOUT | output | tank output through 7 ohm, to the mixer |
+| RFOUT | output | tank output through 8.7 ohm, to the mixer |
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | RST_N | input | active-low reset; also shorts the gate feed resistor while low |
 | CLK | input | 100 MHz search clock |
