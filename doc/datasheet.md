@@ -55,15 +55,15 @@ Whole `signoff run signoff/enktune_lna.toml` of 2026-12-24, extracted core; "typ
 
 | Parameter | Typical | Worst | Limit | Run |
 |---|---|---|---|---|
-| voltage gain into 500 fF at 2.44 GHz after calibration | 19.3 dB | 17.8 dB (ss_cold) | ≥ 15 dB | calibration |
-| small-signal gain, worst tuned code | 18.8 dB | 17.2 dB (ss_cold) | ≥ 15 dB | lna_ac |
-| noise figure at 2.44 GHz | 1.45 dB | 1.67 dB (ss_hot) | ≤ 4.0 dB | lna_noise |
+| voltage gain into 500 fF at 2.44 GHz after calibration | 18.9 dB | 17.4 dB (ss_cold) | ≥ 15 dB | calibration |
+| small-signal gain, worst tuned code | 18.6 dB | 16.9 dB (ss_cold) | ≥ 15 dB | lna_ac |
+| noise figure at 2.44 GHz | 1.46 dB | 1.68 dB (ss_hot) | ≤ 4.0 dB | lna_noise |
 | hand values beside it: Rs,opt and Fmin of M1 | 172 ohm, 0.37 dB | | | lna_noise |
-| S11, 2.40 to 2.48 GHz | -11.4 dB | -10.8 dB (ff_cold) | ≤ -7 dB | lna_ac |
-| least μ, 0.5 to 10 GHz, every code | 1.090 | 1.072 (ff_cold) | ≥ 1.05 | lna_stability |
-| tuning range past 2.44 GHz | 130 MHz | 64 MHz (ss_hot) | ≥ 0 MHz | lna_ac |
-| gain peak of the calibrated code from 2.44 GHz | 11.7 MHz | 16.7 MHz (ff_cold) | ≤ 60 MHz | calibration |
-| the same with mismatch, 4 samples | 11.1 to 12.1 MHz | | ≤ 60 MHz | calibration@tt |
+| S11, 2.40 to 2.48 GHz | -12.0 dB | -10.8 dB (ff_cold) | ≤ -7 dB | lna_ac |
+| least μ, 0.5 to 10 GHz, every code | 1.109 | 1.091 (ff_cold) | ≥ 1.05 | lna_stability |
+| tuning range past 2.44 GHz | 132 MHz | 65 MHz (ss_hot) | ≥ 0 MHz | lna_ac |
+| gain peak of the calibrated code from 2.44 GHz | 13.1 MHz | 18.2 MHz (ff_cold) | ≤ 60 MHz | calibration |
+| the same with mismatch, 4 samples | 12.5 to 13.5 MHz | | ≤ 60 MHz | calibration@tt |
 | clocks from reset release to done | 31 | 33 (ff_cold) | ≤ 40 | calibration |
 | supply power after calibration | 3.99 mW | | ≤ 6 mW at tt | calibration |
 | bias start-up after VDD reaches 90% | 0.48 µs | 0.71 µs (ss_cold) | ≤ 2 µs | bias_startup |
@@ -97,8 +97,8 @@ Figures of the extracted layout, from `signoff run signoff/lna_core.toml` of 202
 | DRC, kit KLayout deck | no violation (antenna and density rules not run) |
 | LVS | 38 devices and 12 ports match |
 | size | 189.3 um by 116.8 um, 22110 um2 |
-| wiring capacitance, Magic, all nets | 741 fF |
-| core_gain: core alone at 2.44 GHz, best code, replica bias | 20.0 dB at tt, 18.9 dB at ss_hot (worst) |
+| wiring capacitance, Magic, all nets | 739 fF |
+| core_gain: core alone at 2.44 GHz, best code, replica bias | 19.6 dB at tt, 18.4 dB at ss_hot (worst) |
 
 The project's own measurement of two kit rules on the same GDS (`make kit_rules`,
 layout/kit_rules.py) finds no LU.b violation (the farthest N+ point lies 1.44 um from a
@@ -111,8 +111,9 @@ capacitor kept (engineering note on the extracted core's fingers). lna_ac at tt,
 sim signoff/enktune_lna.toml lna_ac --corner tt`, with `--schematic` for the schematic and with
 the fingers one by one from a copy of the configuration without the merged netlist:
 
+
 | Figure | Schematic | Extracted, fingers merged | Extracted, fingers one by one | Limit |
 |---|---|---|---|---|
-| gain, worst tuned code | 18.45 dB | 18.83 dB | 17.93 dB | ≥ 15 dB |
-| S11, 2.40 to 2.48 GHz | -13.50 dB | -11.39 dB | -11.55 dB | ≤ -7 dB |
-| tuning range margin | 146.3 MHz | 130.5 MHz | 90.9 MHz | ≥ 0 MHz |
+| gain, worst tuned code | 18.18 dB | 18.56 dB | 17.67 dB | ≥ 15 dB |
+| S11, 2.40 to 2.48 GHz | -13.54 dB | -11.96 dB | -11.70 dB | ≤ -7 dB |
+| tuning range margin | 145.4 MHz | 131.6 MHz | 91.2 MHz | ≥ 0 MHz |

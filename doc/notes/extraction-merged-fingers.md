@@ -27,7 +27,7 @@ signoff/enktune_lna.toml names it as lna_core's extracted netlist, so every benc
 configuration simulates it. signoff/lna_core.toml keeps Magic's netlist as it is for its own row.
 
 The whole-circuit run at tt then takes 7.2 minutes. lna_ac on both netlists, same layout and
-schematics (`signoff sim`, all four corners):
+schematics, with Rout at 7 ohm (`signoff sim`, all four corners):
 
 | Figure | Corner | Fingers one by one | Fingers merged |
 |---|---|---|---|
