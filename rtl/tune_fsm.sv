@@ -100,8 +100,7 @@ module tune_fsm (
       4'd5:    return 2;
       4'd6:    return -1;
       4'd7:    return 3;
-      4'd8:    return 0;
-      default: return 4;
+      default: return 0;
     endcase
   endfunction
 
