@@ -62,7 +62,8 @@ The project's own rows, from the design review and from the same run:
 The detector and latch decide a held difference of about 4.4 mV right in both orders at every
 corner (detector_latch). The whole-circuit transient on the extracted core takes 5.9 to 6.4
 minutes a corner on one thread (calibration, transient_s, on an 8-core machine shared with
-other runs). signoff/lna_core.toml judges the drawn core itself: DRC and LVS clean, and the core
+other runs), and the whole `signoff run signoff/enktune_lna.toml` takes about 17 minutes on 8
+cores. signoff/lna_core.toml judges the drawn core itself: DRC and LVS clean, and the core
 alone at 2.44 GHz (core_gain).
 
 ![calibration at tt](doc/calibration_tt.png)
