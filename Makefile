@@ -75,18 +75,21 @@ CROSSING_CORNERS := ss_cold ss_cold_high ff_hot_low ss_hot_fast_passives ff_cold
 CROSSING_BENCHES := lna_ac lna_stability bias_startup detector_latch detector_phase detector_visits search_offset comparator_offset
 CROSSING_SAMPLES := 30
 
-crossings: build
-	@mkdir -p build/crossings
-	@rm -f build/crossings/figures.txt
+# One figures file a crossing, so that make -j runs the crossings side by side
+crossings: $(CROSSING_CORNERS:%=build/crossings/figures.%.txt)
+	@cat $^ > build/crossings/figures.txt
+	@cat build/crossings/figures.txt
+
+build/crossings/figures.%.txt: build
+	@mkdir -p $(@D)
+	@rm -f $@ $@.part
 	@status=0; \
-	for corner in $(CROSSING_CORNERS); do \
-	  for bench in $(CROSSING_BENCHES); do \
-	    samples=0; [ $$bench = comparator_offset ] && samples=$(CROSSING_SAMPLES); \
-	    log=build/crossings/$$bench.$$corner.log; \
-	    signoff sim $(CROSSING_CONFIG) $$bench --corner $$corner --samples $$samples -j 1 \
-	      --out build/crossings/$$bench.$$corner > $$log 2>&1 || status=1; \
-	    grep -E "^$$bench $$corner( mismatch)?:|^row " $$log >> build/crossings/figures.txt \
-	      || { echo "$$bench $$corner: no figures, see $$log" >> build/crossings/figures.txt; status=1; }; \
-	  done; \
+	for bench in $(CROSSING_BENCHES); do \
+	  samples=0; [ $$bench = comparator_offset ] && samples=$(CROSSING_SAMPLES); \
+	  log=build/crossings/$$bench.$*.log; \
+	  signoff sim $(CROSSING_CONFIG) $$bench --corner $* --samples $$samples -j 1 \
+	    --out build/crossings/$$bench.$* > $$log 2>&1 || status=1; \
+	  grep -E "^$$bench $*( mismatch)?:|^row " $$log >> $@.part \
+	    || { echo "$$bench $*: no figures, see $$log" >> $@.part; status=1; }; \
 	done; \
-	cat build/crossings/figures.txt; exit $$status
+	mv $@.part $@; exit $$status

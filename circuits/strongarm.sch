@@ -36,14 +36,15 @@ C {lab_pin.sym} 1180 -700 0 0 {name=l14 lab=outm}
 C {lab_pin.sym} 1220 -670 0 1 {name=l15 lab=outp}
 C {lab_pin.sym} 1220 -700 0 1 {name=l16 lab=vdd}
 T {equal to M5} 1240 -760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -500 0 0 {name=M3 l=0.5u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -500 0 0 {name=M3 l=0.5u w=48u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -530 0 1 {name=l17 lab=outm}
 C {lab_pin.sym} 780 -500 0 0 {name=l18 lab=outp}
 C {lab_pin.sym} 820 -470 0 1 {name=l19 lab=xm}
 C {lab_pin.sym} 820 -500 0 1 {name=l20 lab=vss}
-T {8 um2: 2.0 mV of threshold sigma for the pair (3.9 mV um per device), of which 0.57 reaches the input.
-Area is bought with width because 8/1 um raised that share to 0.69} 840 -580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -500 0 0 {name=M4 l=0.5u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {24 um2: 1.1 mV of threshold sigma for the pair (3.9 mV um per device). At 8 um2 this pair set a latch
+sigma of 2.7 mV at fast, hot and 1.08 V, where the input pair integrates for the shortest time.
+Area is bought with width because 8/1 um raised the pair's share against 8/0.5 um} 840 -620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -500 0 0 {name=M4 l=0.5u w=48u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -530 0 1 {name=l21 lab=outp}
 C {lab_pin.sym} 1180 -500 0 0 {name=l22 lab=outm}
 C {lab_pin.sym} 1220 -470 0 1 {name=l23 lab=xp}
@@ -74,13 +75,14 @@ C {lab_pin.sym} 1180 -300 0 0 {name=l38 lab=inn}
 C {lab_pin.sym} 1220 -270 0 1 {name=l39 lab=tail}
 C {lab_pin.sym} 1220 -300 0 1 {name=l40 lab=vss}
 T {equal to M1} 1240 -360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -100 0 0 {name=M0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -100 0 0 {name=M0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -130 0 1 {name=l41 lab=tail}
 C {lab_pin.sym} 980 -100 0 0 {name=l42 lab=clk}
 C {lab_pin.sym} 1020 -70 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 1020 -100 0 1 {name=l44 lab=vss}
-T {tail switch: 2 um limits the pair current, which raises the pair's gm/I and cuts the share of M3 and M4 to 0.57.
-A 1 mV input still reaches q in 1.8 ns at ss_cold} 1040 -40 0 0 0.2 0.2 {}
+T {tail switch: 1 um limits the pair current, which raises the pair's gm/I and lengthens the integration
+before M3 and M4 turn on, so their share of the offset falls (latch sigma 1.6 mV at fast, hot, 1.08 V against 2.05 at 2 um).
+A 1 mV input reaches q 3.2 ns after the strobe edge at ss_cold (0.2 mV: 3.7 ns), inside the 5 ns phase at 100 MHz} 1040 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1400 -100 0 0 {name=RT w=0.5e-6 l=190e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 -130 0 0 {name=l45 lab=tail}
 C {lab_pin.sym} 1400 -70 0 0 {name=l46 lab=vss}

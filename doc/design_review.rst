@@ -53,7 +53,7 @@ figure says which.
      - Held swing of at least 250 mV, latch σ 2 mV, offset applied with each cap's sign in the
        model, numerical error counted; chopped comparison in reserve.
      - Row ``search_offset_4sigma``: the search RTL on each corner's own detector runs at +8 and
-       -8 mV, 51 to 56 MHz at the four corners (``search_offset``, detector and latch on the
+       -8 mV, 48 to 56 MHz at the four corners (``search_offset``, detector and latch on the
        schematic). Pending: the model rows and the forced ±4σ model run (the model is not built
        yet).
    * - R5
@@ -151,6 +151,9 @@ figure says which.
      - Mismatch was only in the latch offset row at tt.
      - minor
      - The latch offset σ at every corner, and a short fixed-seed mismatch run of the whole
-       circuit at tt.
+       circuit at tt. The crossing runs found 2.69 mV at ff, 85 C and 1.08 V, so the latch's
+       cross-coupled nMOS pair went from 16/0.5 to 48/0.5 µm and its tail switch from 2 to
+       1 µm wide (note latch-offset-fast-hot.md).
      - Row ``comparator_offset_corners`` (30 samples at each corner, at most 2 mV, the σ the
-       ±8 mV case assumes) and row ``calibration_mismatch`` (4 samples at tt).
+       ±8 mV case assumes), row ``calibration_mismatch`` (4 samples at tt), and the crossing
+       runs (``make crossings``, doc/crossings.md: 1.01 to 1.61 mV after the resize).

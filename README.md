@@ -40,10 +40,10 @@ ff_cold (1.32 V, -40 C) and ss_cold (1.08 V, -40 C). Every figure below comes fr
 | gain of the -25 dBm tone after calibration | ≥ 15 dB | 17.44 dB (ss_cold) | 17.44 to 19.29 dB | calibration, 4 corners |
 | power after calibration | ≤ 6 mW | 3.99 mW (tt) | | calibration@tt |
 | bias start-up, fast and 100 µs ramps | ≤ 2 µs | 0.71 µs (ss_cold) | 0 to 0.71 µs | bias_startup, 4 corners |
-| latch offset σ, 30 samples | ≤ 3 mV | 1.82 mV (tt) | | comparator_offset@tt |
+| latch offset σ, 30 samples | ≤ 3 mV | 1.22 mV (tt) | | comparator_offset@tt |
 | logic testbench failures | 0 | 0 | | logic_bench |
 | unknown outputs after reset | 0 | 0 | | logic_reset |
-| logic flow: routing violations, setup and hold slack | 0, ≥ 0, ≥ 0 | 0, 1.676 ns, 0.114 ns | | logic_flow |
+| logic flow: routing violations, setup and hold slack | 0, ≥ 0, ≥ 0 | 0, 1.796 ns, 0.123 ns | | logic_flow |
 | model rows (agreement, calibration from 16 start codes, IIP3) | | not built yet | | pending |
 
 The project's own rows, from the design review and from the same run:
@@ -51,20 +51,22 @@ The project's own rows, from the design review and from the same run:
 | Row | Limit | Worst (corner) | Run |
 |---|---|---|---|
 | search error at a latch offset of ±8 mV, 16 start codes, peak anywhere in the bank | ≤ 60 MHz | 56.4 MHz (ff_cold) | search_offset, 4 corners |
-| held-value spread over nine visits at one tank amplitude | ≤ 4 mV | 3.64 mV (ss_hot) | detector_visits, 4 corners |
-| held difference for a 1% tank step at the top | ≥ 1.5 mV | 1.57 mV (tt) | detector_visits, 4 corners |
-| latch offset σ, 30 samples, every corner | ≤ 2 mV | 1.99 mV (ss_hot) | comparator_offset, 4 corners |
+| held-value spread over nine visits at one tank amplitude | ≤ 4 mV | 3.63 mV (ss_hot) | detector_visits, 4 corners |
+| held difference for a 1% tank step at the top | ≥ 1.5 mV | 1.56 mV (tt) | detector_visits, 4 corners |
+| latch offset σ, 30 samples, every corner | ≤ 2 mV | 1.25 mV (ss_hot) | comparator_offset, 4 corners |
 | calibrated peak with mismatch, 4 samples | ≤ 60 MHz | 13.5 MHz | calibration@tt |
 | M1's gate drift over the search | ≤ 1 mV | 0.93 mV (ss_cold) | calibration, 4 corners |
 | largest bank-switch Vds | ≤ 1.5 V | 0.82 V (ff_cold) | calibration, 4 corners |
 | vbias at reset release from its final value | ≤ 4 mV | 2.93 mV (ss_hot) | calibration, 4 corners |
 
-The detector and latch decide a held difference of about 4.4 mV right in both orders at every
-corner (detector_latch). The whole-circuit transient on the extracted core takes 5.9 to 6.4
+The detector and latch decide held differences of 6.3 to 8.2 mV right in both orders at every
+corner (detector_latch). The whole-circuit transient on the extracted core takes 4.4 to 5.0
 minutes a corner on one thread (calibration, transient_s, on an 8-core machine shared with
-other runs), and the whole `signoff run signoff/enktune_lna.toml` takes about 17 minutes on 8
-cores. signoff/lna_core.toml judges the drawn core itself: DRC and LVS clean, and the core
-alone at 2.44 GHz (core_gain).
+the run's other benches), and the whole `signoff run signoff/enktune_lna.toml` takes 13 minutes
+on 8 cores. signoff prints these rows as met "on the schematic"; the lna_core in each bench's
+netlist is still the extraction, as the first line of each run's cells.spice says, and the other
+blocks are schematics. signoff/lna_core.toml judges the drawn core itself: DRC and LVS clean, and
+the core alone at 2.44 GHz (core_gain).
 
 ![calibration at tt](doc/calibration_tt.png)
 
@@ -86,7 +88,8 @@ Two commands:
 
 Outside CI, `make crossings` runs each block's shortest bench at the crossing corners of
 benches/crossings.toml (slow and cold at high supply, fast and hot at low supply, passives against
-transistors). Its results are kept in the document "Crossing runs".
+transistors); `make -j5 crossings` runs the five crossings side by side, about 12 minutes on
+five cores. Its results are kept in the document "Crossing runs".
 
 The project needs `signoff`, the sign-off command of this design flow. Only a last line of
 `SIGNOFF PASS` from it is signed off; `SIGNOFF OPEN` means that every failing item is listed in

@@ -24,54 +24,47 @@ exchanged.
 | lna_core with tune_bank | lna_ac, and lna_stability for μ |
 | bias_gen | bias_startup |
 | peak_detector with strongarm | detector_latch, detector_phase |
-| strongarm | comparator_offset, 6 mismatch samples |
+| peak_detector with strongarm, and the search | detector_visits, search_offset |
+| strongarm | comparator_offset, 30 mismatch samples |
 
 ## Results
 
-Every figure is from the schematic, from `make crossings`, which runs `signoff sim
-benches/crossings.toml BENCH --corner CROSSING` for each row. All of them meet the
-specification's limits and the project's own review rows.
+Every figure is from `make crossings` of 2026-12-24 after the latch resize of the note on the
+offset at fast, hot and 1.08 V. It runs `signoff sim benches/crossings.toml BENCH --corner
+CROSSING` for each bench, with the core extracted (fingers merged) and the other blocks as
+schematics; `make -j5 crossings` runs the five crossings side by side.
 
-| Bench | Crossing | Figures | Limit | Met |
+| Crossing | lna_ac: gain, S11, range | μ | start-up, bias branch, M1 current | detector_latch: wrong, kickback |
 |---|---|---|---|---|
-| lna_ac | ss_cold | gain 16.80 dB, S11 -12.07 dB, range 106 MHz | gain ≥ 15 dB, S11 ≤ -7 dB, range ≥ 0 MHz | yes |
-| lna_ac | ss_cold_high | gain 17.21 dB, S11 -12.46 dB, range 106 MHz | as above | yes |
-| lna_ac | ff_hot_low | gain 19.11 dB, S11 -13.84 dB, range 83 MHz | as above | yes |
-| lna_ac | ss_hot_fast_passives | gain 18.76 dB, S11 -12.60 dB, range 78 MHz | as above | yes |
-| lna_ac | ff_cold_slow_passives | gain 17.33 dB, S11 -12.84 dB, range 103 MHz | as above | yes |
-| lna_stability | ss_cold | μ 1.130 | ≥ 1.05 | yes |
-| lna_stability | ss_cold_high | μ 1.126 | ≥ 1.05 | yes |
-| lna_stability | ff_hot_low | μ 1.084 | ≥ 1.05 | yes |
-| lna_stability | ss_hot_fast_passives | μ 1.084 | ≥ 1.05 | yes |
-| lna_stability | ff_cold_slow_passives | μ 1.129 | ≥ 1.05 | yes |
-| bias_startup | ss_cold | start-up 0.71 µs, bias 115 µA, det_en kick 0.17 mV | ≤ 2 µs | yes |
-| bias_startup | ss_cold_high | start-up 0.59 µs, bias 119 µA, kick 0.22 mV | ≤ 2 µs | yes |
-| bias_startup | ff_hot_low | start-up 0.55 µs, bias 286 µA, kick 0.24 mV | ≤ 2 µs | yes |
-| bias_startup | ss_hot_fast_passives | start-up 0.55 µs, bias 282 µA, kick 0.23 mV | ≤ 2 µs | yes |
-| bias_startup | ff_cold_slow_passives | start-up 0.50 µs, bias 125 µA, kick 0.24 mV | ≤ 2 µs | yes |
-| detector_latch | ss_cold | 0 wrong decisions on 4.38 mV, kickback 0.007 mV | 0, ≤ 0.5 mV | yes |
-| detector_latch | ss_cold_high | 0 wrong decisions on 4.59 mV, kickback 0.010 mV | 0, ≤ 0.5 mV | yes |
-| detector_latch | ff_hot_low | 0 wrong decisions on 4.26 mV, kickback 0.016 mV | 0, ≤ 0.5 mV | yes |
-| detector_latch | ss_hot_fast_passives | 0 wrong decisions on 3.98 mV, kickback 0.032 mV | 0, ≤ 0.5 mV | yes |
-| detector_latch | ff_cold_slow_passives | 0 wrong decisions on 4.85 mV, kickback 0.011 mV | 0, ≤ 0.5 mV | yes |
-| detector_phase | ss_cold | phase error 0.012 mV, held zero 0.641 V, swing 141 mV | phase error ≤ 0.5 mV | yes |
-| detector_phase | ss_cold_high | phase error 0.058 mV, held zero 0.760 V, swing 148 mV | as above | yes |
-| detector_phase | ff_hot_low | phase error 0.096 mV, held zero 0.731 V, swing 127 mV | as above | yes |
-| detector_phase | ss_hot_fast_passives | phase error 0.043 mV, held zero 0.713 V, swing 125 mV | as above | yes |
-| detector_phase | ff_cold_slow_passives | phase error 0.097 mV, held zero 0.678 V, swing 150 mV | as above | yes |
-| comparator_offset | ss_cold | σ 1.31 mV over 6 samples | σ ≤ 3 mV over 30 samples | yes, on 6 samples |
-| comparator_offset | ss_cold_high | σ 1.29 mV over 6 samples | as above | yes, on 6 samples |
-| comparator_offset | ff_hot_low | σ 2.09 mV over 6 samples | as above | yes, on 6 samples |
-| comparator_offset | ss_hot_fast_passives | σ 1.62 mV over 6 samples | as above | yes, on 6 samples |
-| comparator_offset | ff_cold_slow_passives | σ 1.55 mV over 6 samples | as above | yes, on 6 samples |
+| ss_cold | 16.89 dB, -11.07 dB, 67.7 MHz | 1.132 | 0.71 µs, 115 µA, 2.57 mA | 0, 0.006 mV |
+| ss_cold_high | 17.27 dB, -11.31 dB, 67.8 MHz | 1.130 | 0.59 µs, 119 µA, 2.57 mA | 0, 0.008 mV |
+| ff_hot_low | 19.12 dB, -11.16 dB, 79.1 MHz | 1.087 | 0.55 µs, 286 µA, 5.95 mA | 0, 0.023 mV |
+| ss_hot_fast_passives | 18.72 dB, -10.36 dB, 75.5 MHz | 1.086 | 0.55 µs, 282 µA, 6.04 mA | 0, 0.009 mV |
+| ff_cold_slow_passives | 17.45 dB, -11.81 dB, 66.7 MHz | 1.132 | 0.50 µs, 125 µA, 2.74 mA | 0, 0.008 mV |
+
+| Crossing | detector_phase: error, held zero, swing at 0.3 V | detector_visits: spread, 1% step | search_offset at ±8 mV | latch σ, 30 samples |
+|---|---|---|---|---|
+| ss_cold | 0.017 mV, 0.640 V, 141 mV | 3.53 mV, 1.93 mV | 52.3 MHz, 39 clocks | 1.04 mV |
+| ss_cold_high | 0.064 mV, 0.760 V, 148 mV | 2.35 mV, 1.63 mV | 52.3 MHz, 39 clocks | 1.01 mV |
+| ff_hot_low | 0.081 mV, 0.731 V, 127 mV | 2.94 mV, 1.51 mV | 56.4 MHz, 39 clocks | 1.61 mV |
+| ss_hot_fast_passives | 0.044 mV, 0.713 V, 125 mV | 2.48 mV, 1.69 mV | 51.0 MHz, 39 clocks | 1.26 mV |
+| ff_cold_slow_passives | 0.090 mV, 0.678 V, 150 mV | 2.41 mV, 1.58 mV | 52.3 MHz, 39 clocks | 1.19 mV |
+
+Every figure meets the specification's limit: gain ≥ 15 dB, S11 ≤ -7 dB, range ≥ 0 MHz,
+μ ≥ 1.05, start-up ≤ 2 µs and latch σ ≤ 3 mV. The project's own rows hold as well: no wrong
+decision, kickback ≤ 0.5 mV, phase error ≤ 0.5 mV, spread ≤ 4 mV, step ≥ 1.5 mV, search error
+≤ 60 MHz, and latch σ ≤ 2 mV, the σ that the ±8 mV search case assumes.
+
+What broke and was mended: before the resize the latch σ at ff_hot_low was 2.69 mV over the
+same 30 samples (1.50, 1.34, 1.99 and 1.68 mV at the other crossings in the order above), and
+at 4σ of it (10.8 mV) the search testbench, fed with ff_hot_low's held step and spread, ended
+61.7 and 63.1 MHz off. The cause, the variants tried and the fix are in the note on the latch
+offset at fast, hot and 1.08 V. The comparator_offset_corners row holds the σ at the four
+signoff corners.
 
 Notes on these runs:
 
-- The comparator's σ is taken over 6 samples to keep the run short, so it is only an estimate
-  against a limit set on 30 samples. ff_hot_low gives the largest value (2.09 mV against 1.82 mV
-  at tt over 30 samples), and a 30-sample run there has not been made.
-- The held swing of 125 to 150 mV is below the 250 mV of the search's 4σ budget at every
-  crossing, as at the signoff corners. That case stays open in the pending list.
-- At the two hot crossings with fast passives the bias generator draws about 285 µA and the
-  lna_ac figures are the best of the set. The specification bounds power at tt only.
+- At the two hot crossings with fast passives the bias branch draws about 285 µA and M1 about
+  6 mA, twice its current at tt, because the beta multiplier holds gm at the low rppd of the bcs
+  corner. The specification bounds power at tt only.
 - The calibration bench and lna_noise were not run at the crossings.

@@ -45,7 +45,7 @@ clock and gates its own clock.
 
 The search holds its 60 MHz with a latch offset of 4σ (8 mV): run `search_offset` drives the
 search RTL with the held step and the visit-to-visit spread of the detector at its own corner,
-from all 16 start codes and with the tank peak anywhere in the bank. Its worst error is 51 to
+from all 16 start codes and with the tank peak anywhere in the bank. Its worst error is 48 to
 56 MHz over the four corners (detector and latch schematic).
 
 ## Performance
@@ -67,7 +67,7 @@ Whole `signoff run signoff/enktune_lna.toml` of 2026-12-24, extracted core; "typ
 | clocks from reset release to done | 31 | 33 (ff_cold) | ≤ 40 | calibration |
 | supply power after calibration | 3.99 mW | | ≤ 6 mW at tt | calibration |
 | bias start-up after VDD reaches 90% | 0.48 µs | 0.71 µs (ss_cold) | ≤ 2 µs | bias_startup |
-| latch offset σ (30 samples) | 1.82 mV | 1.99 mV (ss_hot) | ≤ 3 mV | comparator_offset |
+| latch offset σ (30 samples) | 1.22 mV | 1.25 mV (ss_hot) | ≤ 3 mV | comparator_offset |
 
 The hand values use the equations of the "MOSFET LNA Design" lecture (A. M. Niknejad), section
 "Minimum Noise for MOS Amp", with Rg = Rpoly + 1/(5gm) and γ/α = 2, and gm and Cgs read from a copy

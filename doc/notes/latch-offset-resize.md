@@ -11,7 +11,7 @@ The share of M3/M4 depends on the gain of the input pair before they turn on, wh
 | 40/0.5 um | 8/1 um | 2/0.13 um | 0.69 | 1.8 mV |
 | 40/0.5 um | 16/0.5 um | 2/0.13 um | 0.57 | 1.7 mV |
 
-The estimate combines the threshold sigma of the input pair and of M3/M4, the latter scaled by its share. The last row is the one built.
+The estimate combines the threshold sigma of the input pair and of M3/M4, the latter scaled by its share. The last row was built here; the note on the offset at fast, hot and 1.08 V later widened M3/M4 to 48/0.5 um and narrowed M0 to 1/0.13 um.
 
 A longer M3/M4 raised their share, so we bought the area with width. The smaller tail switch M0 (2/0.13 um) limits the pair current and raises the pair's gm/I. The pMOS pair M5/M6 stays at 4/0.5 um, because it conducts only after M3/M4 have split. Its share is 0.05 after the resize, which adds about 0.1 mV.
 

@@ -34,5 +34,5 @@ half a code. The search takes at most 39 clocks from any start code.
 
 Run `search_offset` (every corner, schematic) feeds the testbench with the held step and spread
 of its own detector runs, at +8 and -8 mV. Its worst errors over all 16 start codes and peak
-positions across the bank are 51 to 56 MHz; the worst cases are peaks two codes from either end
+positions across the bank are 48 to 56 MHz in the whole run of 2026-12-24; the worst cases are peaks two codes from either end
 of the bank, where the clipped pairs are short.
