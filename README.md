@@ -88,7 +88,7 @@ Two commands:
 
 Outside CI, `make crossings` runs each block's shortest bench at the crossing corners of
 benches/crossings.toml (slow and cold at high supply, fast and hot at low supply, passives against
-transistors); `make -j5 crossings` runs the five crossings side by side, about 12 minutes on
+transistors); `make -j5 crossings` runs the five crossings side by side, about 10 minutes on
 five cores. Its results are kept in the document "Crossing runs".
 
 The project needs `signoff`, the sign-off command of this design flow. Only a last line of
