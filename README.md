@@ -84,7 +84,9 @@ Two commands:
 - `.ci/run` installs what is missing, builds everything from source, runs the project's tests
   (`make test`) and its own measurement of the kit's rules LU.b and the wide-metal spacing on the
   drawn core (`make kit_rules`), then `signoff run` on every configuration in `signoff/`, and
-  prints `signoff/pending` and the wall time of each configuration.
+  prints `signoff/pending` and the wall time of each configuration. On a clean clone with an
+  empty HOME it took 15 minutes 8 seconds on 8 cores on 2026-12-24 (enktune_lna 776 s,
+  lna_core 21 s).
 
 Outside CI, `make crossings` runs each block's shortest bench at the crossing corners of
 benches/crossings.toml (slow and cold at high supply, fast and hot at low supply, passives against
