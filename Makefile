@@ -7,7 +7,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIG := signoff/enktune_lna.toml
 
-.PHONY: all build netlists rtl layout extracted layout-plot test main review crossings clean
+.PHONY: all build netlists rtl layout extracted layout-plot test main review crossings clean plots
 
 all: main
 
@@ -41,6 +41,12 @@ build/extracted/lna_core_merged.spice: build/layout/lna_core.gds build/netlist/l
 # the committed picture doc/lna_core_layout.png
 layout-plot: build/layout/lna_core.gds
 	klayout -zz -rd gds=$< -rd png=doc/lna_core_layout.png -r layout/plot_layout.py
+
+# the datasheet's small-signal plots from a whole `signoff run $(CONFIG)`, which this does not start:
+# doc/frequency_response.png and doc/gain_vs_code.png from calibration, lna_ac and lna_noise at every corner
+PLOT_RUNS ?= build/signoff/enktune_lna/spec
+plots:
+	$(PYTHON) benches/plot_rf.py $(PLOT_RUNS) doc
 
 rtl: build/rtl/tune_fsm.vvp
 
