@@ -7,7 +7,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIG := signoff/enktune_lna.toml
 
-.PHONY: all build netlists rtl layout extracted layout-plot test main review crossings clean
+.PHONY: all build netlists rtl layout extracted layout-plot test main review crossings bad_inputs clean
 
 all: main
 
@@ -93,3 +93,11 @@ build/crossings/figures.%.txt: build
 	    || { echo "$$bench $*: no figures, see $$log" >> $@.part; status=1; }; \
 	done; \
 	mv $@.part $@; exit $$status
+
+# BAD INPUTS
+# The whole circuit with no tone at all (amplitude 0) from start code 0 at tt, outside CI: about
+# 5 minutes on one core. Its result is kept in doc/bad_inputs.md.
+BAD_INPUTS_CONFIG := benches/bad_inputs.toml
+
+bad_inputs: build
+	signoff sim $(BAD_INPUTS_CONFIG) calibration_no_tone --corner tt -j 1 --out build/bad_inputs

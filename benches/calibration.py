@@ -1,3 +1,4 @@
+import argparse
 import math
 import os
 import sys
@@ -90,8 +91,9 @@ write calibration_reset.raw
 """
 
 
-def search_deck(root, vdd, initial, saved):
-    """The search from the reset phase's last state, at steps of at most 10 ps."""
+def search_deck(root, vdd, initial, saved, source_peak_v=SOURCE_PEAK_V):
+    """The search from the reset phase's last state, at steps of at most 10 ps; source_peak_v 0 is the
+    bad-input run with no tone at all."""
     stop = SEARCH_LEAD_S + SEARCH_S + SETTLE_AFTER_DONE_S + 2 * WINDOW_S
     conditions = "\n".join(f".ic v({node})={value:.9g}" for node, value in initial.items())
     return f"""calibration, search: tone, clock and reset release, logic in co-simulation
@@ -99,7 +101,7 @@ def search_deck(root, vdd, initial, saved):
 vsupply supply 0 {vdd}
 vreset reset_drive 0 pwl(0 0 {SEARCH_LEAD_S} 0 {SEARCH_LEAD_S + 100e-12} {vdd})
 vclock clock_drive 0 pulse(0 {vdd} {SEARCH_CLOCK_S} 100p 100p 4.9n 10n)
-vsource source 0 sin(0 {SOURCE_PEAK_V} {TONE_HZ} {SEARCH_LEAD_S - TONE_LEAD_S} 0 0)
+vsource source 0 sin(0 {source_peak_v} {TONE_HZ} {SEARCH_LEAD_S - TONE_LEAD_S} 0 0)
 
 * STATE AT THE END OF THE RESET PHASE
 {conditions}
@@ -220,6 +222,40 @@ def transient_figures(table, vdd, drains):
     return figures, release, done
 
 
+def code_levels(table, at_time, vdd):
+    """The code read at at_time, and how many of its bits sit between 20% and 80% of the supply,
+    where the logic's bridges put an unknown output (mid-supply)."""
+    unknown = 0
+    for bit in range(4):
+        level = float(np.interp(at_time, table["time"], table[f"v(code{bit})"]))
+        unknown += 0.2 * vdd < level < 0.8 * vdd
+    return code_at(table, at_time, vdd), unknown
+
+
+def no_tone_figures(table, vdd):
+    """Bad input: the search with no tone at all, so the latch decides on its offset and noise alone.
+    A search that never ends is a figure here (done 0, clocks to the end of the run), not an error."""
+    time = table["time"]
+    release = rf.first_rise(time, table["v(rst_n)"], vdd / 2)
+    try:
+        done = rf.first_rise(time, table["v(done)"], vdd / 2)
+    except rf.MeasureError:
+        done = None
+    if done is not None and done <= release:
+        raise rf.MeasureError("done was high before reset release")
+    end = done if done is not None else float(time[-1])
+    read_at = min(done + SETTLE_AFTER_DONE_S, float(time[-1])) if done is not None else float(time[-1])
+    code, unknown = code_levels(table, read_at, vdd)
+    after = time >= read_at
+    figures = {
+        "done": int(done is not None and float(np.min(table["v(done)"][after])) > 0.8 * vdd),
+        "clocks": len(rf.rising_edges(time, table["v(clk)"], vdd / 2, release, end)),
+        "final_code": code,
+        "code_unknown_bits": unknown,
+    }
+    return figures, release, end
+
+
 def strobe_log(table, vdd, release, done):
     time = table["time"]
     for number, edge in enumerate(rf.rising_edges(time, table["v(xdut.strobe)"], vdd / 2, release, done + 20e-9)):
@@ -232,7 +268,16 @@ def strobe_log(table, vdd, release, done):
               f"tracking {' '.join(tracking) or 'none'}")
 
 
-def main():
+def arguments(argv):
+    parser = argparse.ArgumentParser(description="Whole-circuit calibration: reset phase, search, AC at the final code")
+    parser.add_argument("--no-tone", action="store_true",
+                        help="bad input: no tone at all during the search (amplitude 0); prints done, the final "
+                             "code, its unknown bits and the clocks to done in place of the default figures")
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    options = arguments(sys.argv[1:] if argv is None else argv)
     root = os.getcwd()
     folder = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -252,10 +297,13 @@ def main():
         run_ngspice(folder, "calibration_reset.sp", reset_deck(root, vdd), ["calibration_reset.raw"])
         initial = final_state(os.path.join(folder, "calibration_reset.raw"))
         drains = bank_drains(os.environ["SIGNOFF_NETLIST"])
-        run_ngspice(folder, "calibration_tran.sp", search_deck(root, vdd, initial, SAVED + drains),
+        source_peak_v = 0.0 if options.no_tone else SOURCE_PEAK_V
+        run_ngspice(folder, "calibration_tran.sp", search_deck(root, vdd, initial, SAVED + drains, source_peak_v),
                     ["calibration_tran.txt"])
         table = rf.read_table(os.path.join(folder, "calibration_tran.txt"))
         seconds = time.monotonic() - begin
+        if options.no_tone:
+            return no_tone_main(root, folder, table, vdd, seconds)
         figures, release, done = transient_figures(table, vdd, drains)
         strobe_log(table, vdd, release, done)
 
@@ -268,6 +316,19 @@ def main():
 
     figures["peak_offset_mhz"] = abs(peak - TONE_HZ) / 1e6
     figures["final_peak_ghz"] = peak / 1e9
+    figures["transient_s"] = seconds
+    rf.print_figures(figures)
+    return 0
+
+
+def no_tone_main(root, folder, table, vdd, seconds):
+    """The no-tone run's figures; the AC run at the final code only where the search ended on a defined code."""
+    figures, release, end = no_tone_figures(table, vdd)
+    strobe_log(table, vdd, release, end)
+    if figures["done"] and not figures["code_unknown_bits"]:
+        run_ngspice(folder, "calibration_ac.sp", ac_deck(root, figures["final_code"]), ["calibration_ac.txt"])
+        ac = rf.read_table(os.path.join(folder, "calibration_ac.txt"))
+        figures["final_peak_ghz"] = rf.peak_frequency(rf.column(ac, "frequency"), rf.column(ac, "gain_db")) / 1e9
     figures["transient_s"] = seconds
     rf.print_figures(figures)
     return 0

@@ -13,6 +13,10 @@ UNKNOWN_STAND_IN = ROOT / "tests" / "cases" / "tune_fsm_unknown.sv"
 
 # 16 start codes times 301 peak positions, 32 forced runs and 2 resets during a search
 FULL_RUNS = 16 * 301 + 32 + 2
+# bad inputs: no tone at five latch offsets and eight draws of a latch on noise, 16 start codes each;
+# a tone at and beyond each end of the bank at five positions, 16 start codes each; reset during the
+# search from 3 start codes at 10 clocks, 2 phases and 2 lengths
+BAD_INPUT_RUNS = (5 + 8) * 16 + 2 * 5 * 16 + 3 * 10 * 2 * 2
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
@@ -71,6 +75,36 @@ def test_search_with_latch_offset(testbench_image, offset_mv):
     assert result["failures"] == 0
     assert result["worst_clocks"] <= 40
     assert 0.5 < result["worst_code_error"] <= 1.5
+
+
+BAD_INPUT_FIGURES = ["failures", "bad_input_runs", "bad_input_worst_clocks", "bad_input_worst_end_error"]
+
+
+def test_bad_inputs_ideal_latch(testbench_image):
+    # No tone, a tone beyond either end of the bank and reset during the search: done, a defined code
+    # and at most 40 clocks in every run; the end code nearest the tone, and after a restart the best code.
+    code, text = run_testbench(testbench_image, "+peak_low=700", "+peak_high=700")
+    result = figures(text, BAD_INPUT_FIGURES)
+    assert code == 0, text[-3000:]
+    assert result["failures"] == 0
+    assert result["bad_input_runs"] == BAD_INPUT_RUNS
+    assert result["bad_input_worst_clocks"] <= 40
+    assert result["bad_input_worst_end_error"] == 0
+
+
+@pytest.mark.parametrize("offset_mv", ["8", "-8"])
+def test_bad_inputs_with_latch_offset(testbench_image, offset_mv):
+    # With 4 sigma of latch offset and visit errors the final-code checks are off; done, a defined code
+    # and the clock count stay checked. A tone at or just beyond an end can then end one code inside
+    # the bank (doc/bad_inputs.md).
+    code, text = run_testbench(testbench_image, f"+offset_mv={offset_mv}", "+spread_mv=1.5", "+seed=7",
+                               "+peak_low=700", "+peak_high=700")
+    result = figures(text, BAD_INPUT_FIGURES)
+    assert code == 0, text[-3000:]
+    assert result["failures"] == 0
+    assert result["bad_input_runs"] == BAD_INPUT_RUNS
+    assert result["bad_input_worst_clocks"] <= 40
+    assert result["bad_input_worst_end_error"] <= 1
 
 
 def test_missing_testbench_fails(tmp_path):

@@ -57,6 +57,12 @@ module tune_fsm_tb;
     if (failures <= MAX_PRINTS) $display("FAIL %s: %s (t = %0.1f ns)", context_text, what, $realtime);
   endtask
 
+  // BAD INPUTS
+  // With latch_noise the latch ignores the held values and decides at random (no tone, noise only),
+  // from its own seed so that the visit errors of the other runs keep their sequence.
+  bit  latch_noise = 0;
+  int  noise_seed = 11;
+
   // TANK AND HOLD CAPS
   real peak_position = 7.0;
   real hold_a = 0.0, hold_b = 0.0;
@@ -101,7 +107,7 @@ module tune_fsm_tb;
     strobes++;
     if (track_a || track_b || reset_a || reset_b) fail("strobe while a cap is not isolated");
     if (!filled_a || !filled_b) fail("strobe with an empty cap");
-    #0.2 cmp = (hold_a - hold_b + offset) > 0.0;
+    #0.2 cmp = latch_noise ? $dist_uniform(noise_seed, 0, 1) == 1 : (hold_a - hold_b + offset) > 0.0;
   end
 
   // EDGE PLAN
@@ -119,13 +125,18 @@ module tune_fsm_tb;
 
   always @(posedge logic_clk) if (done) logic_rises_after_done++;
 
+  // A reset pulse that falls between two samples is no clock edge of the search.
+  bit      reset_between = 0;
+  always @(negedge rst_n) reset_between = 1;
+
   always @(clk) begin
     #(PERIOD / 4);
     current = '{code, det_en, track_a, track_b, reset_a, reset_b, strobe_en, done, clock_en, strobe, rst_n};
     if (track_a || track_b) saw_track = 1;
     if (strobe_en) saw_strobe_en = 1;
     if (rst_n) check_levels();
-    if (have_previous && previous.rst_n && current.rst_n) check_edge(clk);
+    if (have_previous && previous.rst_n && current.rst_n && !reset_between) check_edge(clk);
+    reset_between = 0;
     previous = current;
     have_previous = 1;
   end
@@ -305,6 +316,128 @@ module tune_fsm_tb;
     check_reset_state();
   endtask
 
+  // BAD INPUTS
+  // Each run must end with done high, a defined code and at most MAX_CLOCKS clocks; they count in
+  // failures like every other check, and apart from the figures of the search runs above.
+  int    bad_runs = 0;
+  int    bad_worst_clocks = 0;
+  string bad_worst_case = "";
+
+  // worst distance from the end code nearest the tone, over the runs with the tone beyond an end
+  int    bad_worst_end_error = 0;
+  string bad_worst_end_case = "";
+
+  // The end of a run from reset release; expect_code is the code an ideal latch must end on, or -1
+  // where any defined code will do. As for the best-code check of the search runs, a latch offset
+  // or visit errors turn the final-code check off (the end error is then printed as a figure), and
+  // leave every other check on.
+  task automatic finish_bad(input int expect_code, input bit beyond_end);
+    int clocks, error;
+    count_to_done(clocks);
+    if (!done) begin
+      fail("no done");
+      return;
+    end
+    if (clocks > MAX_CLOCKS) fail($sformatf("%0d clocks to done", clocks));
+    if (clocks > bad_worst_clocks) begin
+      bad_worst_clocks = clocks;
+      bad_worst_case = context_text;
+    end
+    if ((^code) === 1'bx) fail($sformatf("final code %b is not defined", code));
+    else if (expect_code >= 0) begin
+      error = (int'(code) > expect_code) ? int'(code) - expect_code : expect_code - int'(code);
+      if (ideal && error != 0) fail($sformatf("final code %0d, the search must end on %0d", code, expect_code));
+      if (beyond_end && error > bad_worst_end_error) begin
+        bad_worst_end_error = error;
+        $sformat(bad_worst_end_case, "%s final %0d", context_text, code);
+      end
+    end
+    repeat (3) @(posedge clk);
+    #1;
+    if (logic_rises_after_done != 0) fail("logic clock still running after done");
+    if (!done || det_en || clock_en) fail("done state lost");
+  endtask
+
+  task automatic bad_search(input string what, input int start, input real peak, input int expect_code);
+    bad_runs++;
+    peak_position = peak;
+    $sformat(context_text, "%s, start %0d", what, start);
+    force_pin = 1'b0;
+    enter_reset(start);
+    release_reset();
+    finish_bad(expect_code, expect_code >= 0);
+  endtask
+
+  // No tone: every held value is the same (swing 0), so the latch decides on its offset and the
+  // visit errors alone, or at random (noise).
+  task automatic no_tone();
+    real swing_kept, offset_kept;
+    real offsets_mv[5] = '{0.0, 2.0, -2.0, 8.0, -8.0};
+    swing_kept = swing;
+    offset_kept = offset;
+    swing = 0.0;
+    foreach (offsets_mv[k]) begin
+      offset = offset_kept + offsets_mv[k] * 1e-3;
+      for (int start = 0; start < 16; start++)
+        bad_search($sformatf("no tone, offset %+0.1f mV", offset * 1e3), start, 7.0, -1);
+    end
+    offset = offset_kept;
+    latch_noise = 1;
+    for (int draw = 0; draw < 8; draw++)
+      for (int start = 0; start < 16; start++)
+        bad_search($sformatf("no tone, latch on noise, draw %0d", draw), start, 7.0, -1);
+    latch_noise = 0;
+    swing = swing_kept;
+  endtask
+
+  // Tone beyond an end of the bank. Code 0 has the bank's highest peak frequency (lna_ac at tt:
+  // 2.572 GHz, code 15 2.279 GHz). A 2.50 GHz tone lies at or beyond code 0 where a corner pulls
+  // the bank down (ss_hot reaches 65 MHz past 2.44 GHz), a 2.38 GHz tone at or beyond code 15 where
+  // it pushes the bank up; the held value is then monotonic over all codes, and the search must
+  // end on the end code nearest the tone. Positions are in codes, as peak_position.
+  task automatic tone_beyond_ends();
+    real below[5] = '{0.0, -0.5, -1.0, -2.0, -4.0};
+    real above[5] = '{15.0, 15.5, 16.0, 17.0, 19.0};
+    foreach (below[k])
+      for (int start = 0; start < 16; start++)
+        bad_search($sformatf("tone 2.50 GHz at code %0.1f", below[k]), start, below[k], 0);
+    foreach (above[k])
+      for (int start = 0; start < 16; start++)
+        bad_search($sformatf("tone 2.38 GHz at code %0.1f", above[k]), start, above[k], 15);
+  endtask
+
+  // Reset asserted during the search, at a clock and a phase of it, for a glitch of 0.5 ns or for
+  // 25 ns, then released at once: the logic must be in its reset state while rst_n is low, and the
+  // search must then run afresh to done. With an ideal latch it must end on the best code.
+  task automatic reset_restart(input int start, input int hit_clock, input real phase, input real hold);
+    int best;
+    bad_runs++;
+    peak_position = 9.3;
+    $sformat(context_text, "reset at clock %0d + %0.1f ns for %0.1f ns, start %0d", hit_clock, phase, hold,
+             start);
+    force_pin = 1'b0;
+    enter_reset(start);
+    release_reset();
+    repeat (hit_clock) @(posedge clk);
+    #(phase);
+    rst_n = 1'b0;
+    #0.2;
+    check_reset_state();
+    #(hold - 0.2);
+    check_reset_state();
+    hold_a = 0.0; hold_b = 0.0; filled_a = 0; filled_b = 0;
+    logic_rises_after_done = 0;
+    rst_n = 1'b1;
+    best = 0;
+    for (int c = 1; c < 16; c++)
+      if (held_peak(c, peak_position) > held_peak(best, peak_position)) best = c;
+    finish_bad(best, 1'b0);
+  endtask
+
+  int  restart_starts[3] = '{0, 7, 15};
+  int  restart_clocks[10] = '{1, 2, 3, 4, 6, 9, 14, 20, 27, 34};
+  real restart_phases[2] = '{2.0, 7.0};   // clk high, clk low
+
   initial begin
     if (!$value$plusargs("offset_mv=%f", offset)) offset = 0.0;
     offset = offset * 1e-3;
@@ -330,6 +463,15 @@ module tune_fsm_tb;
     reset_midway(3);
     reset_midway(14);
 
+    no_tone();
+    tone_beyond_ends();
+    foreach (restart_starts[i])
+      foreach (restart_clocks[j])
+        foreach (restart_phases[k]) begin
+          reset_restart(restart_starts[i], restart_clocks[j], restart_phases[k], 0.5);
+          reset_restart(restart_starts[i], restart_clocks[j], restart_phases[k], 25.0);
+        end
+
     $display("runs = %0d", runs);
     $display("strobes = %0d", strobes);
     $display("worst_clocks = %0d", worst_clocks);
@@ -337,6 +479,11 @@ module tune_fsm_tb;
     $display("worst_code_error = %0.2f", worst_error);
     $display("worst_error_mhz = %0.1f", worst_error * STEP_RATIO * 2440.0);
     $display("worst_error_case = %s", worst_error_case);
+    $display("bad_input_runs = %0d", bad_runs);
+    $display("bad_input_worst_clocks = %0d", bad_worst_clocks);
+    $display("bad_input_worst_clocks_case = %s", bad_worst_case);
+    $display("bad_input_worst_end_error = %0d", bad_worst_end_error);
+    $display("bad_input_worst_end_case = %s", bad_worst_end_case);
     $display("failures = %0d", failures);
     if (failures != 0) $fatal(1, "tune_fsm_tb: %0d failed checks", failures);
     $finish;
