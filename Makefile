@@ -43,10 +43,12 @@ layout-plot: build/layout/lna_core.gds
 	klayout -zz -rd gds=$< -rd png=doc/lna_core_layout.png -r layout/plot_layout.py
 
 # the datasheet's small-signal plots from a whole `signoff run $(CONFIG)`, which this does not start:
-# doc/frequency_response.png and doc/gain_vs_code.png from calibration, lna_ac and lna_noise at every corner
+# doc/frequency_response.png and doc/gain_vs_code.png from calibration, lna_ac and lna_noise at every corner,
+# and doc/model_calibration.png from the model runs' parameters, rerun over latch offsets
 PLOT_RUNS ?= build/signoff/enktune_lna/spec
 plots:
 	$(PYTHON) benches/plot_rf.py $(PLOT_RUNS) doc
+	$(PYTHON) benches/plot_model.py $(PLOT_RUNS)/model doc/model_calibration.png
 
 rtl: build/rtl/tune_fsm.vvp
 
