@@ -18,6 +18,9 @@ SWEEP_CODE = 7  # the middle of the bank
 DETECTOR_AMPLITUDES = (0.0, 0.05, 0.15, 0.3)  # tank amplitudes of detector_phase, V
 TRACK_WINDOW_NS = 5.0  # tracking time of the detector benches
 MODEL_SEED = 7
+# The hold caps float while det_en is low, and at some mismatch samples the operating point of
+# the small-signal decks then fails; 1 Tohm from every node to ground gives it a solution.
+SHUNT = ".option rshunt=1e12\n"
 SETTLE_S = 12e-9
 MEASURE_S = 6e-9
 
@@ -73,12 +76,12 @@ def bank(folder):
 
 def tone_deck(root, code, dbm):
     """lna_ac's circuit with a sine source at 2.44 GHz in place of the AC source."""
-    text = deck(root, "lna_ac.sp")
+    text = deck(root, "lna_ac.sp", SHUNT)
     head, _ = text.split(".control", 1)
     head = head.replace("vsource source 0 dc 0 ac 1",
                         f"vsource source 0 dc 0 sin(0 {source_amplitude(dbm):.6g} {rf.CENTRE_HZ:.6g})")
     return (head + f".control\noption method=gear\nalterparam code = {code}\nreset\nsave v(rfout)\n"
-            f"tran 5p {SETTLE_S + MEASURE_S:.3g}\nset wr_singlescale\nset wr_vecnames\n"
+            f"tran 10p {SETTLE_S + MEASURE_S:.3g}\nset wr_singlescale\nset wr_vecnames\n"
             "wrdata tone.txt v(rfout)\n.endc\n.end\n")
 
 
@@ -178,7 +181,7 @@ def main():
     spiceinit(folder, root)
     try:
         # block runs at this corner and sample
-        run_ngspice(folder, "lna_noise.sp", deck(root, "lna_noise.sp"), [])
+        run_ngspice(folder, "lna_noise.sp", deck(root, "lna_noise.sp", SHUNT), [])
         codes = bank(folder)
         k3, sweep_gain = compression(root, folder)
         held, spread = detector(root, folder)

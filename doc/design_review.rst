@@ -54,8 +54,10 @@ figure says which.
        model, numerical error counted; chopped comparison in reserve.
      - Row ``search_offset_4sigma``: the search RTL on each corner's own detector runs at +8 and
        -8 mV, 48 to 56 MHz at the four corners (``search_offset``, detector and latch on the
-       schematic). Pending: the model rows and the forced ±4σ model run (the model is not built
-       yet).
+       schematic). Row ``model_forced_offset``: the model on the bank's own code spacing and the
+       detector's measured transfer at ±8 mV, 34 to 42 MHz at tt, ff_cold and ss_cold and
+       64.7 MHz at ss_hot, unmet and listed in signoff/pending (39 MHz at ±5 mV, 4σ of the
+       1.25 mV measured there; document "Real-number model").
    * - R5
      - The follower's pull-down drains the hold cap between RF crests, so the held value depends
        on the RF phase at isolation.
@@ -92,8 +94,10 @@ figure says which.
    * - R10
      - The CPU budget left out the model bench.
      - minor
-     - Model run under 1 minute, 6 samples a corner.
-     - ``.ci/run`` prints each configuration's wall time; the model is pending.
+     - Model run under 1 minute, 6 samples a corner. The model bench makes its own block runs
+       at every corner and sample, 163 to 177 s a run on one thread, 28 runs in all.
+     - ``.ci/run`` prints each configuration's wall time. The planted bank fault reruns the model
+       row's 24 sample runs at two jobs, so it runs with ``--release`` only (signoff/pending).
    * - S1
      - A cap tracks only 5 ns (2.5 RC) per step, so the held swing is below the 250 mV that the
        4σ budget assumes, and the search error at 4σ can pass 60 MHz.
@@ -102,7 +106,7 @@ figure says which.
        now closes without 250 mV, because the search compares codes 4 and 3 apart near the peak
        (V1) and each corner's own held step and spread are fed to the search RTL.
      - Row ``search_offset_4sigma`` (every corner) with rows ``held_step`` and ``held_spread``
-       (``detector_visits``, every corner).
+       (``detector_visits``, every corner), and row ``model_forced_offset`` (see R4).
    * - S2
      - Two 1-bit hold controls cannot encode the five switch states of the sequence.
      - serious

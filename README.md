@@ -44,13 +44,21 @@ ff_cold (1.32 V, -40 C) and ss_cold (1.08 V, -40 C). Every figure below comes fr
 | logic testbench failures | 0 | 0 | | logic_bench |
 | unknown outputs after reset | 0 | 0 | | logic_reset |
 | logic flow: routing violations, setup and hold slack | 0, ≥ 0, ≥ 0 | 0, 1.796 ns, 0.123 ns | | logic_flow |
-| model rows (agreement, calibration from 16 start codes, IIP3) | | not built yet | | pending |
+| model gain against the transistors at the calibrated code | ≤ 1 dB | 0.07 dB (tt) | 0.05 to 0.07 dB | model, 4 corners |
+| calibrated peak, model, 16 start codes, 6 mismatch samples a corner | ≤ 60 MHz | 18.9 MHz (ff_cold) | 12.5 to 18.9 MHz | model, 4 corners; two ss_cold samples gave no value in that run (see the document on the model) |
+| clocks to done, model, 16 start codes, 6 samples a corner | ≤ 40 | 39 | 35 to 39 | model, 4 corners |
+| IIP3 at the calibrated code (stretch) | ≥ -10 dBm | -7.1 dBm (ss_hot) | -7.1 to -4.6 dBm | model, 4 corners |
+
+The model rows come from models/enktune_lna.sv, a real-number model whose parameters the bench
+`model` fits from its own transistor runs at each corner and sample, with rtl/tune_fsm.sv in the
+loop; the document "Real-number model" gives its equations and every run.
 
 The project's own rows, from the design review and from the same run:
 
 | Row | Limit | Worst (corner) | Run |
 |---|---|---|---|
 | search error at a latch offset of ±8 mV, 16 start codes, peak anywhere in the bank | ≤ 60 MHz | 56.4 MHz (ff_cold) | search_offset, 4 corners |
+| model calibration with the latch offset forced to ±8 mV, 16 start codes | ≤ 60 MHz | 64.7 MHz (ss_hot), unmet and listed in signoff/pending | model, 4 corners |
 | held-value spread over nine visits at one tank amplitude | ≤ 4 mV | 3.63 mV (ss_hot) | detector_visits, 4 corners |
 | held difference for a 1% tank step at the top | ≥ 1.5 mV | 1.56 mV (tt) | detector_visits, 4 corners |
 | latch offset σ, 30 samples, every corner | ≤ 2 mV | 1.25 mV (ss_hot) | comparator_offset, 4 corners |
@@ -88,6 +96,10 @@ Two commands:
   empty HOME it took 15 minutes 8 seconds on 8 cores on 2026-12-24 (enktune_lna 776 s,
   lna_core 21 s).
 
+`make plots` draws doc/frequency_response.png, doc/gain_vs_code.png and doc/model_calibration.png
+from the folders of the last whole `signoff run`. Outside CI, `make bad_inputs` runs the whole
+circuit at tt with no tone (document "Bad inputs").
+
 Outside CI, `make crossings` runs each block's shortest bench at the crossing corners of
 benches/crossings.toml (slow and cold at high supply, fast and hot at low supply, passives against
 transistors); `make -j5 crossings` runs the five crossings side by side, about 10 minutes on
@@ -108,6 +120,7 @@ bias has settled before the search starts.
 |---|---|
 | circuits/ | xschem leaf blocks and the hand-written SPICE above them (enktune_lna.spice, tank_inductor.spice, package.spice, tune_fsm_cosim.spice) |
 | rtl/ | tune_fsm.sv, the search |
+| models/ | enktune_lna.sv, the real-number model, and its testbench around the search RTL |
 | layout/ | lna_core.tcl, the core's layout script; the GDS post-step, the finger merge of the extraction, the kit-rule measurement and the picture script |
 | benches/ | ngspice decks, the calibration and review command benches, the logic benches and their measurement code |
 | flow/ | the stock OpenROAD flow settings for tune_fsm |

@@ -48,6 +48,21 @@ search RTL with the held step and the visit-to-visit spread of the detector at i
 from all 16 start codes and with the tank peak anywhere in the bank. Its worst error is 48 to
 56 MHz over the four corners (detector and latch schematic).
 
+The real-number model (bench `model`) runs the same search on the bank's own code spacing and the
+detector's measured transfer. With each sample's own latch offset it ends 12.5 to 18.9 MHz from
+2.44 GHz over all start codes, corners and six mismatch samples a corner. With the offset forced
+to ±8 mV it ends 34 to 42 MHz off at tt, ff_cold and ss_cold but 64.7 MHz off at ss_hot, where
+2.44 GHz lies 2.5 codes from the bank's upper end; at ±5 mV, 4σ of the latch σ measured there, it
+is 39 MHz (doc/model_calibration.png).
+
+With no tone at all, with a tone outside the band, or with RST_N pulsed during the search,
+calibration still ends within 40 clocks with DONE high and a defined code. With no tone the code
+says nothing about the tank (code 2 at tt after 31 clocks in the whole circuit, `make
+bad_inputs`), and a tone beyond the bank's range ends on the nearest end code, or one code inside
+it with a 4σ latch offset (RTL testbench).
+
+![calibration error of the model against latch offset](model_calibration.png)
+
 ## Performance
 
 Whole `signoff run signoff/enktune_lna.toml` of 2026-12-24, extracted core; "typical" is tt
@@ -68,11 +83,26 @@ Whole `signoff run signoff/enktune_lna.toml` of 2026-12-24, extracted core; "typ
 | supply power after calibration | 3.99 mW | | ≤ 6 mW at tt | calibration |
 | bias start-up after VDD reaches 90% | 0.48 µs | 0.71 µs (ss_cold) | ≤ 2 µs | bias_startup |
 | latch offset σ (30 samples) | 1.22 mV | 1.25 mV (ss_hot) | ≤ 3 mV | comparator_offset |
+| IIP3 at the calibrated code (model fit to a transistor power sweep) | -5.9 dBm | -7.1 dBm (ss_hot) | ≥ -10 dBm (stretch) | model |
+| model gain against a transistor transient at the calibrated code | 0.07 dB | 0.07 dB (tt) | ≤ 1 dB | model |
 
 The hand values use the equations of the "MOSFET LNA Design" lecture (A. M. Niknejad), section
 "Minimum Noise for MOS Amp", with Rg = Rpoly + 1/(5gm) and γ/α = 2, and gm and Cgs read from a copy
 of M1 at its operating point. Rs,opt lies well above 50 ohm, because the input is matched
 for power and the series-resonant network sets the source impedance that M1 sees.
+
+![frequency response at the calibrated code](frequency_response.png)
+
+Gain into the 500 fF mixer load, noise figure (50 ohm source at 290 K) and S11 from 2.2 to
+2.7 GHz at the code that the start-up calibration chose at each corner, with 2.40 to 2.48 GHz
+shaded. The curves come from `lna_ac` and `lna_noise`, and the codes from `calibration`, of the
+same whole run, on the extracted core.
+
+![gain of every code](gain_vs_code.png)
+
+The upper panel shows the gain of all 16 bank codes at tt, the lower one the gain-peak frequency
+of every code at the four corners, with each corner's calibrated code circled and 2.44 GHz ±
+60 MHz shaded (lna_ac and calibration of the same run).
 
 The noise figure comes from .noise with the detector off. ngspice has no periodic noise analysis,
 so the noise of the clocked detector and latch during the search is not simulated.
