@@ -74,7 +74,6 @@ def test_narrow_sweep_raises(tmp_path):
 
 
 def test_command_line_writes_both_plots_or_none(tmp_path):
-    pytest.importorskip("matplotlib")
     runs = tmp_path / "runs"
     plot_runs.write_runs(str(runs), CODES, "single")
     out = tmp_path / "png"
