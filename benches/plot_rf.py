@@ -1,16 +1,5 @@
-"""The datasheet's small-signal plots, from the run folders of the signoff benches.
-
-usage: plot_rf.py ROOT OUTPUT_FOLDER [--corners tt,ss_hot,...]
-
-ROOT holds the runs as BENCH/CORNER (a whole run: build/signoff/enktune_lna/spec) or as
-BENCH_CORNER (single-bench runs, `signoff sim ... --out ROOT/BENCH_CORNER`, whose tables lie in
-BENCH_CORNER/spec/BENCH/CORNER). Each corner needs calibration (its command.log gives the final
-code), lna_ac (lna_ac_code<N>.txt) and lna_noise (lna_noise_spectrum_code<N>.txt). Writes
-frequency_response.png (gain, NF and S11 at the calibrated code, every corner) and
-gain_vs_code.png (gain of every code at tt; peak frequency of every code at every corner).
-Any missing folder, table or code is an error: nothing is plotted from part of the data.
-"""
-
+# usage: plot_rf.py ROOT OUTPUT_FOLDER [--corners tt,ss_hot,...]
+# ROOT holds BENCH/CORNER (a whole run) or BENCH_CORNER (single-bench runs).
 import argparse
 import os
 import re
