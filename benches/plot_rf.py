@@ -180,7 +180,7 @@ def plot_gain_vs_code(runs, path):
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description="The datasheet's small-signal plots from signoff run folders")
     parser.add_argument("root", help="folder holding BENCH/CORNER or BENCH_CORNER run folders")
     parser.add_argument("output", help="folder for frequency_response.png and gain_vs_code.png")
     parser.add_argument("--corners", default=",".join(CORNERS), help="comma-separated, tt among them")
