@@ -98,8 +98,10 @@ Code 0's peak falls from 2.572 to 2.405 GHz at tt and from 2.505 to 2.336 GHz at
 At tt 2.44 GHz still lies inside the bank, and the model's calibration ends 34.6 MHz off (a single
 `signoff sim` of the bench `model` at tt with the patch applied, no mismatch). At ss_hot it lies
 beyond code 0: the search ends on code 0, 103.6 MHz off, against the 60 MHz of the row
-model_calibration_peak (the same single run at ss_hot). The patched circuit was run at tt and
-ss_hot only.
+model_calibration_peak (the same single run at ss_hot). In the whole run above, where the fault
+entry was still part of every run, signoff's own fault run of the row gave 33.8 to 35.2 MHz at
+the six tt samples and 102.9 to 104.1 MHz at the six ss_hot samples; it was stopped there, before
+ff_cold and ss_cold, to free the machine's cores.
 
 Under a fault signoff simulates the row alone, which here means 24 model runs at two jobs, about
 half an hour. The [[fault]] entry therefore runs with `signoff run --release` only, and CI does not
