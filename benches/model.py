@@ -19,7 +19,9 @@ DETECTOR_AMPLITUDES = (0.0, 0.05, 0.15, 0.3)  # tank amplitudes of detector_phas
 TRACK_WINDOW_NS = 5.0  # tracking time of the detector benches
 MODEL_SEED = 7
 # The hold caps float while det_en is low, and at some mismatch samples the operating point of
-# the small-signal decks then fails; 1 Tohm from every node to ground gives it a solution.
+# the small-signal decks then fails; at ss_cold sample 6 the detector transfer deck also failed at
+# the transient's first point (node ibias). 1 Tohm from every node to ground gives both a solution;
+# with a 200 fF hold cap it is a time constant of 0.2 s.
 SHUNT = ".option rshunt=1e12\n"
 SETTLE_S = 12e-9
 MEASURE_S = 6e-9
@@ -114,7 +116,7 @@ def compression(root, folder):
 
 def detector(root, folder):
     # detector_phase up to its transfer runs; its phase and settling runs are not needed here
-    text = deck(root, "detector_phase.sp")
+    text = deck(root, "detector_phase.sp", SHUNT)
     marker = "* RF PHASE AT ISOLATION"
     if marker not in text:
         raise MeasureError(f"detector_phase.sp has no section '{marker}'")
@@ -127,7 +129,7 @@ def detector(root, folder):
     levels = np.array([phase[name] for name in ("held_zero", "held_050", "held_150", "held_300")])
     coefficients = np.linalg.solve(np.vander(amplitudes, 4, increasing=True), levels)
 
-    run_ngspice(folder, "detector_visits.sp", deck(root, "detector_visits.sp"), [])
+    run_ngspice(folder, "detector_visits.sp", deck(root, "detector_visits.sp", SHUNT), [])
     visits = logged_figures(folder, "detector_visits.sp", ["held_spread_mv"])
     return coefficients, visits["held_spread_mv"] * 1e-3
 

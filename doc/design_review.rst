@@ -55,9 +55,10 @@ figure says which.
      - Row ``search_offset_4sigma``: the search RTL on each corner's own detector runs at +8 and
        -8 mV, 48 to 56 MHz at the four corners (``search_offset``, detector and latch on the
        schematic). Row ``model_forced_offset``: the model on the bank's own code spacing and the
-       detector's measured transfer at ±8 mV, 34 to 42 MHz at tt, ff_cold and ss_cold and
-       64.7 MHz at ss_hot, unmet and listed in signoff/pending (39 MHz at ±5 mV, 4σ of the
-       1.25 mV measured there; document "Real-number model").
+       detector's measured transfer at ±8 mV, 35.0 to 42.7 MHz at the four corners (``model``,
+       one run a corner) once the bank's fixed MIM was cut from 1.0 to 0.94 pF so that 2.44 GHz
+       lies at least 2.8 codes inside the bank; with 1.0 pF it missed at ss_hot, 64.7 MHz (note
+       "Search: forced ±8 mV offset near the end of the bank"; document "Real-number model").
    * - R5
      - The follower's pull-down drains the hold cap between RF crests, so the held value depends
        on the RF phase at isolation.
@@ -96,8 +97,10 @@ figure says which.
      - minor
      - Model run under 1 minute, 6 samples a corner. The model bench makes its own block runs
        at every corner and sample, 163 to 177 s a run on one thread, 28 runs in all.
-     - ``.ci/run`` prints each configuration's wall time. The planted bank fault reruns the model
-       row's 24 sample runs at two jobs, so it runs with ``--release`` only (signoff/pending).
+     - ``.ci/run`` prints each configuration's wall time. The planted bank fault's entry on
+       ``model_calibration_peak`` reruns that row's 24 sample runs at two jobs, so it runs with
+       ``--release`` only (signoff/pending); its entry on ``model_forced_offset`` makes one model
+       run a corner and runs in CI.
    * - S1
      - A cap tracks only 5 ns (2.5 RC) per step, so the held swing is below the 250 mV that the
        4σ budget assumes, and the search error at 4σ can pass 60 MHz.
