@@ -114,9 +114,25 @@ def compression(root, folder):
 
 # DETECTOR AND LATCH
 
+# The detector benches step at most 5 ps. The model's copies step at most 10 ps, which at tt took
+# detector_visits from 135 to 74 s and detector_transfer from 33 to 19 s; the held spread moved
+# from 2.592 to 2.560 mV and the held level at 0.3 V from 881.5 to 881.1 mV.
+MODEL_STEP = "tran 10p "
+
+
+def coarse_step(text, name):
+    lines = text.split("\n")
+    changed = [i for i, line in enumerate(lines) if line.startswith("tran 5p ")]
+    if not changed:
+        raise MeasureError(f"{name} has no 'tran 5p' line to run at the model's step")
+    for i in changed:
+        lines[i] = MODEL_STEP + lines[i][len("tran 5p "):]
+    return "\n".join(lines)
+
+
 def detector(root, folder):
     # detector_phase up to its transfer runs; its phase and settling runs are not needed here
-    text = deck(root, "detector_phase.sp", SHUNT)
+    text = coarse_step(deck(root, "detector_phase.sp", SHUNT), "detector_phase.sp")
     marker = "* RF PHASE AT ISOLATION"
     if marker not in text:
         raise MeasureError(f"detector_phase.sp has no section '{marker}'")
@@ -129,7 +145,8 @@ def detector(root, folder):
     levels = np.array([phase[name] for name in ("held_zero", "held_050", "held_150", "held_300")])
     coefficients = np.linalg.solve(np.vander(amplitudes, 4, increasing=True), levels)
 
-    run_ngspice(folder, "detector_visits.sp", deck(root, "detector_visits.sp", SHUNT), [])
+    run_ngspice(folder, "detector_visits.sp",
+                coarse_step(deck(root, "detector_visits.sp", SHUNT), "detector_visits.sp"), [])
     visits = logged_figures(folder, "detector_visits.sp", ["held_spread_mv"])
     return coefficients, visits["held_spread_mv"] * 1e-3
 

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in it and got only
 the requirements and the plan. They worked concrete cases through it by hand and reported only
 faults they could show. A second review of the plan added three cases (S1 to S3), and a review
-of the whole circuit at typical on the schematic added four (V1 to V4). The table keeps each
+of the whole circuit at typical on the schematic added four (V1 to V4). The whole run after the
+bank was recentred added one (V5), still open. The table keeps each
 finding with its failing case, its severity, the fix, and the test or run that covers it.
 "Pending" marks a run that does not exist yet; every pending item is also a row of
 ``signoff/pending``.
@@ -97,10 +98,11 @@ figure says which.
      - minor
      - Model run under 1 minute, 6 samples a corner. The model bench makes its own block runs
        at every corner and sample, 163 to 177 s a run on one thread, 28 runs in all.
-     - ``.ci/run`` prints each configuration's wall time. The planted bank fault's entry on
-       ``model_calibration_peak`` reruns that row's 24 sample runs at two jobs, so it runs with
-       ``--release`` only (signoff/pending); its entry on ``model_forced_offset`` makes one model
-       run a corner and runs in CI.
+     - ``.ci/run`` prints each configuration's wall time. The planted bank fault reruns the
+       model row alone at two jobs under each of its two entries (24 model runs for
+       ``model_calibration_peak``, 4 for ``model_forced_offset``), past CI's 30 minutes, so both
+       run with ``--release`` only (signoff/pending). The model's detector decks step at most
+       10 ps instead of 5 ps, which halves their time.
    * - S1
      - A cap tracks only 5 ns (2.5 RC) per step, so the held swing is below the 250 mV that the
        4σ budget assumes, and the search error at 4σ can pass 60 MHz.
@@ -144,14 +146,14 @@ figure says which.
      - serious
      - A replica cascode in bias_gen keeps M1 at its current ratio at 1.08 V, and the replica
        mirror gives 25% more current for the loss at cold and with wcs resistors
-       (note ss-cold-gain.md). Noise figure and S11 improve with it.
+       (note "lna_core and bias_gen: gain at ss_cold"). Noise figure and S11 improve with it.
      - Row ``gain`` (lna_ac, every corner): 16.80 dB at ss_cold on the schematic, and the figure
        on the extracted core in the README.
    * - V3
      - μ 1.073 at ff_cold against 1.05.
      - minor
      - Rout 7 ohm instead of 5 ohm (1.090 at ff_cold on the schematic), then 8.7 ohm once the
-       extracted core gave 1.072 there (note mu-extracted-core.md), about 0.55 dB of gain in all.
+       extracted core gave 1.072 there (note "μ on the extracted core"), about 0.55 dB of gain in all.
      - Row ``stability`` (lna_stability, every code and corner): 1.110 at ff_cold on the
        schematic, and the figure on the extracted core in the README.
    * - V4
@@ -160,7 +162,18 @@ figure says which.
      - The latch offset σ at every corner, and a short fixed-seed mismatch run of the whole
        circuit at tt. The crossing runs found 2.69 mV at ff, 85 C and 1.08 V, so the latch's
        cross-coupled nMOS pair went from 16/0.5 to 48/0.5 µm and its tail switch from 2 to
-       1 µm wide (note latch-offset-fast-hot.md).
+       1 µm wide (note "StrongARM: offset sigma above 2 mV at fast, hot and 1.08 V").
      - Row ``comparator_offset_corners`` (30 samples at each corner, at most 2 mV, the σ the
        ±8 mV case assumes), row ``calibration_mismatch`` (4 samples at tt), and the crossing
-       runs (``make crossings``, doc/crossings.md: 1.01 to 1.61 mV after the resize).
+       runs (``make crossings``, document "Crossing runs": 1.01 to 1.61 mV after the resize).
+   * - V5
+     - calibration@tt ends on code 6, 35.0 MHz off, where code 8 lies 7 MHz from 2.44 GHz: the
+       first visit of each hold cap after reset reads 23 to 37 mV high, because no source bleed
+       precedes it, and the coarse walk compared code 8 on a later visit with code 4 on a first.
+     - serious
+     - None yet. Each fix considered changes the edge plan (a first step with both caps released,
+       one more clock, 40 of 40 at worst) or the detector's held step (a bleed whenever no cap
+       tracks); note "Calibration: the first visit of each hold cap reads high".
+     - Row ``calibration_peak`` (34.95 MHz at tt, within 60 MHz) and row
+       ``calibration_mismatch`` (34.7 to 35.3 MHz), whole run of 2026-12-25, extracted core; the
+       model, which has no first-visit term, gives 16.1 MHz at tt (``model@tt``).

@@ -35,3 +35,14 @@ def test_parameter_file_holds_what_the_model_reads(tmp_path):
     lines = path.read_text().splitlines()
     assert len(lines) == 4 * 16 + 4 + 5
     assert all(len(line.split()) == 3 for line in lines)
+
+
+def test_coarse_step_changes_only_the_transient_lines():
+    text = "title\n.param a=1\ntran 5p 30n\nmeas tran x find v(a) at=29n\ntran 5p 430n\n"
+    result = model.coarse_step(text, "deck.sp")
+    assert result == "title\n.param a=1\ntran 10p 30n\nmeas tran x find v(a) at=29n\ntran 10p 430n\n"
+
+
+def test_coarse_step_fails_without_a_transient_line():
+    with pytest.raises(MeasureError):
+        model.coarse_step("title\ntran 1p 30n\n* tran 5p 30n\n", "deck.sp")
