@@ -5,7 +5,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
 the requirements and the plan. They worked concrete cases through it by hand and reported only
 faults they could show. A second review of the plan added three cases (S1 to S3), and a review
 of the whole circuit at typical on the schematic added four (V1 to V4). The whole run after the
-bank was recentred added one (V5), still open. The table keeps each
+bank was recentred added one (V5). The table keeps each
 finding with its failing case, its severity, the fix, and the test or run that covers it.
 "Pending" marks a run that does not exist yet; every pending item is also a row of
 ``signoff/pending``.
@@ -171,9 +171,14 @@ figure says which.
        first visit of each hold cap after reset reads 23 to 37 mV high, because no source bleed
        precedes it, and the coarse walk compared code 8 on a later visit with code 4 on a first.
      - serious
-     - None yet. Each fix considered changes the edge plan (a first step with both caps released,
-       one more clock, 40 of 40 at worst) or the detector's held step (a bleed whenever no cap
-       tracks); note "Calibration: the first visit of each hold cap reads high".
-     - Row ``calibration_peak`` (34.95 MHz at tt, within 60 MHz) and row
-       ``calibration_mismatch`` (34.7 to 35.3 MHz), whole run of 2026-12-25, extracted core; the
-       model, which has no first-visit term, gives 16.1 MHz at tt (``model@tt``).
+     - Both hold-cap resets fall together on the rising edge where the reset synchroniser lets
+       the logic go, one clock before the first step, so the 10 ns source bleed precedes the
+       first visit of each cap as it does every later one; no clock is added (39 at worst).
+       This is the edge plan's one reset release on a rising edge: both caps at once, isolated,
+       before any cap has tracked. Note "Calibration: the first visit of each hold cap reads
+       high".
+     - The RTL testbench (row ``logic_bench``) checks the new edge and still fails any other
+       reset release on a rising edge. ``calibration@tt`` with the change (``signoff sim``,
+       extracted core): first visits within the later visits' held values, code 7, 16.09 MHz
+       off, mismatch samples 15.73 to 16.56 MHz; the whole run's figures are in rows
+       ``calibration_peak`` and ``calibration_mismatch``.

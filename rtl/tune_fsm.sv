@@ -58,10 +58,14 @@ module tune_fsm (
   logic [3:0] code_q;
   logic       started;
 
+  // Both caps stay reset while the synchroniser holds the logic, and both
+  // resets fall together on the rising edge that releases it, one clock
+  // before cap A's first visit. The source bleed then runs for 10 ns before
+  // the first visit of each cap, as it does before every later visit.
   assign track_a = track_a_p ^ track_a_n;
   assign track_b = track_b_p ^ track_b_n;
-  assign reset_a = reset_a_p ^ reset_a_n;
-  assign reset_b = reset_b_p ^ reset_b_n;
+  assign reset_a = !rst_sync_n || (reset_a_p ^ reset_a_n);
+  assign reset_b = !rst_sync_n || (reset_b_p ^ reset_b_n);
   assign code    = started ? code_q : start_code;
 
   // clock_en also follows rst_n directly. In co-simulation the RTL gets no
@@ -239,8 +243,8 @@ module tune_fsm (
       clock_on      <= 1'b1;
       track_a_p     <= 1'b0;
       track_b_p     <= 1'b0;
-      reset_a_p     <= 1'b1;
-      reset_b_p     <= 1'b1;
+      reset_a_p     <= 1'b0;
+      reset_b_p     <= 1'b0;
     end else begin
       half <= !half;
 
@@ -250,8 +254,9 @@ module tune_fsm (
         det_en    <= 1'b0;
         strobe_en <= 1'b0;
       end else if (first_edge) begin
-        // step 0 measures the start code on cap A
+        // step 0 measures the start code on cap A, reset for half a clock first
         state     <= SEARCH;
+        reset_a_p <= !reset_a_n;
         walk      <= COARSE;
         walk_open <= 1'b1;
         down      <= start_code > 4'd11;

@@ -129,10 +129,14 @@ module tune_fsm_tb;
   bit      reset_between = 0;
   always @(negedge rst_n) reset_between = 1;
 
+  // a cap has tracked since rst_n last fell
+  bit      tracked_since_reset = 0;
+  always @(negedge rst_n) tracked_since_reset = 0;
+
   always @(clk) begin
     #(PERIOD / 4);
     current = '{code, det_en, track_a, track_b, reset_a, reset_b, strobe_en, done, clock_en, strobe, rst_n};
-    if (track_a || track_b) saw_track = 1;
+    if (track_a || track_b) begin saw_track = 1; tracked_since_reset = 1; end
     if (strobe_en) saw_strobe_en = 1;
     if (rst_n) check_levels();
     if (have_previous && previous.rst_n && current.rst_n && !reset_between) check_edge(clk);
@@ -171,7 +175,11 @@ module tune_fsm_tb;
     if (rising) begin
       if (code_moved) fail("code changed on a rising edge");
       if (start_a || start_b) fail("tracking started on a rising edge");
-      if (clear_a || clear_b) fail("reset released on a rising edge");
+      // The one release on a rising edge: both caps together, isolated,
+      // when the synchroniser lets the logic go, before any visit.
+      if ((clear_a || clear_b) &&
+          !(clear_a && clear_b && !tracked_since_reset && !current.track_a && !current.track_b))
+        fail("reset released on a rising edge");
       if ((isolate_a || isolate_b) && (set_a || set_b)) fail("isolation and reset on one edge");
     end else begin
       if (isolate_a || isolate_b) fail("isolation on a falling edge");

@@ -1,6 +1,6 @@
 # Calibration: the first visit of each hold cap reads high
 
-Open: no fix is in the design yet.
+Fixed: both hold-cap resets now fall one clock before the first visit (see Fix).
 
 ## What we saw
 
@@ -50,5 +50,33 @@ uniform visit spread with no first-visit term, so neither shows it.
   floor, would shrink.
 - A dummy first visit on each cap: two more steps, past the 40-clock limit.
 
-Each changes the edge plan or the detector's budget and needs its own review; none was made yet.
-The design review lists the finding.
+## Fix
+
+A fourth way needs no extra clock. The reset synchroniser of rtl/tune_fsm.sv already lets the
+logic go one clock before its first step, and on that rising edge nothing else moves. Both resets
+now fall there, together, with both caps isolated, and cap A is reset again on the next rising
+edge for the usual half clock before its first track. The source bleed therefore runs for 10 ns
+before the first visit of each cap, as before every later one: cap A's in the clock before its
+first track, cap B's after cap A is isolated. Cap B is now reset at the half-clock edge before
+its first track like every later visit. The worst search still takes 39 clocks in the RTL
+testbench.
+
+This is the one change of the edge plan: a reset may fall on a rising edge only there, both caps
+at once, before any cap has tracked since reset. The RTL testbench checks exactly that and still
+fails any other reset release on a rising edge, and no node moves twice on one edge.
+
+`signoff sim signoff/enktune_lna.toml calibration --corner tt` with the change (extracted core,
+detector and latch schematic), read from its saved waveforms 2 ns after each isolation with the
+same amplitude correction as the table above:
+
+| Visit | Code | Tank amplitude | Held value | Held value less 0.52 x amplitude |
+|---|---|---|---|---|
+| cap A, first | 0 | 236.5 mV | 813.7 mV | 690.8 mV |
+| cap B, first | 4 | 294.9 mV | 860.0 mV | 706.7 mV |
+| cap B, third | 4 | 296.7 mV | 854.3 mV | 700.0 mV |
+| the 12 later visits | 5 to 15 | 232.7 to 314.2 mV | 815.2 to 874.3 mV | 694.2 to 710.9 mV |
+
+The first visits now lie with the later ones (code 4: 5.7 mV apart at the same amplitude, against
+23 mV before). The coarse walk climbs 0, 4, 8, 12, 15, the sweep runs around code 8, and the
+search ends on code 7, 16.09 MHz from 2.44 GHz, in 33 clocks; the four mismatch samples of the
+same run end 15.73 to 16.56 MHz off. The model gives 16.1 MHz at worst at tt.
