@@ -20,8 +20,8 @@ xload q_load q vdd 0 sg13g2_buf_1
 
 .control
 option method=gear reltol=1e-4
-set low = -0.02
-set high = 0.02
+set low = -0.01
+set high = 0.01
 
 * BRACKET
 alterparam vdiff = $low
@@ -44,9 +44,10 @@ if $qhigh lt 0.5
 end
 
 * BISECTION
-* q must be 1 at high and 0 at low; 9 halvings of 40 mV give 0.08 mV
+* q must be 1 at high and 0 at low; 8 halvings of 20 mV give 0.08 mV. The bracket is 8 times the
+* largest sigma measured at any corner (1.25 mV); an offset outside it stops the run with an error.
 set step = 0
-while $step < 9
+while $step < 8
   let midv = ($low + $high) / 2
   set mid = $&midv
   alterparam vdiff = $mid
