@@ -96,13 +96,17 @@ figure says which.
    * - R10
      - The CPU budget left out the model bench.
      - minor
-     - Model run under 1 minute, 6 samples a corner. The model bench makes its own block runs
-       at every corner and sample, 163 to 177 s a run on one thread, 28 runs in all.
-     - ``.ci/run`` prints each configuration's wall time. The planted bank fault reruns the
-       model row alone at two jobs under each of its two entries (24 model runs for
-       ``model_calibration_peak``, 4 for ``model_forced_offset``), past CI's 30 minutes, so both
-       run with ``--release`` only (signoff/pending). The model's detector decks step at most
-       10 ps instead of 5 ps, which halves their time.
+     - 6 model samples a corner within CI's 30 minutes. The model bench makes its own block runs
+       at every corner and sample, 136 to 185 s a run on one thread in the whole run at ff0f6c4
+       (2 minutes 45 seconds at tt alone), 28 runs in all; its detector decks step at most 10 ps
+       instead of 5 ps, which halves their time. ``.ci/run`` runs the project's tests beside the
+       sign-off runs, and the latch offset bisection starts from a 20 mV bracket (one transient
+       fewer at the same 0.08 mV step).
+     - ``.ci/run`` prints each configuration's wall time: 27 minutes 3 seconds in all at
+       ff0f6c4, after 30 minutes 37 seconds at 03dbe6d with the tests before the sign-off. The
+       planted bank fault reruns the model row alone at two jobs under each of its two entries
+       (24 model runs for ``model_calibration_peak``, 4 for ``model_forced_offset``), past CI's
+       30 minutes, so both run with ``--release`` only (signoff/pending).
    * - S1
      - A cap tracks only 5 ns (2.5 RC) per step, so the held swing is below the 250 mV that the
        4σ budget assumes, and the search error at 4σ can pass 60 MHz.
@@ -180,5 +184,6 @@ figure says which.
      - The RTL testbench (row ``logic_bench``) checks the new edge and still fails any other
        reset release on a rising edge. ``calibration@tt`` with the change (``signoff sim``,
        extracted core): first visits within the later visits' held values, code 7, 16.09 MHz
-       off, mismatch samples 15.73 to 16.56 MHz; the whole run's figures are in rows
-       ``calibration_peak`` and ``calibration_mismatch``.
+       off, mismatch samples 15.73 to 16.56 MHz. The whole run of 2026-12-25 at ff0f6c4
+       (extracted core): row ``calibration_peak`` 7.6 to 19.8 MHz over the four corners (16.1 MHz
+       at tt, as the model's 16.1 MHz), row ``calibration_mismatch`` 15.7 to 16.6 MHz.

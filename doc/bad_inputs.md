@@ -28,8 +28,8 @@ clocks). It stays outside signoff/, so CI does not run it: the whole-circuit tra
 
 ### Result
 
-Run of 2026-12-24 by `make bad_inputs`, at tt (tt models, 1.2 V, 27 C), no mismatch. The core
-in the benches' netlist is the extracted lna_core (Magic, fingers merged); bias_gen,
+Run of 2026-12-25 by `make bad_inputs` at ff0f6c4, at tt (tt models, 1.2 V, 27 C), no mismatch.
+The core in the benches' netlist is the extracted lna_core (Magic, fingers merged); bias_gen,
 peak_detector, strongarm and decap are schematics; the search logic is rtl/tune_fsm.sv in
 co-simulation.
 
@@ -38,17 +38,19 @@ co-simulation.
 | done | 1 | at least 1, met |
 | final code | 2 (no unknown bit) | 0 unknown bits, met |
 | clocks from release to done | 31 | at most 40, met |
-| gain peak of code 2 | 2.521 GHz | not judged |
-| transient time | 220 s (one core) | |
+| gain peak of code 2 | 2.566 GHz | not judged |
+| transient time | 291 s (one core) | |
 
-A second run of the same command gave the same figures. The search goes through its whole
-structure (coarse walk 0, 4, 8, 12, reversal, sweep of nine around the coarse top) and stops
-after 31 clocks, as with a tone. With no tone the held values differ by 0.1 to 0.3 mV at most
-strobes, and the latch decides on those differences and its own offset; the final code carries
-no information about the tank, as expected. One observation: the first two held values (0.744 V,
-codes 0 and 4) sit 18 mV above the later ones (0.725 V), so the second decision is made on the
-detector's settling baseline rather than on noise. With no tone it does no harm; whether the same
-settling enters the first decision with a tone has not been looked at here.
+The search goes through its whole structure (coarse walk 0, 4, 8, 12, reversal, sweep of nine
+around the coarse top) and stops after 31 clocks, as with a tone. With no tone the held values
+differ by 0.1 to 0.4 mV at every strobe, and the latch decides on those differences and its own
+offset; the final code carries no information about the tank, as expected.
+
+An earlier run (2026-12-24, before both hold-cap resets were made to fall one clock before the
+first step) held the first two values, codes 0 and 4, 18 mV above the later ones (0.744 against
+0.725 V). That was the first-visit offset of the note "Calibration: the first visit of each hold
+cap reads high"; in this run the first two values are 0.7245 and 0.7249 V and every later one lies
+between 0.7244 and 0.7249 V.
 
 ## Search logic (RTL testbench)
 
