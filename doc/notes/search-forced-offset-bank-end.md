@@ -49,3 +49,11 @@ about 54 MHz beyond 2.44 GHz: model_calibration_peak then reads 52.95 to 53.59 M
 (one model run on the patched copy, nominal and 2 samples), inside its 60 MHz limit, so that
 row no longer catches it. The forced-offset row does (75.8 MHz at ss_hot in the same run). The
 cap was not moved back to catch the slip; signoff/pending lists the miss.
+
+## Afterwards
+
+CF was later drawn 25.5 µm square (0.98 pF), between the 1.0 pF that failed here and the 0.94
+pF of the fix, so that 2.44 GHz lies 3.5 codes inside the bank at ss_hot and 3.9 codes at
+ff_cold and the slip is caught by model_calibration_peak again (note "Bank: the fixed MIM's slip
+left the calibration inside its limit"). The forced row then read 35.3 MHz at ss_hot and 36.9
+MHz at ff_cold (model, nominal, one run a corner).
