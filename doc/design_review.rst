@@ -56,10 +56,11 @@ figure says which.
      - Row ``search_offset_4sigma``: the search RTL on each corner's own detector runs at +8 and
        -8 mV, 48 to 56 MHz at the four corners (``search_offset``, detector and latch on the
        schematic). Row ``model_forced_offset``: the model on the bank's own code spacing and the
-       detector's measured transfer at ±8 mV, 35.0 to 42.7 MHz at the four corners (``model``,
-       one run a corner) once the bank's fixed MIM was cut from 1.0 to 0.94 pF so that 2.44 GHz
-       lies at least 2.8 codes inside the bank; with 1.0 pF it missed at ss_hot, 64.7 MHz (note
-       "Search: forced ±8 mV offset near the end of the bank"; document "Real-number model").
+       detector's measured transfer at ±8 mV, 33.8 to 38.3 MHz at the four corners (``model``,
+       signoff's release run at 6b44db1) with the bank's fixed MIM at 0.98 pF, so that 2.44 GHz
+       lies at least 3.5 codes inside the bank; with 1.0 pF it missed at ss_hot, 64.7 MHz (notes
+       "Search: forced ±8 mV offset near the end of the bank" and "Bank: the fixed MIM's slip
+       left the calibration inside its limit"; document "Real-number model").
    * - R5
      - The follower's pull-down drains the hold cap between RF crests, so the held value depends
        on the RF phase at isolation.
@@ -106,7 +107,8 @@ figure says which.
        ff0f6c4, after 30 minutes 37 seconds at 03dbe6d with the tests before the sign-off. The
        planted bank fault reruns the model row alone at two jobs under each of its two entries
        (24 model runs for ``model_calibration_peak``, 4 for ``model_forced_offset``), past CI's
-       30 minutes, so both run with ``--release`` only (signoff/pending).
+       30 minutes, so both run with ``--release`` only (signoff/pending): 1820 s and 324 s in
+       signoff's release run at 6b44db1, which caught both.
    * - S1
      - A cap tracks only 5 ns (2.5 RC) per step, so the held swing is below the 250 mV that the
        4σ budget assumes, and the search error at 4σ can pass 60 MHz.
@@ -186,4 +188,6 @@ figure says which.
        extracted core): first visits within the later visits' held values, code 7, 16.09 MHz
        off, mismatch samples 15.73 to 16.56 MHz. The whole run of 2026-12-25 at ff0f6c4
        (extracted core): row ``calibration_peak`` 7.6 to 19.8 MHz over the four corners (16.1 MHz
-       at tt, as the model's 16.1 MHz), row ``calibration_mismatch`` 15.7 to 16.6 MHz.
+       at tt, as the model's 16.1 MHz), row ``calibration_mismatch`` 15.7 to 16.6 MHz. With the
+       fixed MIM at 0.98 pF (signoff's release run at 6b44db1): 13.5 to 16.8 MHz (14.6 MHz at
+       tt, as the model's 14.6 MHz) and 14.6 to 15.0 MHz.

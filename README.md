@@ -24,30 +24,30 @@ fingers of each transistor merged back into one multi-finger device (see the eng
 the extracted core's fingers). The bias generator, detector, latch and decoupling block are
 schematics. Transistor rows run at the four corners tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C),
 ff_cold (1.32 V, -40 C) and ss_cold (1.08 V, -40 C). Every figure below comes from the whole
-`signoff run signoff/enktune_lna.toml` of 2026-12-25 in `.ci/run` on a clean clone at ff0f6c4
+`signoff run signoff/enktune_lna.toml --release` of 2026-12-25 on a clean clone at 6b44db1
 (bench and corners named in each row).
 
 | Row | Limit | Worst (corner) | Range over corners | Run |
 |---|---|---|---|---|
-| gain at 2.44 GHz, worst code whose peak is within 60 MHz | ≥ 15 dB | 16.89 dB (ss_cold) | 16.89 to 18.92 dB | lna_ac, 4 corners |
-| noise figure at 2.44 GHz, source at 290 K | ≤ 4.0 dB | 1.69 dB (ss_hot) | 1.24 to 1.69 dB | lna_noise, 4 corners |
+| gain at 2.44 GHz, worst code whose peak is within 60 MHz | ≥ 15 dB | 16.89 dB (ss_cold) | 16.89 to 18.61 dB | lna_ac, 4 corners |
+| noise figure at 2.44 GHz, source at 290 K | ≤ 4.0 dB | 1.68 dB (ss_hot) | 1.24 to 1.68 dB | lna_noise, 4 corners |
 | noise figure, typical (stretch) | ≤ 3.0 dB | 1.46 dB (tt) | | lna_noise@tt |
-| S11, 2.40 to 2.48 GHz | ≤ -7 dB | -10.86 dB (ff_cold) | -11.87 to -10.86 dB | lna_ac, 4 corners |
-| μ, 0.5 to 10 GHz, all 16 codes | ≥ 1.05 | 1.084 (ff_cold) | 1.084 to 1.123 | lna_stability, 4 corners |
-| tuning range past 2.44 GHz | ≥ 0 MHz | 42.7 MHz (ff_cold) | 42.7 to 127.6 MHz | lna_ac, 4 corners |
-| calibrated peak from 2.44 GHz, start code 0 | ≤ 60 MHz | 19.8 MHz (ff_cold) | 7.6 to 19.8 MHz | calibration, 4 corners |
+| S11, 2.40 to 2.48 GHz | ≤ -7 dB | -10.88 dB (ff_cold) | -12.26 to -10.88 dB | lna_ac, 4 corners |
+| μ, 0.5 to 10 GHz, all 16 codes | ≥ 1.05 | 1.087 (ff_cold) | 1.087 to 1.127 | lna_stability, 4 corners |
+| tuning range past 2.44 GHz | ≥ 0 MHz | 59.4 MHz (ff_cold) | 59.4 to 144.3 MHz | lna_ac, 4 corners |
+| calibrated peak from 2.44 GHz, start code 0 | ≤ 60 MHz | 16.8 MHz (ff_cold) | 13.5 to 16.8 MHz | calibration, 4 corners |
 | clocks from reset release to done | ≤ 40 | 35 (ff_cold) | 31 to 35 | calibration, 4 corners |
-| gain of the -25 dBm tone after calibration | ≥ 15 dB | 17.37 dB (ss_cold) | 17.37 to 19.29 dB | calibration, 4 corners |
-| power after calibration | ≤ 6 mW | 4.00 mW (tt) | | calibration@tt |
+| gain of the -25 dBm tone after calibration | ≥ 15 dB | 17.42 dB (ss_cold) | 17.42 to 19.29 dB | calibration, 4 corners |
+| power after calibration | ≤ 6 mW | 3.99 mW (tt) | | calibration@tt |
 | bias start-up, fast and 100 µs ramps | ≤ 2 µs | 0.71 µs (ss_cold) | 0 to 0.71 µs | bias_startup, 4 corners |
 | latch offset σ, 30 samples | ≤ 3 mV | 1.22 mV (tt) | | comparator_offset@tt |
 | logic testbench failures | 0 | 0 | | logic_bench |
 | unknown outputs after reset | 0 | 0 | | logic_reset |
 | logic flow: routing violations, setup and hold slack | 0, ≥ 0, ≥ 0 | 0, 1.768 ns, 0.124 ns | | logic_flow |
-| model gain against the transistors at the calibrated code | ≤ 1 dB | 0.05 dB (ss_cold) | 0.03 to 0.05 dB | model, 4 corners |
-| calibrated peak, model, 16 start codes, 6 mismatch samples a corner | ≤ 60 MHz | 36.0 MHz (ss_hot, sample 1) | 7.4 to 36.0 MHz | model, 4 corners |
+| model gain against the transistors at the calibrated code | ≤ 1 dB | 0.07 dB (tt) | 0.05 to 0.07 dB | model, 4 corners |
+| calibrated peak, model, 16 start codes, 6 mismatch samples a corner | ≤ 60 MHz | 17.3 MHz (ff_cold, sample 2) | 13.2 to 17.3 MHz | model, 4 corners |
 | clocks to done, model, 16 start codes, 6 samples a corner | ≤ 40 | 39 | 35 to 39 | model, 4 corners |
-| IIP3 at the calibrated code (stretch) | ≥ -10 dBm | -7.0 dBm (ss_hot) | -7.0 to -3.9 dBm | model, 4 corners |
+| IIP3 at the calibrated code (stretch) | ≥ -10 dBm | -7.0 dBm (ss_hot) | -7.0 to -4.4 dBm | model, 4 corners |
 
 The model rows come from models/enktune_lna.sv, a real-number model whose parameters the bench
 `model` fits from its own transistor runs at each corner and sample, with rtl/tune_fsm.sv in the
@@ -58,22 +58,31 @@ The project's own rows, from the same run:
 | Row | Limit | Worst (corner) | Run |
 |---|---|---|---|
 | search error at a latch offset of ±8 mV, 16 start codes, peak anywhere in the bank | ≤ 60 MHz | 56.4 MHz (ff_cold) | search_offset, 4 corners |
-| model calibration with the latch offset forced to ±8 mV, 16 start codes | ≤ 60 MHz | 42.7 MHz (ff_cold); 35.0 to 42.7 MHz | model, 4 corners |
+| model calibration with the latch offset forced to ±8 mV, 16 start codes | ≤ 60 MHz | 38.3 MHz (ss_cold); 33.8 to 38.3 MHz | model, 4 corners |
 | held-value spread over nine visits at one tank amplitude | ≤ 4 mV | 3.63 mV (ss_hot) | detector_visits, 4 corners |
 | held difference for a 1% tank step at the top | ≥ 1.5 mV | 1.56 mV (tt) | detector_visits, 4 corners |
 | latch offset σ, 30 samples, every corner | ≤ 2 mV | 1.25 mV (ss_hot) | comparator_offset, 4 corners |
-| calibrated peak with mismatch, 4 samples | ≤ 60 MHz | 16.6 MHz; 15.7 to 16.6 MHz | calibration@tt |
-| M1's gate drift over the search | ≤ 1 mV | 0.95 mV (ss_cold) | calibration, 4 corners |
+| calibrated peak with mismatch, 4 samples | ≤ 60 MHz | 15.0 MHz; 14.6 to 15.0 MHz | calibration@tt |
+| M1's gate drift over the search | ≤ 1 mV | 0.94 mV (ss_cold) | calibration, 4 corners |
 | largest bank-switch Vds | ≤ 1.5 V | 0.81 V (ff_cold) | calibration, 4 corners |
-| vbias at reset release from its final value | ≤ 4 mV | 1.80 mV (ss_hot) | calibration, 4 corners |
+| vbias at reset release from its final value | ≤ 4 mV | 2.35 mV (ss_hot) | calibration, 4 corners |
+
+Planted faults, each a patch that signoff applies to a copy: the bias start-up device
+disconnected (caught by row startup), a search that never reverses (logic_bench) and a missing
+via in a bank switch (LVS of lna_core) run in every CI run; the bank's fixed MIM drawn 30% large
+runs only in `signoff run --release`, because signoff reruns the model rows alone under it (24
+model runs, 30 minutes). In the release run above it was caught by model_calibration_peak
+(79.92 MHz at ss_hot, 12 of 24 runs above 60 MHz) and by model_forced_offset (324.89 MHz), and
+the run ended SIGNOFF PASS with 4 of 4 faults caught.
 
 The detector and latch decide held differences of 6.3 to 8.2 mV right in both orders at every
 corner (detector_latch), and a held cap moves at most 0.013 mV across a strobe (latch kickback).
-The whole-circuit transient on the extracted core takes 5.7 to 7.5 minutes a corner on one thread
-(calibration, transient_s, on an 8-core machine shared with the run's other benches); the model
-bench takes 2.3 to 3.1 minutes a run there, and 2 minutes 45 seconds at tt alone. signoff prints
-these rows as met "on the schematic"; the lna_core in each bench's netlist is still the
-extraction, as the first line of each run's cells.spice says, and the other blocks are schematics.
+In the whole CI run at ff0f6c4 the whole-circuit transient on the extracted core took 5.7 to 7.5
+minutes a corner on one thread (calibration, transient_s, on an 8-core machine shared with the
+run's other benches) and the model bench 2.3 to 3.1 minutes a run; the model bench takes 2 minutes
+45 seconds at tt alone. signoff prints these rows as met "on the schematic"; the lna_core in each
+bench's netlist is still the extraction, as the first line of each run's cells.spice says, and the
+other blocks are schematics.
 signoff/lna_core.toml judges the drawn core itself: DRC and LVS clean, and the core alone at 2.44
 GHz (core_gain).
 
@@ -82,7 +91,7 @@ GHz (core_gain).
 The plot (generated by `benches/plot_calibration.py` from `calibration@tt` of the same run)
 shows the search from start code 0. The coarse walk climbs 0, 4, 8, 12 and 15, code 8 is the
 highest, and the sweep then measures codes 4, 8, 5, 9, 6, 10, 7, 11 and 8, each against the one
-before. Code 7 is kept, 16.1 MHz from 2.44 GHz, after 33 clocks.
+before. Code 6 is kept, 14.6 MHz from 2.44 GHz, after 33 clocks.
 
 ## Using it
 
@@ -95,8 +104,8 @@ Two commands:
   project's tests (`make test`) beside `signoff run` on every configuration in `signoff/`, and
   prints each log, the wall time of each, and `signoff/pending`. On a clean clone with an empty
   HOME it took 27 minutes 3 seconds on 8 cores on 2026-12-25 at ff0f6c4 (enktune_lna 1559 s,
-  lna_core 45 s and tests 63 s, side by side). Two earlier whole runs, with the tests and the two
-  configurations one after another, took 27 minutes 12 seconds (at 42d84e2) and 30 minutes 37
+  lna_core 45 s and tests 63 s, side by side), and 24 minutes 30 seconds at 7d85e79. Two earlier
+  whole runs, with the tests and the two configurations one after another, took 27 minutes 12 seconds (at 42d84e2) and 30 minutes 37
   seconds (at 03dbe6d). The sign-off of enktune_lna keeps all eight cores busy, and the same
   simulations took 14% more time in the second run than in the first.
 

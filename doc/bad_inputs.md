@@ -28,7 +28,8 @@ clocks). It stays outside signoff/, so CI does not run it: the whole-circuit tra
 
 ### Result
 
-Run of 2026-12-25 by `make bad_inputs` at ff0f6c4, at tt (tt models, 1.2 V, 27 C), no mismatch.
+Run of 2026-12-25 by `make bad_inputs` at 6b44db1 (fixed MIM 0.98 pF), at tt (tt models, 1.2 V,
+27 C), no mismatch.
 The core in the benches' netlist is the extracted lna_core (Magic, fingers merged); bias_gen,
 peak_detector, strongarm and decap are schematics; the search logic is rtl/tune_fsm.sv in
 co-simulation.
@@ -38,19 +39,19 @@ co-simulation.
 | done | 1 | at least 1, met |
 | final code | 2 (no unknown bit) | 0 unknown bits, met |
 | clocks from release to done | 31 | at most 40, met |
-| gain peak of code 2 | 2.566 GHz | not judged |
-| transient time | 291 s (one core) | |
+| gain peak of code 2 | 2.544 GHz | not judged |
+| transient time | 477 s (one core, beside a whole `signoff run` on the same 8 cores) | |
 
 The search goes through its whole structure (coarse walk 0, 4, 8, 12, reversal, sweep of nine
 around the coarse top) and stops after 31 clocks, as with a tone. With no tone the held values
-differ by 0.1 to 0.4 mV at every strobe, and the latch decides on those differences and its own
+differ by 0.12 to 0.37 mV at every strobe, and the latch decides on those differences and its own
 offset; the final code carries no information about the tank, as expected.
 
 An earlier run (2026-12-24, before both hold-cap resets were made to fall one clock before the
 first step) held the first two values, codes 0 and 4, 18 mV above the later ones (0.744 against
 0.725 V). That was the first-visit offset of the note "Calibration: the first visit of each hold
 cap reads high"; in this run the first two values are 0.7245 and 0.7249 V and every later one lies
-between 0.7244 and 0.7249 V.
+between 0.7244 and 0.7250 V.
 
 ## Search logic (RTL testbench)
 
@@ -65,10 +66,10 @@ are unchanged): `bad_input_runs`, `bad_input_worst_clocks`, `bad_input_worst_end
   latch offsets 0, +2, -2, +8 and -8 mV on top of the run's own, with the run's visit errors;
   and 8 draws of a latch deciding at random on every strobe (noise only). Any defined code passes.
 - **Tone at 2.50 GHz and 2.38 GHz beyond the bank** (160 runs): code 0 has the bank's highest
-  peak (lna_ac at tt: code 0 2.572 GHz, code 15 2.279 GHz). At tt both tones lie inside the bank
-  (2.50 GHz near code 3, 2.38 GHz near code 8.8), which the testbench's peak sweep from 0 to 15
+  peak (lna_ac at tt, `signoff run` at 6b44db1: code 0 2.596 GHz, code 15 2.296 GHz). At tt both
+  tones lie inside the bank (2.50 GHz near code 3.8, 2.38 GHz near code 9.8), which the testbench's peak sweep from 0 to 15
   already covers. The runs here put the tank peak at the end code or beyond it, as when a corner
-  moves the bank away from the tone (ss_hot's nearer end reaches only 65 MHz past 2.44 GHz): the
+  moves the bank away from the tone (ss_hot's nearer end reaches only 89 MHz past 2.44 GHz): the
   2.50 GHz tone at codes 0, -0.5, -1, -2 and -4, the 2.38 GHz tone at codes 15, 15.5, 16, 17 and
   19, so the held value is monotonic over all codes. From all 16 start codes, with an ideal
   latch the search must end on the end code nearest the tone (0 and 15).

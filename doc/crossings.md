@@ -30,20 +30,22 @@ exchanged.
 ## Results
 
 Every figure is from `make crossings` of 2026-12-24 after the latch resize of the note on the
-offset at fast, hot and 1.08 V, except the lna_ac and μ columns: the bank's fixed MIM was then
-cut from 1.0 to 0.94 pF (note on the forced offset near the end of the bank), and only the
-core's benches see it, so lna_ac and lna_stability were run again at the five crossings with
-`signoff sim benches/crossings.toml lna_ac lna_stability --corner CROSSING` on 2026-12-25. It runs `signoff sim benches/crossings.toml BENCH --corner
+offset at fast, hot and 1.08 V, except the lna_ac and μ columns. Those two benches are the only
+ones of the crossings that hold the core, and the bank's fixed MIM has since been redrawn twice
+(1.0 to 0.94 pF, note on the forced offset near the end of the bank; then 0.98 pF, note on the
+fixed MIM's slip), so lna_ac and lna_stability were run again at the five crossings with the
+0.98 pF MIM: `signoff sim benches/crossings.toml lna_ac lna_stability --corner CROSSING -j 1`,
+2026-12-25, at 6b44db1. `make crossings` runs `signoff sim benches/crossings.toml BENCH --corner
 CROSSING` for each bench, with the core extracted (fingers merged) and the other blocks as
 schematics; `make -j5 crossings` runs the five crossings side by side.
 
 | Crossing | lna_ac: gain, S11, range | μ | start-up, bias branch, M1 current | detector_latch: wrong, kickback |
 |---|---|---|---|---|
-| ss_cold | 16.89 dB, -11.12 dB, 117.1 MHz | 1.123 | 0.71 µs, 115 µA, 2.57 mA | 0, 0.006 mV |
-| ss_cold_high | 17.29 dB, -11.35 dB, 117.2 MHz | 1.121 | 0.59 µs, 119 µA, 2.57 mA | 0, 0.008 mV |
-| ff_hot_low | 19.19 dB, -11.19 dB, 46.0 MHz | 1.080 | 0.55 µs, 286 µA, 5.95 mA | 0, 0.023 mV |
-| ss_hot_fast_passives | 18.78 dB, -10.38 dB, 42.4 MHz | 1.079 | 0.55 µs, 282 µA, 6.04 mA | 0, 0.009 mV |
-| ff_cold_slow_passives | 17.47 dB, -11.86 dB, 116.1 MHz | 1.123 | 0.50 µs, 125 µA, 2.74 mA | 0, 0.008 mV |
+| ss_cold | 16.89 dB, -11.13 dB, 92.3 MHz | 1.127 | 0.71 µs, 115 µA, 2.57 mA | 0, 0.006 mV |
+| ss_cold_high | 17.28 dB, -11.36 dB, 92.3 MHz | 1.125 | 0.59 µs, 119 µA, 2.57 mA | 0, 0.008 mV |
+| ff_hot_low | 19.15 dB, -11.21 dB, 62.6 MHz | 1.083 | 0.55 µs, 286 µA, 5.95 mA | 0, 0.023 mV |
+| ss_hot_fast_passives | 18.50 dB, -10.40 dB, 59.0 MHz | 1.082 | 0.55 µs, 282 µA, 6.04 mA | 0, 0.009 mV |
+| ff_cold_slow_passives | 17.46 dB, -11.87 dB, 91.2 MHz | 1.127 | 0.50 µs, 125 µA, 2.74 mA | 0, 0.008 mV |
 
 | Crossing | detector_phase: error, held zero, swing at 0.3 V | detector_visits: spread, 1% step | search_offset at ±8 mV | latch σ, 30 samples |
 |---|---|---|---|---|
@@ -69,9 +71,9 @@ Notes on these runs:
 
 - The range column is the margin at the end of the bank nearer 2.44 GHz. With 1.0 pF it was
   67.7, 67.8, 79.1, 75.5 and 66.7 MHz and μ 1.132, 1.130, 1.087, 1.086 and 1.132 in the order
-  of the table; the smaller cap moves margin from the crossings with fast passives to those
-  with slow passives, and μ at the two hot crossings with fast passives falls to 1.080 and
-  1.079, above the 1.05 limit.
+  of the table, and with 0.94 pF 117.1, 117.2, 46.0, 42.4 and 116.1 MHz with μ 1.123, 1.121,
+  1.080, 1.079 and 1.123. The 0.98 pF now drawn lies between them: its least margin, 59.0 MHz,
+  and least μ, 1.082, are at ss_hot_fast_passives.
 - At the two hot crossings with fast passives the bias branch draws about 285 µA and M1 about
   6 mA, twice its current at tt, because the beta multiplier holds gm at the low rppd of the bcs
   corner. The specification bounds power at tt only.

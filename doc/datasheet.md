@@ -51,43 +51,48 @@ from all 16 start codes and with the tank peak anywhere in the bank. Its worst e
 56 MHz over the four corners (detector and latch schematic).
 
 The real-number model (bench `model`) runs the same search on the bank's own code spacing and the
-detector's measured transfer. With each sample's own latch offset it ends 7.4 to 36.0 MHz from
-2.44 GHz over all start codes, corners and six mismatch samples a corner. With the offset forced
-to ±8 mV it ends 35.0 to 42.7 MHz off over the four corners (doc/model_calibration.png); the
-bank's fixed capacitor puts 2.44 GHz 4.3 codes from code 0 at ss_hot and 2.8 codes from code 15
-at ff_cold, so that an offset which drives the search towards an end of the bank still ends near
-2.44 GHz.
+detector's measured transfer. With each sample's own latch offset it ends 13.2 to 17.3 MHz from
+2.44 GHz at worst over all start codes, corners and six mismatch samples a corner. With the offset
+forced to ±8 mV it ends 33.8 to 38.3 MHz off over the four corners (doc/model_calibration.png);
+the bank's fixed capacitor puts 2.44 GHz 3.5 codes from code 0 at ss_hot and 3.9 codes from
+code 15 at ff_cold, so that an offset which drives the search towards an end of the bank still
+ends near 2.44 GHz.
 
 With no tone at all, with a tone outside the band, or with RST_N pulsed during the search,
 calibration still ends within 40 clocks with DONE high and a defined code. With no tone the code
 says nothing about the tank (code 2 at tt after 31 clocks in the whole circuit, `make
-bad_inputs` of 2026-12-25), and a tone beyond the bank's
+bad_inputs` of 2026-12-25 at 6b44db1), and a tone beyond the bank's
 range ends on the nearest end code, or one code inside it with a 4σ latch offset (RTL testbench).
 
 ![calibration error of the model against latch offset](model_calibration.png)
 
+Model (`make plots`, benches/plot_model.py): the nominal model run of each corner from signoff's
+release run at 6b44db1 (block runs on the extracted core), rerun with the latch offset set from
+-12 to +12 mV; solid, the worst final error over the 16 start codes; dotted, from start code 0;
+shaded, ±8 mV (4σ of 2 mV).
+
 ## Performance
 
-Whole `signoff run signoff/enktune_lna.toml` of 2026-12-25 in `.ci/run` at ff0f6c4, extracted
+Whole `signoff run signoff/enktune_lna.toml --release` of 2026-12-25 at 6b44db1, extracted
 core; "typical" is tt (1.2 V, 27 C), "worst" the worst of tt, ss_hot, ff_cold and ss_cold.
 
 | Parameter | Typical | Worst | Limit | Run |
 |---|---|---|---|---|
 | voltage gain into 500 fF at 2.44 GHz after calibration | 18.9 dB | 17.4 dB (ss_cold) | ≥ 15 dB | calibration |
-| small-signal gain, worst tuned code | 18.5 dB | 16.9 dB (ss_cold) | ≥ 15 dB | lna_ac |
-| noise figure at 2.44 GHz | 1.46 dB | 1.69 dB (ss_hot) | ≤ 4.0 dB | lna_noise |
+| small-signal gain, worst tuned code | 18.6 dB | 16.9 dB (ss_cold) | ≥ 15 dB | lna_ac |
+| noise figure at 2.44 GHz | 1.46 dB | 1.68 dB (ss_hot) | ≤ 4.0 dB | lna_noise |
 | hand values beside it: Rs,opt and Fmin of M1 | 172 ohm, 0.37 dB | | | lna_noise |
-| S11, 2.40 to 2.48 GHz | -11.6 dB | -10.9 dB (ff_cold) | ≤ -7 dB | lna_ac |
-| least μ, 0.5 to 10 GHz, every code | 1.102 | 1.084 (ff_cold) | ≥ 1.05 | lna_stability |
-| tuning range past 2.44 GHz | 128 MHz | 43 MHz (ff_cold) | ≥ 0 MHz | lna_ac |
-| gain peak of the calibrated code from 2.44 GHz | 16.1 MHz | 19.8 MHz (ff_cold) | ≤ 60 MHz | calibration |
-| the same with mismatch, 4 samples | 15.7 to 16.6 MHz | | ≤ 60 MHz | calibration@tt |
+| S11, 2.40 to 2.48 GHz | -11.5 dB | -10.9 dB (ff_cold) | ≤ -7 dB | lna_ac |
+| least μ, 0.5 to 10 GHz, every code | 1.105 | 1.087 (ff_cold) | ≥ 1.05 | lna_stability |
+| tuning range past 2.44 GHz | 144 MHz | 59 MHz (ff_cold) | ≥ 0 MHz | lna_ac |
+| gain peak of the calibrated code from 2.44 GHz | 14.6 MHz | 16.8 MHz (ff_cold) | ≤ 60 MHz | calibration |
+| the same with mismatch, 4 samples | 14.6 to 15.0 MHz | | ≤ 60 MHz | calibration@tt |
 | clocks from reset release to done | 33 | 35 (ff_cold) | ≤ 40 | calibration |
-| supply power after calibration | 4.00 mW | | ≤ 6 mW at tt | calibration |
+| supply power after calibration | 3.99 mW | | ≤ 6 mW at tt | calibration |
 | bias start-up after VDD reaches 90% | 0.48 µs | 0.71 µs (ss_cold) | ≤ 2 µs | bias_startup |
 | latch offset σ (30 samples) | 1.22 mV | 1.25 mV (ss_hot) | ≤ 3 mV | comparator_offset |
 | IIP3 at the calibrated code (model fit to a transistor power sweep) | -6.0 dBm | -7.0 dBm (ss_hot) | ≥ -10 dBm (stretch) | model |
-| model gain against a transistor transient at the calibrated code | 0.04 dB | 0.05 dB (ss_cold) | ≤ 1 dB | model |
+| model gain against a transistor transient at the calibrated code | 0.07 dB | 0.07 dB (tt) | ≤ 1 dB | model |
 
 The hand values use the equations of the "MOSFET LNA Design" lecture (A. M. Niknejad), section
 "Minimum Noise for MOS Amp", with Rg = Rpoly + 1/(5gm) and γ/α = 2, and gm and Cgs read from a copy
@@ -117,22 +122,22 @@ device generators and straight wires, and `make layout` writes build/layout/lna_
 M2 are 48 fingers of 2 um with gate contacts at both ends, Cex sits beside M1's gate and source,
 and CCAS above M2. The bank is a 7 by 5 array of equal 6 um MIM units on a 9 um pitch: the 15
 active units sit in the inner 5 by 3, each bit symmetric about the centre unit (bit 0), and the
-20 units of the outer ring are dummies with both plates on VSS. CF (25 um square, 0.94 pF) stands
+20 units of the outer ring are dummies with both plates on VSS. CF (25.5 um square, 0.98 pF) stands
 beside the array, and the tank crosses the dummy ring in TopMetal2. The switches MS0 to MS3 are
 below the array, and each of RH0 to RH3 (190 um) and RD1, RD2 (100 um) is drawn as rppd pieces in
 series. Every transistor has its own guard ring. doc/lna_core_layout.png is drawn from the GDS by
 layout/plot_layout.py (`make layout-plot`).
 
-Figures of the extracted layout, from `signoff run signoff/lna_core.toml` of 2026-12-25 in `.ci/run` at
-ff0f6c4:
+Figures of the extracted layout, from `signoff run signoff/lna_core.toml` of 2026-12-25 at
+6b44db1:
 
 | Item | Value |
 |---|---|
 | DRC, kit KLayout deck | no violation (antenna and density rules not run) |
-| LVS | 39 devices and 12 ports match |
-| size | 188.8 um by 116.8 um, 22052 um2 |
+| LVS | 38 devices and 12 ports match |
+| size | 189.05 um by 116.8 um, 22081 um2 |
 | wiring capacitance, Magic, all nets (sum of the extracted netlist's capacitors) | 738 fF |
-| core_gain: core alone at 2.44 GHz, best code, replica bias | 19.5 dB at tt, 18.3 dB at ss_hot (worst) |
+| core_gain: core alone at 2.44 GHz, best code, replica bias | 19.5 dB at tt, 18.4 dB at ss_hot (worst) |
 
 The project's own measurement of two kit rules on the same GDS (`make kit_rules`,
 layout/kit_rules.py) finds no LU.b violation (the farthest N+ point lies 1.44 um from a
@@ -142,13 +147,13 @@ its rule).
 Magic extracts each finger as a transistor of its own; the benches of signoff/enktune_lna.toml
 simulate the extraction with the fingers merged back into multi-finger devices, every parasitic
 capacitor kept (engineering note on the extracted core's fingers). lna_ac at tt on 2026-12-25 at
-ff0f6c4, from `signoff sim signoff/enktune_lna.toml lna_ac --corner tt`, with `--schematic` for the
+6b44db1, from `signoff sim signoff/enktune_lna.toml lna_ac --corner tt`, with `--schematic` for the
 schematic and with the fingers one by one from a copy of the configuration whose extracted netlist
 is Magic's own:
 
 | Figure | Schematic | Extracted, fingers merged | Extracted, fingers one by one | Limit |
 |---|---|---|---|---|
-| gain, worst tuned code | 18.07 dB | 18.52 dB | 17.67 dB | ≥ 15 dB |
-| S11, 2.40 to 2.48 GHz | -13.80 dB | -11.55 dB | -11.73 dB | ≤ -7 dB |
-| tuning range margin | 111.4 MHz | 127.6 MHz | 138.3 MHz | ≥ 0 MHz |
+| gain, worst tuned code | 18.16 dB | 18.57 dB | 17.64 dB | ≥ 15 dB |
+| S11, 2.40 to 2.48 GHz | -13.55 dB | -11.54 dB | -11.66 dB | ≤ -7 dB |
+| tuning range margin | 128.4 MHz | 144.3 MHz | 114.6 MHz | ≥ 0 MHz |
 | codes whose gain peak lies within 60 MHz of 2.44 GHz | 5 | 6 | 6 | |

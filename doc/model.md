@@ -53,23 +53,23 @@ gain and the power sweep at another code and higher powers gives the compression
 
 ## Results
 
-Whole CI run of 2026-12-25 (`.ci/run` on a clean clone, `signoff run signoff/enktune_lna.toml`),
-at ff0f6c4. The transistor runs use the extracted core (fingers merged) and the other blocks as
+Whole `signoff run signoff/enktune_lna.toml --release` of 2026-12-25 on a clean clone at 6b44db1
+(fixed MIM 0.98 pF). The transistor runs use the extracted core (fingers merged) and the other blocks as
 schematics; signoff prints these rows as "on the schematic" because those blocks are not drawn.
 
 | Corner | Calibrated code | Model gain | Transistor gain | gain_error_db | IIP3 | peak_offset_mhz | clocks | ±8 mV forced |
 |---|---|---|---|---|---|---|---|---|
-| tt | 8 | 18.82 dB | 18.87 dB | 0.04 | -6.0 dBm | 16.1 MHz | 37 | 35.0 MHz |
-| ss_hot | 4 | 18.19 dB | 18.23 dB | 0.05 | -7.0 dBm | 7.6 MHz | 39 | 36.0 MHz |
-| ff_cold | 12 | 19.24 dB | 19.27 dB | 0.03 | -3.9 dBm | 19.8 MHz | 35 | 42.7 MHz |
-| ss_cold | 4 | 17.32 dB | 17.37 dB | 0.05 | -5.4 dBm | 12.6 MHz | 39 | 38.9 MHz |
+| tt | 6 | 18.85 dB | 18.92 dB | 0.07 | -6.0 dBm | 14.6 MHz | 37 | 33.8 MHz |
+| ss_hot | 3 | 18.24 dB | 18.29 dB | 0.05 | -7.0 dBm | 13.5 MHz | 39 | 35.3 MHz |
+| ff_cold | 10 | 19.24 dB | 19.29 dB | 0.06 | -4.4 dBm | 16.8 MHz | 35 | 36.9 MHz |
+| ss_cold | 3 | 17.36 dB | 17.42 dB | 0.06 | -5.4 dBm | 16.5 MHz | 39 | 38.3 MHz |
 
 Over the six mismatch samples of each corner (sample latch offsets -0.51 to 2.77 mV), the worst
-peak_offset_mhz is 16.6 MHz at tt, 36.0 MHz at ss_hot, 20.5 MHz at ff_cold and 12.9 MHz at
-ss_cold, and the most clocks 39. At ss_hot the 36.0 MHz comes from one start code of the sample
-with a 2.5 mV offset, which ends one code from the best; from start code 0 that sample ends
-7.7 MHz off. The hold caps float while det_en is low; the model bench adds `.option rshunt=1e12`
-to its small-signal, tone and detector decks, since without it the operating point of
+peak_offset_mhz is 15.0 MHz at tt, 14.0 MHz at ss_hot, 17.3 MHz at ff_cold and 16.8 MHz at
+ss_cold, and the most clocks 39.
+
+The hold caps float while det_en is low; the model bench adds `.option rshunt=1e12` to its
+small-signal, tone and detector decks, since without it the operating point of
 lna_noise.sp failed at two ss_cold samples and the detector transfer deck at a third. The tone
 runs use a 10 ps step, which changes the -25 dBm gain at tt by 0.003 dB against 5 ps, and the
 detector decks a 10 ps step too: against 5 ps the held spread moved from 2.59 to 2.56 mV at tt
@@ -77,9 +77,10 @@ and from 3.63 to 3.44 mV at ss_hot, and every figure of the table stayed the sam
 
 The forced case holds at every corner. With the bank's fixed MIM at 1.0 pF it missed at ss_hot
 (64.7 MHz): 2.44 GHz lay 2.5 codes from code 0, and with the offset forced to -8 mV the search
-ended on code 0 from start codes 0, 4 and 14. The fixed MIM is now 0.94 pF, and 2.44 GHz lies
-4.3 codes from code 0 at ss_hot and 2.8 codes from code 15 at ff_cold (note "Search: forced
-±8 mV offset near the end of the bank"). The search RTL testbench (bench search_offset) gives 48
+ended on code 0 from start codes 0, 4 and 14 (note "Search: forced ±8 mV offset near the end of
+the bank"). The fixed MIM is now 0.98 pF, and 2.44 GHz lies 3.5 codes from code 0 at ss_hot and
+3.9 codes from code 15 at ff_cold (note "Bank: the fixed MIM's slip left the calibration inside
+its limit"). The search RTL testbench (bench search_offset) gives 48
 to 56 MHz for the same ±8 mV, because its tank steps uniformly by 1.1% a code and its peak
 lies anywhere in the bank. doc/model_calibration.png (`make plots`) shows the worst final error
 over the 16 start codes against the latch offset at every corner.
@@ -87,39 +88,40 @@ over the 16 start codes against the latch offset at every corner.
 The model has no term for the first visit of each hold cap after reset. In the whole circuit
 that visit read 23 to 37 mV high until both hold-cap resets were made to fall one clock before the
 first step (note "Calibration: the first visit of each hold cap reads high"); before that change
-calibration@tt ended 35.0 MHz off from start code 0. In the run above it ends on code 7,
-16.1 MHz off, and the model gives 16.1 MHz at worst at tt.
+calibration@tt ended 35.0 MHz off from start code 0. In the run above it ends on code 6,
+14.6 MHz off, and the model gives 14.6 MHz at tt from start code 0 as from its worst start code.
 
 With no tone, with a tone at 2.38 or 2.50 GHz, and after a reset during the search, every run
-ended with done high and a defined code within 40 clocks (codes 3, 10, 5 and 7 at tt). At
-ss_hot and ss_cold the 2.50 GHz tone ends on code 2 (2.50 GHz). At ff_cold the 2.38 GHz tone
-lies beyond code 15 (2.397 GHz), and the search ends on code 15.
+ended with done high and a defined code within 40 clocks (codes 2, 9, 4 and 7 at tt). At
+ss_hot and ss_cold the 2.50 GHz tone ends on code 1 (2.503 and 2.506 GHz). At ff_cold the 2.38
+GHz tone lies at code 15 (2.381 GHz), and the search ends on code 14 (2.394 GHz), one code
+inside.
 
 One model run at tt alone on one thread (`signoff sim signoff/enktune_lna.toml model --corner tt
 --samples 0 -j 1`, 2026-12-25) took 2 minutes 45 seconds from start to end, of which the
-detector_visits deck took half (82 s). In the whole CI run above, with eight runs side by side on 8
-cores, each of the 28 model runs took 136 to 185 s.
+detector_visits deck took half (82 s). In the whole CI run at ff0f6c4, with eight runs side by
+side on 8 cores, each of the 28 model runs took 136 to 185 s.
 
 ## Planted fault
 
-tests/faults/bank_fixed_mim.patch draws the bank's fixed MIM CF 28.5 µm square instead of 25 µm,
-30% more area, in the schematic and in the layout script together, so the extracted core that
-every bench simulates changes with it. The model's own AC runs then see every code's f0 about
-167 MHz lower, and code 0's peak falls from 2.554 to about 2.387 GHz at ss_hot. One `signoff sim`
-of the bench `model` at ss_hot on a patched copy, with 2 mismatch samples, gave:
+tests/faults/bank_fixed_mim.patch draws the bank's fixed MIM CF 29.07 µm square instead of
+25.5 µm, 30% more area, in the schematic and in the layout script together, so the extracted
+core that every bench simulates changes with it. The model's own AC runs then see every code's
+f0 about 169 MHz lower, and code 0's peak falls from 2.529 to 2.360 GHz at ss_hot, 80 MHz short
+of 2.44 GHz. signoff's release run at 6b44db1 (`signoff run signoff/enktune_lna.toml
+--release`, 2026-12-25) planted the patch in a copy and reran each entry's row alone:
 
-| Row | Clean | Fault | Limit |
-|---|---|---|---|
-| model_calibration_peak, nominal and the same 2 samples | 7.6, 36.0 and 15.1 MHz | 53.6, 53.2 and 53.0 MHz | ≤ 60 MHz |
-| model_forced_offset | 36.0 MHz | 75.8 MHz | ≤ 60 MHz |
+| Entry | Row | Clean | Fault | Limit | Caught |
+|---|---|---|---|---|---|
+| bank_fixed_mim | model_calibration_peak, 6 samples at each of 4 corners | 13.2 to 17.3 MHz | 7.5 to 79.9 MHz; all 12 runs at ss_hot and ss_cold above 60 MHz | ≤ 60 MHz | yes, at ss_hot and ss_cold |
+| bank_fixed_mim_forced | model_forced_offset, 4 corners | 33.8 to 38.3 MHz | 31.9 to 324.9 MHz, 79.6 at ss_hot and 76.9 at ss_cold without the forced offset | ≤ 60 MHz | yes, at ss_hot and ss_cold |
 
-The slip moves the model's figures through its own block runs, but model_calibration_peak no
-longer catches it: the bank, centred on 2.44 GHz for the forced-offset row, still reaches within
-54 MHz of 2.44 GHz. The fixed MIM was not moved back to catch the slip; signoff/pending lists the
-miss. The forced-offset row catches it: signoff's own fault run of that row, in the whole CI run
-at f6bddee, gave 75.79 MHz at ss_hot.
+The slip moves the model's figures through its own block runs: at the slow corners the bank no
+longer reaches 2.44 GHz and the search ends on code 0. Before the fixed MIM was redrawn at 0.98
+pF the same 30% slip of a 0.94 pF MIM left code 0 only 54 MHz short and model_calibration_peak
+did not catch it (note "Bank: the fixed MIM's slip left the calibration inside its limit").
 
 Under a fault signoff reruns the row alone at two jobs: 24 model runs for
-model_calibration_peak, about half an hour, and 4 for model_forced_offset, which took 7 minutes in
-that run. CI's 30 minutes leave no room for either, so both [[fault]] entries run with `signoff
-run --release` only; signoff/pending says so.
+model_calibration_peak (1820 s, about half an hour, in the release run) and 4 for
+model_forced_offset (324 s), beside the other entries. CI's 30 minutes leave no room for either, so both [[fault]] entries
+run with `signoff run --release` only; signoff/pending says so.
