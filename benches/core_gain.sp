@@ -8,10 +8,11 @@ vsupply supply 0 {vdd}
 vsource source 0 dc 0 ac 1
 rsource source board 50
 xpackage board supply rfin rfsrc vdd vss package
-xdut rfin rfsrc tank rfout vbias rst vdd vss code3 code2 code1 code0 lna_core
-* The tank returns to the bench's supply ahead of the VDD bondwire, as it
-* returns through the decap block at the top level.
-xinductor tank supply tank_inductor l=2n q=10
+xdut rfin rfsrc tank rfout vbias rst vdd vss code3 code2 code1 code0 vddt lna_core
+* The tank supply is fed as at the top level: 5 ohm from VDD, the loop closing
+* in the core's own decap.
+xinductor tank vddt tank_inductor l=2n q=10
+xfeed vdd vddt vss rppd w=26e-6 l=0.5e-6 m=1 b=0
 cmixer rfout 0 500f
 
 * BIAS

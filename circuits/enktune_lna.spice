@@ -4,12 +4,12 @@
 + CODE3 CODE2 CODE1 CODE0 DET_EN TRACK_A TRACK_B RESET_A RESET_B STROBE_EN CMP
 
 * CORE AND TANK
-xcore RFIN RFSRC tank RFOUT vbias rst VDD VSS code3_core code2_core code1_core code0_core lna_core
+xcore RFIN RFSRC tank RFOUT vbias rst VDD VSS code3_core code2_core code1_core code0_core vddt lna_core
 xinductor tank vddt tank_inductor l=2n q=10
 * The tank supply is fed through 5 ohm so the tank current loop closes in the
-* decap block, not through the VDD bondwire.
+* core's own decap, not through the VDD bondwire.
 xfeed VDD vddt VSS rppd w=26e-6 l=0.5e-6 m=1 b=0
-xdecap VDD vddt VSS decap
+xdecap VDD VSS decap
 
 * BIAS, DETECTOR AND LATCH
 xbias VDD VSS vbias ibias_det det_en_core bias_gen

@@ -16,6 +16,7 @@ C {ipin.sym} -800 -160 0 0 {name=p9 lab=code3}
 C {ipin.sym} -800 -130 0 0 {name=p10 lab=code2}
 C {ipin.sym} -800 -100 0 0 {name=p11 lab=code1}
 C {ipin.sym} -800 -70 0 0 {name=p12 lab=code0}
+C {iopin.sym} -800 -40 0 0 {name=p13 lab=vddt}
 T {CASCODE} 0 -560 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -400 0 0 {name=M2 l=0.13u w=96u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 1 {name=l1 lab=tank}
@@ -88,3 +89,8 @@ C {lab_pin.sym} 820 -120 0 0 {name=l26 lab=code1}
 C {lab_pin.sym} 820 -100 0 0 {name=l27 lab=code0}
 C {lab_pin.sym} 980 -140 0 1 {name=l28 lab=vdd}
 C {lab_pin.sym} 900 0 0 0 {name=l29 lab=vss}
+T {TANK SUPPLY} 1200 -240 0 0 0.3 0.3 {}
+T {the tank current returns from the bank to the inductor's vddt end here, inside the drawn core} 1220 -200 0 0 0.2 0.2 {}
+C {circuits/tank_decap.sym} 1300 -100 0 0 {name=XDECAP}
+C {lab_pin.sym} 1300 -160 0 0 {name=l60 lab=vddt}
+C {lab_pin.sym} 1300 -40 0 0 {name=l61 lab=vss}
