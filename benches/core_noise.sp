@@ -1,0 +1,29 @@
+core_noise: noise figure of the core alone at 2.44 GHz at every code, 50 ohm source at 290 K
+
+.include benches/core_fixture.inc
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* source at 290 K
+op
+let source_dtemp = 16.85 - @rsource[temp]
+alterparam source_dtemp = $&source_dtemp
+destroy all
+
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  alterparam code = $code
+  reset
+  ac lin 241 1.9e9 3.1e9
+  let gain_db = db(v(rfout))
+  wrdata lna_noise_code{$code}.txt gain_db
+  noise v(rfout) vsource lin 3 2.43e9 2.45e9
+  setplot noise1
+  let input_noise = inoise_spectrum
+  wrdata lna_noise_density_code{$code}.txt input_noise
+  destroy all
+end
+.endc
+.end
