@@ -1,4 +1,4 @@
-detector_latch: decisions on a 5 mV held difference in both orders, peak detector and StrongARM latch
+detector_latch: decisions in both orders on a 4% tank step (0.300 and 0.312 V tones), peak detector and StrongARM latch
 
 * TANK
 * Parallel RLC tuned to 2.44 GHz with the core's loaded Q of 8, driven by a current tone whose

@@ -71,12 +71,12 @@ figure says which.
      - M1's gate still settles during the search (Rb and the board DC block), so the held swing
        grows each step.
      - serious
-     - Rb shorted while RST_N is low; 10 pF DC block; separate detector bias branch; gain and
-       power from 200 ns after done. The bypass is a transmission gate in series with 5 kohm,
-       so a tone during reset does not pump the gate.
-     - Row ``gate_drift`` (calibration, M1's mean gate voltage, budget 1 mV): 0.18 to 0.92 mV
-       over the four corners, worst at ss_cold (``calibration``). A bare transmission gate had left
-       4.24 mV at ss_cold.
+     - While RST_N is low a transmission gate (MRB, MRBP) in series with 5 kohm (RBS) is placed
+       across the 10 kohm Rb; 10 pF DC block; separate detector bias branch; gain and power from
+       200 ns after done. The 5 kohm in series keeps a tone during reset from pumping the gate.
+     - Row ``gate_drift`` (calibration, M1's mean gate voltage, budget 1 mV): at most 0.94 mV,
+       at ss_cold, in signoff's release run at 6b44db1 (``calibration``, every corner). A bare
+       transmission gate had left 4.24 mV at ss_cold.
    * - R7
      - Gain margin at ss_hot is about 1 dB once the loop resistance is counted.
      - serious

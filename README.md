@@ -2,10 +2,11 @@
 
 enktune-lna is a 2.44 GHz low-noise amplifier for a low-power 2.4 GHz receiver on IHP SG13G2.
 It is an inductively degenerated cascode stage whose output tank tunes itself at start-up: after
-reset release a hill-climbing search steps a 4-bit capacitor bank while a source-follower peak
-detector and a StrongARM latch compare the tank amplitude of successive codes. The search stops
-where the held peak stops rising, then powers the detector and latch down, so every part meets
-its gain and noise figure without factory trim.
+reset release a search steps a 4-bit capacitor bank while a source-follower peak detector and a
+StrongARM latch compare the tank amplitude of successive codes. The search walks the code in
+strides of four, then sweeps nine codes around the best code of that walk, 4 and 3 codes apart
+in turn, and keeps the code at which the sweep's comparisons place the peak. It then powers the
+detector and latch down, so every part meets its gain and noise figure without factory trim.
 
 ```
           board and package (bench side)                 enktune_lna
@@ -83,8 +84,11 @@ run's other benches) and the model bench 2.3 to 3.1 minutes a run; the model ben
 45 seconds at tt alone. signoff prints these rows as met "on the schematic"; the lna_core in each
 bench's netlist is still the extraction, as the first line of each run's cells.spice says, and the
 other blocks are schematics.
-signoff/lna_core.toml judges the drawn core itself: DRC and LVS clean, and the core alone at 2.44
-GHz (core_gain).
+signoff/lna_core.toml judges the drawn core itself: DRC and LVS clean, and the core alone on
+Magic's resistance-and-capacitance extraction (rows core_gain, core_noise_figure, core_s11 and
+core_stability, from the benches core_ac, core_noise and core_stability on one fixture,
+benches/core_fixture.inc). These four rows came in after the release run above, which has no
+figure of them.
 
 ![calibration at tt](doc/calibration_tt.png)
 

@@ -13,14 +13,21 @@ with the bias generator, detector, latch and decoupling block as schematics.
 | RFSRC | inout | source of M1, to ground through the Ls bondwire |
 | RFOUT | output | tank output through 8.7 ohm, to the mixer |
 | VDD, VSS | supply | 1.08 to 1.32 V |
-| RST_N | input | active-low reset; also shorts the gate feed resistor while low |
+| RST_N | input | active-low reset; while low it also places a transmission gate (MRB, MRBP) in series with 5 kohm (RBS) across the 10 kohm gate feed resistor RB |
 | CLK | input | 100 MHz search clock |
 | CLK_LOGIC | output | clock of the search logic, gated off after done |
 | CLOCK_EN, CODE3 to CODE0, DET_EN, TRACK_A, TRACK_B, RESET_A, RESET_B, STROBE_EN | input | from the search logic (tune_fsm), each through a kit buffer |
 | CMP | output | latch decision to the search logic |
 
-The search logic (rtl/tune_fsm.sv) adds START_CODE[3:0], FORCE and FORCE_CODE[3:0]. With FORCE
-high the code follows FORCE_CODE, no search runs and done rises at once.
+The search logic (rtl/tune_fsm.sv) adds START_CODE[3:0], FORCE and FORCE_CODE[3:0]. FORCE is
+read on the rising clock edges of the START and SEARCH states only, from the first edge after the
+reset synchroniser lets go until the search ends, and it has no effect once done is high. On the
+first of those edges with FORCE high the logic takes FORCE_CODE, drops det_en and strobe_en and
+goes to its finish step. The code follows FORCE_CODE on the next falling edge, and on the next
+rising edge done rises, both hold caps are isolated and reset and the logic clock is gated, as at
+the end of a search. With FORCE high through reset release no search runs, and done rises on the
+fourth rising edge after RST_N rises (two in the synchroniser, one in START and one in the
+finish step).
 
 ## Operating conditions
 
@@ -31,6 +38,15 @@ high the code follows FORCE_CODE, no search runs and done rises at once.
 | calibration tone | 2.44 GHz, -25 dBm available from 50 ohm |
 | search clock | 100 MHz |
 | minimum reset | RST_N low until 2 µs after VDD reaches 90% |
+
+## Tank inductor
+
+The tank inductor sits inside the IP, on chip, but outside the drawn core, as do the pads. It is
+not drawn yet. The kit has no inductor model, so the inductor is a lumped model of the project's
+own (circuits/tank_inductor.spice), an ideal inductor with a series resistor for Q 10 at
+2.44 GHz, with no self-resonance and no substrate loss. A drawn spiral with its own model will
+replace it. Every figure of this datasheet assumes 2 nH with Q 10 at 2.44 GHz, with one end on
+the core's tank pin and the other on its vddt pin, which sit side by side at the core's top edge.
 
 ## Start-up
 
@@ -137,7 +153,19 @@ Figures of the extracted layout, from `signoff run signoff/lna_core.toml` of 202
 | LVS | 38 devices and 12 ports match |
 | size | 189.05 um by 116.8 um, 22081 um2 |
 | wiring capacitance, Magic, all nets (sum of the extracted netlist's capacitors) | 738 fF |
-| core_gain: core alone at 2.44 GHz, best code, replica bias | 19.5 dB at tt, 18.4 dB at ss_hot (worst) |
+
+signoff/lna_core.toml also judges the core alone on Magic's resistance-and-capacitance
+extraction, with the package, the tank inductor, the 5 ohm tank supply feed, the 500 fF load and a
+replica bias around it (benches core_ac, core_noise and core_stability on one fixture,
+benches/core_fixture.inc), at every corner. These rows came in after the run at 6b44db1, so the
+table above has no figure of them.
+
+| Row | Bench | Figure | Limit |
+|---|---|---|---|
+| core_gain | core_ac | gain at 2.44 GHz of the worst code whose peak lies within 60 MHz of it | ≥ 16 dB |
+| core_noise_figure | core_noise | noise figure at 2.44 GHz, worst tuned code | ≤ 2.5 dB |
+| core_s11 | core_ac | S11 from 2.40 to 2.48 GHz, worst tuned code | ≤ -9 dB |
+| core_stability | core_stability | least μ from 0.5 to 10 GHz, all 16 codes | ≥ 1.05 |
 
 The project's own measurement of two kit rules on the same GDS (`make kit_rules`,
 layout/kit_rules.py) finds no LU.b violation (the farthest N+ point lies 1.44 um from a

@@ -10,5 +10,9 @@ code put the peak at 2.44 GHz. At the top level the tank's supply end returns th
 feed and the decoupling block, not through the bondwire.
 
 Fix: the bench returns the tank inductor to the bench's own supply node, ahead of the bondwire.
-The same run then printed 20.42 dB at tt. The whole run of signoff/lna_core.toml gives 19.32 dB
+The same run then printed 20.42 dB at tt. The whole run of signoff/lna_core.toml gave 19.32 dB
 at ss_hot, the lowest of the four corners, and 21.50 dB at the highest.
+
+The bench is now core_ac on the shared fixture benches/core_fixture.inc, where the inductor
+returns to the core's vddt pin and the tank loop closes in the tank decap inside the core, fed
+from VDD through 5 ohm as at the top level.
