@@ -26,16 +26,21 @@ build/netlist/%.spice: circuits/%.sch $(wildcard circuits/*.sym) $(wildcard circ
 # Magic writes rppd without EXTBlock, which add_extblock.py adds
 layout: build/layout/lna_core.gds
 
-build/layout/lna_core.gds: layout/lna_core.tcl layout/add_extblock.py
+build/layout/lna_core.gds: layout/lna_core.tcl layout/tank_decap.tcl layout/add_extblock.py
 	@mkdir -p $(@D)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_core.tcl </dev/null
 	$(KLAYOUT_PYTHON) layout/add_extblock.py $@
 
-# Magic extracts each finger as a device; the benches take the merged netlist
+# Magic extracts each finger as a device; the whole IP's benches take the capacitance-only
+# extraction with the fingers merged. signoff/lna_core.toml extracts resistance too, so the
+# extraction here runs on a copy of it with capacitance alone.
 extracted: build/extracted/lna_core_merged.spice
 
-build/extracted/lna_core_merged.spice: build/layout/lna_core.gds build/netlist/lna_core.spice layout/merge_fingers.py
-	signoff extract signoff/lna_core.toml lna_core
+build/extracted/lna_core_merged.spice: build/layout/lna_core.gds build/netlist/lna_core.spice layout/merge_fingers.py signoff/lna_core.toml
+	@mkdir -p $(@D)
+	sed 's/^parasitics = "rc"/parasitics = "c"/' signoff/lna_core.toml > build/extracted/lna_core_c.toml
+	@grep -q '^parasitics = "c"' build/extracted/lna_core_c.toml
+	signoff extract build/extracted/lna_core_c.toml lna_core
 	$(PYTHON) layout/merge_fingers.py build/extracted/lna_core.spice $@
 
 # the committed picture doc/lna_core_layout.png
@@ -109,3 +114,33 @@ BAD_INPUTS_CONFIG := benches/bad_inputs.toml
 
 bad_inputs: build
 	signoff sim $(BAD_INPUTS_CONFIG) calibration_no_tone --corner tt -j 1 --out build/bad_inputs
+
+# WIRING AGAINST THE R+C EXTRACTION
+# Outside CI. build/rc/rc.toml and build/rc/c.toml are copies of $(CONFIG) in which lna_core
+# is Magic's own extraction (every finger separate) with resistance and capacitance, and with
+# capacitance alone. make rc_truth runs the whole IP's small-signal benches and the model bench
+# on the first at every corner; make wiring runs lna_ac and lna_noise on both, for the wiring's
+# effect. Each run writes build/rc/BENCH.CONFIG.CORNER.log.
+RC_CORNERS := tt ss_hot ff_cold ss_cold
+RC_BENCHES := lna_ac lna_noise lna_stability model
+
+build/rc/rc.toml build/rc/c.toml: $(CONFIG)
+	@mkdir -p build/rc
+	sed 's#^extracted = "build/extracted/lna_core_merged.spice"#parasitics = "rc"#' $(CONFIG) > build/rc/rc.toml
+	sed 's#^extracted = "build/extracted/lna_core_merged.spice"#parasitics = "c"#' $(CONFIG) > build/rc/c.toml
+	@grep -q '^parasitics = "rc"' build/rc/rc.toml && grep -q '^parasitics = "c"' build/rc/c.toml
+
+.PHONY: rc_truth wiring
+rc_truth: build build/rc/rc.toml
+	@status=0; for corner in $(RC_CORNERS); do for bench in $(RC_BENCHES); do \
+	  signoff sim build/rc/rc.toml $$bench --corner $$corner --samples 0 -j 1 --out build/rc/$$bench.rc.$$corner \
+	    > build/rc/$$bench.rc.$$corner.log 2>&1 || status=1; \
+	  grep -E "^$$bench $$corner:|^row " build/rc/$$bench.rc.$$corner.log || status=1; \
+	done; done; exit $$status
+
+wiring: build build/rc/rc.toml build/rc/c.toml
+	@status=0; for corner in $(RC_CORNERS); do for bench in lna_ac lna_noise; do for kind in rc c; do \
+	  signoff sim build/rc/$$kind.toml $$bench --corner $$corner --samples 0 -j 1 --out build/rc/$$bench.$$kind.$$corner \
+	    > build/rc/$$bench.$$kind.$$corner.log 2>&1 || status=1; \
+	  grep -E "^$$bench $$corner:" build/rc/$$bench.$$kind.$$corner.log | sed "s/^/$$kind /" || status=1; \
+	done; done; done; exit $$status

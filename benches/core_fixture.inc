@@ -21,10 +21,12 @@ xfeed vdd vddt vss rppd w=26e-6 l=0.5e-6 m=1 b=0
 cmixer rfout 0 500f
 
 * BIAS
-* One finger of M1 from 50 uA sets vbias in place of bias_gen. M1 then carries 2.2 mA at tt,
-* where bias_gen gives it 3.0 mA, so the core's gain and S11 read below the whole IP's there.
-ibias vdd vbias 50u
-xreplica vbias vbias vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+* The IP's own bias generator sets vbias, its detector branch off, so M1's current follows
+* the constant-gm bias over the corners as in the whole IP.
+.include build/netlist/bias_gen.spice
+xbias vdd vss vbias ibias_det det_en bias_gen
+vdet_en det_en 0 0
+rdet_load ibias_det vdd 1meg
 vrst rst 0 0
 
 * CODE

@@ -42,7 +42,7 @@ proc vwire {layer x y1 y2 {w 0.4}} {
     rect $layer [expr {$x - $h}] [expr {min($y1,$y2) - $h}] [expr {$x + $h}] [expr {max($y1,$y2) + $h}]
 }
 
-# one cut from metal level a up to level b, with landing pads
+# one cut from metal level a up to level b, with landing pads; for signals only
 proc stack {x y a b} {
     for {set k $a} {$k < $b} {incr k} {
         set lower metal$k
@@ -67,6 +67,36 @@ proc stack {x y a b} {
     }
 }
 
+# An array of cuts over a whole area from metal level a up to level b. Magic
+# writes a via painted over an area as an array of cuts; TopMetal1 must
+# overlap a TopVia1 area by 0.35 um and Metal5 by 0.1 um.
+proc cuts {a b x1 y1 x2 y2} {
+    set xa [expr {min($x1,$x2)}]
+    set xb [expr {max($x1,$x2)}]
+    set ya [expr {min($y1,$y2)}]
+    set yb [expr {max($y1,$y2)}]
+    for {set k $a} {$k < $b} {incr k} {
+        set upper [expr {$k + 1}]
+        switch $k {
+            5 {
+                rect metal5 $xa $ya $xb $yb
+                rect metal6 [expr {$xa-0.35}] [expr {$ya-0.35}] [expr {$xb+0.35}] [expr {$yb+0.35}]
+                rect via5 [expr {$xa+0.1}] [expr {$ya+0.1}] [expr {$xb-0.1}] [expr {$yb-0.1}]
+            }
+            6 {
+                rect metal6 $xa $ya $xb $yb
+                rect metal7 $xa $ya $xb $yb
+                rect via6 $xa $ya $xb $yb
+            }
+            default {
+                rect metal$k [expr {$xa-0.05}] [expr {$ya-0.05}] [expr {$xb+0.05}] [expr {$yb+0.05}]
+                rect metal$upper [expr {$xa-0.05}] [expr {$ya-0.05}] [expr {$xb+0.05}] [expr {$yb+0.05}]
+                rect via$k $xa $ya $xb $yb
+            }
+        }
+    }
+}
+
 proc place {device x y args} {
     set cell [magic::gencell_makecell sg13g2::$device {*}$args]
     box 0 0 0 0
@@ -79,9 +109,9 @@ proc pin {name layer x y} {
     port make
 }
 
-# Finger transistor of 2 um fingers: gate column in metal4 on the left, source
-# bus (even strips) and drain bus (odd strips) in metal3. Returns the gate
-# column x, the source and drain bus y.
+# Finger transistor of 2 um fingers for small signals: gate column in metal4
+# on the left, source bus (even strips) and drain bus (odd strips) in metal3.
+# Returns the gate column x, the source and drain bus y.
 proc finger_mos {device nf finger x y source_span drain_span} {
     set pitch 0.51
     set half [expr {$nf * $pitch / 2.0}]
@@ -104,6 +134,41 @@ proc finger_mos {device nf finger x y source_span drain_span} {
     hwire metal3 $sy {*}$source_span 0.6
     hwire metal3 $dy {*}$drain_span 0.6
     return [list $gx $sy $dy [expr {$x + $half}]]
+}
+
+# Finger transistor of 2 um fingers for RF current: every strip reaches metal3
+# through a column of cuts, the drains run up into a metal3 bus above the
+# device and the sources down into one below it, both as wide as the device.
+# Returns the strip x of strip 0, the top of the drain bus and the bottom of
+# the source bus.
+proc rf_mos {device nf x y drain_height source_height} {
+    set pitch 0.51
+    set half [expr {$nf * $pitch / 2.0}]
+    place $device $x $y w 2.0 l 0.13 nf $nf topc 1 botc 1 guard 1 conn_gates 1
+    for {set j 0} {$j <= $nf} {incr j} {
+        set sx [expr {$x + ($j * $pitch) - $half}]
+        rect via2 [expr {$sx-0.1}] [expr {$y-0.82}] [expr {$sx+0.1}] [expr {$y+0.82}]
+        if {$j % 2} {
+            rect metal3 [expr {$sx-0.1}] [expr {$y-0.82}] [expr {$sx+0.1}] [expr {$y+1.9}]
+        } else {
+            rect metal3 [expr {$sx-0.1}] [expr {$y-1.9}] [expr {$sx+0.1}] [expr {$y+0.82}]
+        }
+    }
+    set left [expr {$x - $half - 0.3}]
+    set right [expr {$x + $half + 0.3}]
+    rect metal3 $left [expr {$y+1.8}] $right [expr {$y+1.8+$drain_height}]
+    rect metal3 $left [expr {$y-1.8-$source_height}] $right [expr {$y-1.8}]
+    return [list [expr {$x - $half}] [expr {$y+1.8+$drain_height}] [expr {$y-1.8-$source_height}]]
+}
+
+# gate tap of an rf_mos between two source strips: the bottom gate bus up to a
+# metal4 wire that leaves downwards
+proc gate_tap {x y bottom} {
+    set gy [expr {$y - 1.22}]
+    rect via2 [expr {$x-0.1}] [expr {$gy-0.1}] [expr {$x+0.1}] [expr {$gy+0.1}]
+    rect metal3 [expr {$x-0.14}] [expr {$y-1.58}] [expr {$x+0.14}] [expr {$y-1.05}]
+    rect via3 [expr {$x-0.1}] [expr {$gy-0.1}] [expr {$x+0.1}] [expr {$gy+0.1}]
+    rect metal4 [expr {$x-0.15}] $bottom [expr {$x+0.15}] [expr {$gy+0.15}]
 }
 
 # single-finger transistor: gate column on the left, drain strip (left) and
@@ -141,63 +206,63 @@ proc resistor {x y length width} {
 }
 
 # INPUT PAIR
-set tank_x 70.0
+# M1 and M2 share the cascode bus between their rows; M1's sources run down
+# into the rfsrc strap and M2's drains up into the tank bus.
+set m1 [rf_mos sg13_lv_nmos $m1_nf 40 12 3.4 3.0]
+set m2 [rf_mos sg13_lv_nmos $m2_nf 40 19 3.0 3.4]
 set m1_half [expr {$m1_nf * 0.255}]
-set m2_half [expr {$m2_nf * 0.255}]
-set pair_half [expr {max($m1_half, $m2_half)}]
-set m2_y [expr {12 + ($m1_finger + $m2_finger) / 2.0 + 4.0}]
-set cex_x [expr {40 - $m1_half - 8.76 - $cex_side / 2.0}]
-set cex_edge [expr {$cex_x + $cex_side / 2.0}]
-set m1 [finger_mos sg13_lv_nmos $m1_nf $m1_finger 40 12 \
-    [list [expr {$cex_edge - 0.1}] [expr {40 + $m1_half + 0.3}]] \
-    [list [expr {40 - $m1_half - 0.3}] [expr {40 + $pair_half + 1.96}]]]
-set m2 [finger_mos sg13_lv_nmos $m2_nf $m2_finger 40 $m2_y \
-    [list [expr {40 - $m2_half - 0.3}] [expr {40 + $pair_half + 1.96}]] \
-    [list [expr {40 - $m2_half - 0.3}] [expr {$tank_x + 0.3}]]]
-set gate_x [lindex $m1 0]
+set gate_left [expr {40 - $m1_half - 1.2}]
+set gate_right [expr {40 + $m1_half + 1.6}]
 
-# cascode node between the rows
-set cascode_x [expr {40 + $pair_half + 1.36}]
-vwire metal4 $cascode_x [lindex $m1 2] [lindex $m2 1]
-stack $cascode_x [lindex $m1 2] 3 4
-stack $cascode_x [lindex $m2 1] 3 4
+# M1's gate buses widened and fed from both ends. No strap runs over the
+# device: a metal4 strap there put 13 fF from rfin to the cascode node.
+set gate_pad [expr {$gate_right - 0.84}]
+rect metal2 24.6 13.12 [expr {$gate_pad + 2.5}] 13.82
+rect metal2 [expr {40 - $m1_half}] 10.18 [expr {$gate_pad + 2.5}] 10.88
+rect metal2 24.6 11.0 27.06 14.3
+cuts 2 4 24.7 11.1 26.95 14.2
+rect metal2 $gate_pad 10.18 [expr {$gate_pad + 2.5}] 13.82
+cuts 2 4 [expr {$gate_pad + 0.05}] 10.23 [expr {$gate_pad + 2.45}] 13.77
+rect metal4 [expr {$gate_right - 0.6}] -0.46 [expr {$gate_right + 0.6}] 10.5
 
-# Cex beside M1: top plate rfin, bottom plate rfsrc
-place cap_cmim $cex_x 12 w $cex_side l $cex_side
-stack [expr {$cex_edge + 0.2}] [lindex $m1 1] 3 5
-vwire metal4 $gate_x [lindex $m1 1] 12
-stack $gate_x 12 4 6
-rect metal6 [expr {$cex_edge - 1.2}] 11.15 [expr {$gate_x + 0.85}] 12.85
-pin rfin metal6 [expr {$gate_x - 4.56}] 12
-pin rfsrc metal3 [expr {$cex_edge + 1.4}] [lindex $m1 1]
+# rfin strap and Cex: Cex's bottom plate sits on the rfsrc strap, its top
+# plate comes up in TopMetal1 onto the rfin strap
+place cap_cmim 13 4.6 w $cex_side l $cex_side
+rect metal4 0.5 11.0 27.06 14.3
+cuts 4 5 0.6 11.1 26.95 14.2
+rect metal6 8.2 9.0 17.8 14.3
+cuts 5 6 8.6 11.4 17.4 13.9
+pin rfin metal4 1.5 12.65
 
-# CASCODE GATE
-set ccas_cx 24.0
-set ccas_cy 46.0
-set ccas_low [expr {$ccas_cy - $ccas_side / 2.0}]
-place cap_cmim $ccas_cx $ccas_cy w $ccas_side l $ccas_side
-set vcas_x [lindex $m2 0]
-vwire metal4 $vcas_x $m2_y 24.2
-stack $vcas_x 24.2 4 6
-rect metal6 [expr {$vcas_x - 0.85}] 23.3 [expr {$vcas_x + 0.85}] [expr {$ccas_low + 0.4}]
-lassign [resistor 48 40 $rcas_length $res_width] rcas_top rcas_bottom
-stack 48 $rcas_bottom 2 3
-hwire metal3 $rcas_bottom 45.5 48
-stack 45.5 $rcas_bottom 3 6
-rect metal6 [expr {$ccas_cx + $ccas_side / 2.0 - 1.0}] [expr {$rcas_bottom - 0.85}] 45.5 [expr {$rcas_bottom + 0.85}]
-stack 48 $rcas_top 2 4
+# rfsrc strap from M1's source bus to the pin where the bondwire lands; no
+# Via4 within 0.81 um of Cex's MIM
+rect metal3 0.5 3.0 27.5 10.2
+cuts 3 4 0.55 3.05 52.49 9.85
+rect metal5 0.5 3.0 8.0 9.9
+rect metal5 18.0 3.0 52.54 9.9
+cuts 4 5 0.55 3.05 7.1 9.85
+cuts 4 5 18.9 3.05 52.49 9.85
+pin rfsrc metal3 1.5 6.6
 
-# CCAS bottom plate to the vss spine
-set ccas_left [expr {$ccas_cx - $ccas_side / 2.0 - 0.6}]
-rect metal5 0.5 [expr {$ccas_cy - 1}] [expr {$ccas_left + 0.2}] [expr {$ccas_cy + 1}]
-stack 1.0 $ccas_cy 4 5
-vwire metal4 1.0 $ccas_cy -30 1.0
-stack 1.0 -30 3 4
+# M2's gate column to CCAS
+set vcas_x $gate_left
+foreach side {1 -1} {
+    set yy [expr {19 + $side * 1.22}]
+    hwire metal2 $yy $vcas_x [expr {40 + $m1_half}] 0.2
+    stack $vcas_x $yy 2 4
+}
+vwire metal4 $vcas_x 17.78 24.2
+
+# tank bus: M2's drains out to the tank strap, which climbs to TopMetal2
+rect metal3 [expr {40 + $m1_half}] 20.8 76.0 23.8
+cuts 3 7 66.5 20.8 75.5 23.8
+rect metal7 66.5 20.8 75.5 57.0
+rect metal7 66.5 47.2 87.0 57.0
 
 # GATE FEED AND RESET BYPASS
 lassign [resistor 8 -10 $rb_length $res_width] rb_top rb_bottom
 lassign [resistor 12 -14.5 $rbs_length $res_width] rbs_top rbs_bottom
-set mrb [finger_mos sg13_lv_nmos $mrb_nf 2.0 32 -4 {30.7 37.0} [list [expr {$gate_x - 0.66}] 36.0]]
+set mrb [finger_mos sg13_lv_nmos $mrb_nf 2.0 32 -4 {30.7 37.0} {30.7 36.0}]
 set mrbp [finger_mos sg13_lv_pmos $mrbp_nf 2.0 32 -12 {11.8 37.0} {29.7 36.0}]
 set invp_gate [single_mos sg13_lv_pmos $minvp_width 48 -12]
 
@@ -222,13 +287,12 @@ foreach sx {43.745 44.255} tx [list $invn_drain $invn_source] {
     rect via3 [expr {$tx-0.1}] -4.1 [expr {$tx+0.1}] -3.9
 }
 
-# rfin down the gate column to the bypass and RB
-vwire metal4 $gate_x -3.55 [lindex $m1 1]
-stack $gate_x [lindex $mrb 2] 3 4
+# rfin from M1's right gate column to RB and the bypass
 stack 8 $rb_top 2 3
-hwire metal3 $rb_top 8 $gate_x
-stack $gate_x $rb_top 3 4
-vwire metal4 35.5 [lindex $mrb 2] [lindex $mrbp 2]
+hwire metal3 $rb_top 8 $gate_right
+stack $gate_right $rb_top 3 4
+vwire metal4 35.5 $rb_top [lindex $mrbp 2]
+stack 35.5 $rb_top 3 4
 stack 35.5 [lindex $mrb 2] 3 4
 stack 35.5 [lindex $mrbp 2] 3 4
 
@@ -275,16 +339,38 @@ ring_tie 47.5 [expr {-12 - $minvp_width / 2.0 - 0.59}]
 vwire metal4 47.5 [expr {-12 - $minvp_width / 2.0 - 0.99}] -32
 stack 47.5 -32 3 4
 
+# CASCODE GATE
+set ccas_cx 24.0
+set ccas_cy 46.0
+set ccas_low [expr {$ccas_cy - $ccas_side / 2.0}]
+place cap_cmim $ccas_cx $ccas_cy w $ccas_side l $ccas_side
+stack $vcas_x 24.2 4 6
+rect metal6 [expr {$vcas_x - 0.85}] 23.3 [expr {$vcas_x + 0.85}] [expr {$ccas_low + 0.4}]
+lassign [resistor 48 40 $rcas_length $res_width] rcas_top rcas_bottom
+stack 48 $rcas_bottom 2 3
+hwire metal3 $rcas_bottom 45.5 48
+stack 45.5 $rcas_bottom 3 6
+rect metal6 [expr {$ccas_cx + $ccas_side / 2.0 - 1.0}] [expr {$rcas_bottom - 0.85}] 45.5 [expr {$rcas_bottom + 0.85}]
+stack 48 $rcas_top 2 4
+
+# CCAS bottom plate down a metal2 spine to the vss rail
+set ccas_left [expr {$ccas_cx - $ccas_side / 2.0 - 0.6}]
+rect metal5 0.5 [expr {$ccas_cy - 1}] [expr {$ccas_left + 0.2}] [expr {$ccas_cy + 1}]
+stack 1.0 $ccas_cy 2 5
+vwire metal2 1.0 $ccas_cy -30 0.4
+stack 1.0 -30 2 3
+
 # OUTPUT
-set rout_x [expr {$tank_x - $rout_width / 2.0 + 1.5}]
+# ROUT's lower pad takes the tank from the tank bus, its upper pad is rfout
+set rout_x 64.0
 lassign [resistor $rout_x 30 $rout_length $rout_width] rout_top rout_bottom
-vwire metal4 $tank_x [lindex $m2 2] 58 1.0
-stack $tank_x [lindex $m2 2] 3 4
-stack $tank_x $rout_top 2 4
-set rfout_x [expr {$rout_x - $rout_width / 2.0 + 3.0}]
-stack $rfout_x $rout_bottom 2 3
-pin rfout metal3 $rfout_x $rout_bottom
-pin tank metal4 $tank_x 40
+set rout_left [expr {$rout_x - $rout_width / 2.0 + 0.5}]
+set rout_right [expr {$rout_x + $rout_width / 2.0 - 0.5}]
+rect via2 $rout_left [expr {$rout_bottom - 0.1}] $rout_right [expr {$rout_bottom + 0.1}]
+rect metal3 [expr {$rout_left - 0.1}] 23.8 [expr {$rout_right + 0.1}] [expr {$rout_bottom + 0.19}]
+rect via2 $rout_left [expr {$rout_top - 0.1}] $rout_right [expr {$rout_top + 0.1}]
+rect metal3 [expr {$rout_left - 0.1}] [expr {$rout_top - 0.19}] [expr {$rout_right + 0.1}] 32.0
+pin rfout metal3 $rout_x 31.5
 
 # CAPACITOR BANK
 # unit map, bottom inner row first: every bit's units sit symmetric about the
@@ -296,109 +382,158 @@ set bank_map {
 }
 set ax 80.0
 set ay 40.0
-set pitch 9.0
-set track_offset {0 2.7 1 1.35 2 0.0 3 -1.35 vss -2.7}
-set bus_y {vss 34.0 3 32.8 2 31.6 1 30.4 0 29.2}
+set pitch_x 9.0
+set pitch_y 10.0             ;# the bottom-plate cuts sit in the gap below each unit
+set track_offset {1 -3.0 2 0.0 3 3.0}
+set landing {3 31.8 2 22.2 1 20.6 0 19.4}
 set unit_half [expr {$unit_side / 2.0}]
 set plate_half [expr {$unit_half + 0.6}]
 set top_half [expr {$unit_half - 0.2}]
 
 for {set r 0} {$r < 5} {incr r} {
     for {set c 0} {$c < 7} {incr c} {
-        set cx [expr {$ax + $c * $pitch}]
-        set cy [expr {$ay + $r * $pitch}]
+        set cx [expr {$ax + $c * $pitch_x}]
+        set cy [expr {$ay + $r * $pitch_y}]
         place cap_cmim $cx $cy w $unit_side l $unit_side
         if {$r >= 1 && $r <= 3 && $c >= 1 && $c <= 5} {
+            # bottom plate down a tab to its own metal4 track; Via4 keeps
+            # 0.81 um from every MIM
             set net [lindex $bank_map [expr {$r - 1}] [expr {$c - 1}]]
-        } else {
-            set net vss
-            # top plate shorted to the bottom plate through a tab on the outer side
-            if {$c == 0} {set dir {-1 0}} elseif {$c == 6} {set dir {1 0}} elseif {$r == 0} {set dir {0 -1}} else {set dir {0 1}}
-            lassign $dir dx dy
-            set near [expr {$plate_half - 0.1}]
-            set far [expr {$plate_half + 2.0}]
-            set via_near [expr {$plate_half + 1.16}]
-            set via_far [expr {$plate_half + 1.78}]
-            set m6_near [expr {$unit_half - 0.4}]
-            set m6_far [expr {$plate_half + 2.1}]
-            if {$dx != 0} {
-                rect metal5 [expr {$cx + $dx*$near}] [expr {$cy-1}] [expr {$cx + $dx*$far}] [expr {$cy+1}]
-                rect metal6 [expr {$cx + $dx*$m6_near}] [expr {$cy-1}] [expr {$cx + $dx*$m6_far}] [expr {$cy+1}]
-                rect via5 [expr {$cx + $dx*$via_near}] [expr {$cy-0.31}] [expr {$cx + $dx*$via_far}] [expr {$cy+0.31}]
-            } else {
-                rect metal5 [expr {$cx-1}] [expr {$cy + $dy*$near}] [expr {$cx+1}] [expr {$cy + $dy*$far}]
-                rect metal6 [expr {$cx-1}] [expr {$cy + $dy*$m6_near}] [expr {$cx+1}] [expr {$cy + $dy*$m6_far}]
-                rect via5 [expr {$cx-0.31}] [expr {$cy + $dy*$via_near}] [expr {$cx+0.31}] [expr {$cy + $dy*$via_far}]
-            }
+            set t [expr {$cx + [dict get $track_offset $r]}]
+            rect metal5 [expr {$cx - 4.3}] [expr {$cy - 6.1}] [expr {$cx + 4.3}] [expr {$cy - $plate_half + 0.1}]
+            cuts 4 5 [expr {$t - 0.95}] [expr {$cy - 6.05}] [expr {$t + 0.95}] [expr {$cy - 3.85}]
+            rect metal4 [expr {$t - 1.0}] [dict get $landing $net] [expr {$t + 1.0}] [expr {$cy - 3.8}]
+            cuts 3 4 [expr {$t - 0.95}] [expr {[dict get $landing $net] + 0.05}] [expr {$t + 0.95}] [expr {[dict get $landing $net] + ($net == 3 ? 2.95 : ($net == 2 ? 2.35 : ($net == 1 ? 1.15 : 0.75)))}]
+            continue
         }
-        set tx [expr {$cx + [dict get $track_offset $net]}]
-        set vy [expr {$cy - $plate_half + 0.3}]
-        stack $tx $vy 4 5
-        vwire metal4 $tx $vy [dict get $bus_y $net] 0.6
-        stack $tx [dict get $bus_y $net] 3 4
+        # dummy: top plate shorted to the bottom plate through a tab on the outer side
+        if {$c == 0} {set dir {-1 0}} elseif {$c == 6} {set dir {1 0}} elseif {$r == 0} {set dir {0 -1}} else {set dir {0 1}}
+        lassign $dir dx dy
+        set near [expr {$plate_half - 0.1}]
+        set far [expr {$plate_half + 2.0}]
+        set via_near [expr {$plate_half + 1.16}]
+        set via_far [expr {$plate_half + 1.78}]
+        set m6_near [expr {$unit_half - 0.4}]
+        set m6_far [expr {$plate_half + 2.1}]
+        if {$dx != 0} {
+            rect metal5 [expr {$cx + $dx*$near}] [expr {$cy-1}] [expr {$cx + $dx*$far}] [expr {$cy+1}]
+            rect metal6 [expr {$cx + $dx*$m6_near}] [expr {$cy-1}] [expr {$cx + $dx*$m6_far}] [expr {$cy+1}]
+            rect via5 [expr {$cx + $dx*$via_near}] [expr {$cy-0.31}] [expr {$cx + $dx*$via_far}] [expr {$cy+0.31}]
+        } else {
+            rect metal5 [expr {$cx-1}] [expr {$cy + $dy*$near}] [expr {$cx+1}] [expr {$cy + $dy*$far}]
+            rect metal6 [expr {$cx-1}] [expr {$cy + $dy*$m6_near}] [expr {$cx+1}] [expr {$cy + $dy*$m6_far}]
+            rect via5 [expr {$cx-0.31}] [expr {$cy + $dy*$via_near}] [expr {$cx+0.31}] [expr {$cy + $dy*$via_far}]
+        }
+        # dummies joined around the ring in metal5
+        if {($r == 0 || $r == 4) && $c < 6} {
+            rect metal5 [expr {$cx + $plate_half - 0.1}] [expr {$cy-1}] [expr {$cx + $pitch_x - $plate_half + 0.1}] [expr {$cy+1}]
+        }
+        if {($c == 0 || $c == 6) && $r < 4} {
+            rect metal5 [expr {$cx-1}] [expr {$cy + $plate_half - 0.1}] [expr {$cx+1}] [expr {$cy + $pitch_y - $plate_half + 0.1}]
+        }
     }
 }
+# the ring's bottom corners down to the vss plane
+foreach cx [list [expr {$ax - 2.6}] [expr {$ax + 6*$pitch_x + 2.6}]] {
+    rect metal5 [expr {$cx - 0.9}] 28.5 [expr {$cx + 0.9}] [expr {$ay - $plate_half + 0.1}]
+}
 
-# tank plate over the inner rows, joined at the outer inner columns
+# tank plate: TopMetal1 over the inner rows, joined at the outer inner
+# columns, under a TopMetal2 sheet with arrays of TopVia2
 for {set r 1} {$r <= 3} {incr r} {
-    set cy [expr {$ay + $r * $pitch}]
-    rect metal6 [expr {$ax + $pitch - $top_half}] [expr {$cy - $top_half}] [expr {$ax + 5*$pitch + $top_half}] [expr {$cy + $top_half}]
+    set cy [expr {$ay + $r * $pitch_y}]
+    rect metal6 [expr {$ax + $pitch_x - $top_half}] [expr {$cy - $top_half}] [expr {$ax + 5*$pitch_x + $top_half}] [expr {$cy + $top_half}]
+    rect via6 [expr {$ax + $pitch_x - $top_half + 0.2}] [expr {$cy - $top_half + 0.2}] [expr {$ax + 5*$pitch_x + $top_half - 0.2}] [expr {$cy + $top_half - 0.2}]
 }
 foreach c {1 5} {
-    set cx [expr {$ax + $c * $pitch}]
-    rect metal6 [expr {$cx - $top_half}] [expr {$ay + $pitch}] [expr {$cx + $top_half}] [expr {$ay + 3*$pitch}]
+    set cx [expr {$ax + $c * $pitch_x}]
+    rect metal6 [expr {$cx - $top_half}] [expr {$ay + $pitch_y}] [expr {$cx + $top_half}] [expr {$ay + 3*$pitch_y}]
+    foreach r {1 2} {
+        set cy [expr {$ay + $r * $pitch_y}]
+        rect via6 [expr {$cx - $top_half + 0.2}] [expr {$cy + $top_half}] [expr {$cx + $top_half - 0.2}] [expr {$cy + $pitch_y - $top_half}]
+    }
 }
+set sheet_bottom [expr {$ay + $pitch_y - $top_half}]
+set sheet_top [expr {$ay + 3*$pitch_y + $top_half}]
 
-# fixed capacitor CF beside the array, its bottom plate to the vss bus
-set cf_x [expr {$ax + 6*$pitch + 8.0 + $fixed_side / 2.0}]
-set bank_y [expr {$ay + 2*$pitch}]
-place cap_cmim $cf_x $bank_y w $fixed_side l $fixed_side
-set cf_low [expr {$bank_y - $fixed_side / 2.0 - 0.6}]
-rect metal5 [expr {$cf_x - 1}] 36.0 [expr {$cf_x + 1}] [expr {$cf_low + 0.2}]
-stack $cf_x 36.4 4 5
-vwire metal4 $cf_x 36.4 34.0
-stack $cf_x 34.0 3 4
+# fixed capacitor CF beside the array, under the same sheet
+set cf_x [expr {$ax + 6*$pitch_x + 8.0 + $fixed_side / 2.0}]
+set cf_y [expr {$ay + 2*$pitch_y}]
+set cf_top [expr {$fixed_side / 2.0 - 0.2}]
+place cap_cmim $cf_x $cf_y w $fixed_side l $fixed_side
+rect via6 [expr {$cf_x - $cf_top + 0.2}] [expr {$cf_y - $cf_top + 0.2}] [expr {$cf_x + $cf_top - 0.2}] [expr {$cf_y + $cf_top - 0.2}]
+rect metal7 [expr {$ax + $pitch_x - $top_half}] $sheet_bottom [expr {$cf_x + $cf_top}] $sheet_top
 
-# tank crosses the dummy ring in TopMetal2 on both sides
-stack $tank_x $bank_y 4 7
-stack [expr {$ax + $pitch}] $bank_y 6 7
-hwire metal7 $bank_y $tank_x [expr {$ax + $pitch}] 2.0
-stack [expr {$ax + 5*$pitch}] $bank_y 6 7
-stack $cf_x $bank_y 6 7
-hwire metal7 $bank_y [expr {$ax + 5*$pitch}] $cf_x 2.0
+# tank pin at the top edge, beside the decap's vddt pin
+set tank_pin_x [expr {$cf_x + 5.0}]
+rect metal7 [expr {$cf_x - 4.75}] $sheet_top [expr {$cf_x + $cf_top}] 86.0
+pin tank metal7 $tank_pin_x 84.0
 
-# switches below the array, their straps between the array's columns of tracks
-set switch_y {22 22 6 14}
-set switch_x {79.4 94.28 126.56 116.32}
-set bus_left [expr {$ax - 4.0}]
-set rx0 [expr {$cf_x - 6.0}]
+# SWITCHES
+# MS3 sits right under the array and takes its tracks on its drain bus. MS1,
+# MS2 and MS0 sit in a row below, fed from bit buses (metal2 under metal3)
+# that the other tracks land on. Every source bus climbs to the vss plane.
+set switch_x {124.5 86.0 107.0 107.0}
+set switch_y {14.0 14.0 14.0 30.0}
+set tap_strip {5 11 23 39}   ;# odd strip of each switch's gate tap, clear of the tracks
 for {set k 0} {$k < 4} {incr k} {
     set nf [lindex $switch_nf $k]
     set x [lindex $switch_x $k]
     set y [lindex $switch_y $k]
-    set half [expr {$nf * 0.255}]
-    set right [expr {$x + $half + 2.4}]
-    set sw [finger_mos sg13_lv_nmos $nf 2.0 $x $y [list [expr {$x - $half - 0.3}] $right] [list [expr {$x - $half - 0.3}] $right]]
-    pin code$k metal4 [lindex $sw 0] $y
-    set sx [expr {$x + $half + 1.2}]
-    set dx [expr {$x + $half + 2.1}]
-    vwire metal4 $sx [lindex $sw 1] [dict get $bus_y vss]
-    stack $sx [lindex $sw 1] 3 4
-    stack $sx [dict get $bus_y vss] 3 4
-    vwire metal4 $dx [lindex $sw 2] [dict get $bus_y $k]
-    stack $dx [lindex $sw 2] 3 4
-    stack $dx [dict get $bus_y $k] 3 4
+    set sw [rf_mos sg13_lv_nmos $nf $x $y 3.0 3.0]
+    set tap_x [expr {[lindex $sw 0] + [lindex $tap_strip $k] * 0.51}]
+    gate_tap $tap_x $y 5.0
+    pin code$k metal4 $tap_x 6.0
+    dict set tap $k $tap_x
     set ring_y [expr {$y - 1.59}]
     rect metal1 [expr {$x-0.2}] [expr {$ring_y-0.6}] [expr {$x+0.2}] [expr {$ring_y+0.08}]
     stack $x [expr {$ring_y-0.4}] 1 3
-    vwire metal3 $x [expr {$ring_y-0.4}] [lindex $sw 1]
+}
+rect metal3 79.58 8.2 127.86 11.2
+
+# bit buses
+foreach {bit x1 x2 y1 y2} {0 105.4 127.86 19.4 20.2  1 79.58 120.5 20.6 21.8  2 87.5 126.5 22.2 24.6} {
+    rect metal2 $x1 $y1 $x2 $y2
+    rect metal3 $x1 $y1 $x2 $y2
+    rect via2 [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]
 }
 
-# feed resistors: each RH in series pieces, then RD1 and RD2
+# jumpers from each bit bus down to its switch's drain bus
+foreach {bus_top xs} {24.6 {97.5 101.0 104.7 110.0 113.0 116.0} 21.8 {82.0 86.0 91.0} 20.2 {123.0 126.0}} {
+    foreach x $xs {
+        rect metal4 [expr {$x - 0.9}] 15.8 [expr {$x + 0.9}] $bus_top
+        cuts 3 4 [expr {$x - 0.85}] 15.85 [expr {$x + 0.85}] 18.75
+    }
+}
+foreach {x y1 y2} {97.5 22.25 24.55  104.7 22.25 24.55  110.0 22.25 24.55  116.0 22.25 24.55
+                   82.0 20.65 21.75  86.0 20.65 21.75  91.0 20.65 21.75  123.0 19.45 20.15  126.0 19.45 20.15} {
+    cuts 3 4 [expr {$x - 0.85}] $y1 [expr {$x + 0.85}] $y2
+}
+
+# VSS PLANE
+# Metal5 and TopMetal1 under the switches, beside CF and on to the decap's vss
+# strap, joined by arrays of TopVia1; the source buses climb to it through
+# metal4 islands between the tracks and the gate wires.
+foreach {x1 x2} {82.5 87.4 90.6 93.4 96.6 99.4 103.2 105.4 108.6 111.4 114.6 117.4 120.6 123.4 126.6 131.5} {
+    cuts 3 5 $x1 25.3 $x2 28.1
+}
+foreach {x1 x2} {79.8 84.7 86.3 101.6 103.2 105.7 107.3 123.2 124.8 127.6} {
+    cuts 3 5 $x1 8.3 $x2 11.1
+}
+set plane_right 194.0
+rect metal5 78.0 4.0 $plane_right 29.0
+rect metal5 [expr {$cf_x + $fixed_side / 2.0 + 0.4}] 4.0 $plane_right [expr {$cf_y + $fixed_side / 2.0 + 0.6}]
+cuts 5 6 78.4 4.4 [expr {$plane_right - 0.4}] 28.6
+cuts 5 6 [expr {$cf_x + $fixed_side / 2.0 + 1.9}] 28.6 [expr {$plane_right - 0.4}] [expr {$cf_y + $fixed_side / 2.0 + 0.2}]
+rect metal6 78.0 4.0 $plane_right 29.0
+
+# FEED RESISTORS
+# each RH in series pieces, then RD1 and RD2; each bit's drain net reaches its
+# RH through a thin wire, since only DC flows there
+set rx0 142.0
 set res_pitch 2.0
 set res_top 26.0
 set halfvdd_y 27.2
-set column 0
 set halfvdd_x {}
 proc chain {x0 pieces} {
     global res_top res_pitch res_width
@@ -419,13 +554,20 @@ proc chain {x0 pieces} {
     }
     return [list [lindex $ends 0 0] [lindex $ends end 0]]
 }
-set bus_right 0
+set feed_y {0 19.8 1 21.2 2 23.4 3 33.3}
+set feed_from {0 127.86 1 120.5 2 126.5 3 131.78}
 for {set k 0} {$k < 4} {incr k} {
     lassign [chain [expr {$rx0 + $k * 8.0}] $rh_segments] start end
-    stack $start $res_top 2 4
-    vwire metal4 $start $res_top [dict get $bus_y $k]
-    stack $start [dict get $bus_y $k] 3 4
-    hwire metal3 [dict get $bus_y $k] $bus_left $start 0.6
+    set fy [dict get $feed_y $k]
+    hwire metal3 $fy [dict get $feed_from $k] $start 0.6
+    if {$k < 3} {
+        stack $start $fy 2 3
+        vwire metal2 $start $fy $res_top 0.36
+    } else {
+        stack $start $fy 3 4
+        vwire metal4 $start $res_top $fy
+        stack $start $res_top 2 4
+    }
     stack $end $res_top 2 3
     vwire metal3 $end $res_top $halfvdd_y
     lappend halfvdd_x $end
@@ -439,13 +581,15 @@ foreach x [list $rd1_half $rd2_half] {
     lappend halfvdd_x $x
 }
 hwire metal3 $halfvdd_y [lindex $halfvdd_x 0] [lindex $halfvdd_x end]
-hwire metal3 [dict get $bus_y vss] $bus_left [expr {$cf_x + 1.0}] 0.6
 
 # SUPPLY RAILS
+# The vss pin sits where the bank's return meets the decap; the rails feed
+# the gate bias and the bank's feed resistors.
+set decap_x 186.0
 set right_edge [expr {$rd2_vss + 2.0}]
-hwire metal3 -30 0.5 $right_edge 0.8
+hwire metal3 -30 0.5 [expr {$decap_x + 4.0}] 0.8
 hwire metal3 -32 0.5 $right_edge 0.8
-pin vss metal3 4 -30
+pin vss metal6 [expr {$decap_x + 4.0}] 16.0
 pin vdd metal3 4 -32
 stack $rd1_vdd $res_top 2 4
 vwire metal4 $rd1_vdd -32 84.0
@@ -458,10 +602,14 @@ hwire metal3 84.0 48 $rd1_vdd 0.8
 vwire metal4 48 $rcas_top 84.0
 stack 48 84.0 3 4
 
-# array vss to the rail
-vwire metal4 76.5 [dict get $bus_y vss] -30
-stack 76.5 [dict get $bus_y vss] 3 4
-stack 76.5 -30 3 4
+# TANK DECAP
+if {[file exists layout/tank_decap.tcl]} {
+    source layout/tank_decap.tcl
+    tank_decap $decap_x -32.4
+    pin vddt metal7 [expr {$decap_x + 6.0}] 82.0
+} else {
+    cuts 3 6 [expr {$decap_x + 0.5}] -32.0 [expr {$decap_x + 7.5}] 84.0
+}
 
 # WRITE
 select top cell
