@@ -603,13 +603,9 @@ vwire metal4 48 $rcas_top 84.0
 stack 48 84.0 3 4
 
 # TANK DECAP
-if {[file exists layout/tank_decap.tcl]} {
-    source layout/tank_decap.tcl
-    tank_decap $decap_x -32.4
-    pin vddt metal7 [expr {$decap_x + 6.0}] 82.0
-} else {
-    cuts 3 6 [expr {$decap_x + 0.5}] -32.0 [expr {$decap_x + 7.5}] 84.0
-}
+source layout/tank_decap.tcl
+tank_decap $decap_x -32.4
+pin vddt metal7 [expr {$decap_x + 6.0}] 82.0
 
 # WRITE
 select top cell
