@@ -4,6 +4,8 @@ core_ac: gain, S11 and tuning range of the core alone at every code
 
 .control
 set num_threads=1
+* KLU: four times faster on the R+C extraction, same figures
+option klu
 set wr_singlescale
 set wr_vecnames
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15

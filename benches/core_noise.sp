@@ -6,6 +6,8 @@ core_noise: noise figure of the core alone at 2.44 GHz at every code, 50 ohm sou
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* KLU for the AC sweeps, which are four times faster with it on the R+C extraction; the
+* default solver for .noise, which KLU breaks
 
 * source at 290 K
 op
@@ -16,10 +18,12 @@ destroy all
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam code = $code
   reset
+  option klu
   ac lin 241 1.9e9 3.1e9
   let gain_db = db(v(rfout))
   wrdata lna_noise_code{$code}.txt gain_db
-  noise v(rfout) vsource lin 3 2.43e9 2.45e9
+  option sparse
+  noise v(rfout) vsource lin 1 2.44e9 2.44e9
   setplot noise1
   let input_noise = inoise_spectrum
   wrdata lna_noise_density_code{$code}.txt input_noise

@@ -6,10 +6,13 @@ lna_noise: noise figure at 2.44 GHz of every code, 50 ohm source at 290 K, with 
 .include benches/forced_code.inc
 
 * BENCH
-* The source resistor stays at 290 K at every corner: its noise is the reference.
+* The source resistor stays at 290 K at every corner: its noise is the reference. It is set
+* through dtemp from the corner's temperature, because ngspice gives a resistor's own temp
+* the noise of temp plus TNOM in kelvin (317 K for temp=16.85).
+.param source_dtemp=0
 vsupply supply 0 {vdd}
 vsource source 0 dc 0 ac 1
-rsource source board 50 temp=16.85
+rsource source board 50 dtemp={source_dtemp}
 xpackage board supply rfin rfsrc vdd vss package
 xdut rfin rfsrc rfout vdd vss rst_n clk clk_logic clock_en
 + code3 code2 code1 code0 det_en track_a track_b reset_a reset_b strobe_en cmp enktune_lna
@@ -27,6 +30,12 @@ xm1_copy drain_copy gate_copy source_copy 0 sg13_lv_nmos w=96u l=0.13u ng=48
 .control
 set wr_singlescale
 set wr_vecnames
+
+* source at 290 K
+op
+let source_dtemp = 16.85 - @rsource[temp]
+alterparam source_dtemp = $&source_dtemp
+reset
 
 * operating point of M1
 op

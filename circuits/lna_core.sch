@@ -30,10 +30,10 @@ C {lab_pin.sym} -20 -200 0 0 {name=l6 lab=rfin}
 C {lab_pin.sym} 20 -170 0 1 {name=l7 lab=rfsrc}
 C {lab_pin.sym} 20 -200 0 1 {name=l8 lab=vss}
 T {gm 27 mS at 3.0 mA at tt, 21 mS at ss_cold; 48 fingers of 2 um, contacted both ends, for low Rpoly} 40 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -200 -200 0 0 {name=CEX model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -200 -200 0 0 {name=CEX model=cap_cmim w=9e-6 l=9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -200 -230 0 0 {name=l9 lab=rfin}
 C {lab_pin.sym} -200 -170 0 0 {name=l10 lab=rfsrc}
-T {Cex 150 fF: input resonance at 2.44 GHz with Lg 9.5 nH and Ls 1.0 nH, Re(Zin) 36 ohm} -420 -150 0 0 0.2 0.2 {}
+T {Cex 122 fF: with the extracted core's wiring on rfin the input resonance sits at 2.44 GHz with Lg 9.5 nH and Ls 1.0 nH; 150 fF put it 60 to 90 MHz low on the extraction with separate fingers} -420 -150 0 0 0.2 0.2 {}
 T {CASCODE GATE} 400 -560 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 400 -450 0 0 {name=RCAS w=0.5e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -480 0 0 {name=l11 lab=vdd}

@@ -3,7 +3,7 @@ set m1_nf 48                ;# M1 and M2: fingers of 2 um
 set m1_finger 2.0
 set m2_nf 48
 set m2_finger 2.0
-set cex_side 10.0
+set cex_side 9.0
 set ccas_side 36.0
 set rb_length 19.0
 set rbs_length 9.5
@@ -67,9 +67,25 @@ proc stack {x y a b} {
     }
 }
 
-# An array of cuts over a whole area from metal level a up to level b. Magic
-# writes a via painted over an area as an array of cuts; TopMetal1 must
-# overlap a TopVia1 area by 0.35 um and Metal5 by 0.1 um.
+# Arrays of cuts over a whole area from metal level a up to level b. Each
+# via is drawn as patches a little apart: Magic reads an array at minimum
+# spacing back from GDS as one contact at its centre, which would send the
+# whole current through one point. TopMetal1 must overlap a TopVia1 area by
+# 0.35 um and Metal5 by 0.1 um.
+proc patches {via x1 y1 x2 y2 size gap} {
+    set nx [expr {max(1, int(floor(($x2 - $x1 + $gap) / ($size + $gap))))}]
+    set ny [expr {max(1, int(floor(($y2 - $y1 + $gap) / ($size + $gap))))}]
+    set px [expr {($x2 - $x1 - ($nx - 1) * $gap) / $nx}]
+    set py [expr {($y2 - $y1 - ($ny - 1) * $gap) / $ny}]
+    for {set i 0} {$i < $nx} {incr i} {
+        for {set j 0} {$j < $ny} {incr j} {
+            set xa [expr {$x1 + $i * ($px + $gap)}]
+            set ya [expr {$y1 + $j * ($py + $gap)}]
+            rect $via $xa $ya [expr {$xa + $px}] [expr {$ya + $py}]
+        }
+    }
+}
+
 proc cuts {a b x1 y1 x2 y2} {
     set xa [expr {min($x1,$x2)}]
     set xb [expr {max($x1,$x2)}]
@@ -81,17 +97,17 @@ proc cuts {a b x1 y1 x2 y2} {
             5 {
                 rect metal5 $xa $ya $xb $yb
                 rect metal6 [expr {$xa-0.35}] [expr {$ya-0.35}] [expr {$xb+0.35}] [expr {$yb+0.35}]
-                rect via5 [expr {$xa+0.1}] [expr {$ya+0.1}] [expr {$xb-0.1}] [expr {$yb-0.1}]
+                patches via5 [expr {$xa+0.1}] [expr {$ya+0.1}] [expr {$xb-0.1}] [expr {$yb-0.1}] 1.26 0.6
             }
             6 {
                 rect metal6 $xa $ya $xb $yb
                 rect metal7 $xa $ya $xb $yb
-                rect via6 $xa $ya $xb $yb
+                patches via6 $xa $ya $xb $yb 3.86 1.2
             }
             default {
                 rect metal$k [expr {$xa-0.05}] [expr {$ya-0.05}] [expr {$xb+0.05}] [expr {$yb+0.05}]
                 rect metal$upper [expr {$xa-0.05}] [expr {$ya-0.05}] [expr {$xb+0.05}] [expr {$yb+0.05}]
-                rect via$k $xa $ya $xb $yb
+                patches via$k $xa $ya $xb $yb 1.5 0.4
             }
         }
     }
@@ -230,8 +246,8 @@ rect metal4 [expr {$gate_right - 0.6}] -0.46 [expr {$gate_right + 0.6}] 10.5
 place cap_cmim 13 4.6 w $cex_side l $cex_side
 rect metal4 0.5 11.0 27.06 14.3
 cuts 4 5 0.6 11.1 26.95 14.2
-rect metal6 8.2 9.0 17.8 14.3
-cuts 5 6 8.6 11.4 17.4 13.9
+rect metal6 8.7 8.5 17.3 14.3
+cuts 5 6 9.1 11.4 16.9 13.9
 pin rfin metal4 1.5 12.65
 
 # rfsrc strap from M1's source bus to the pin where the bondwire lands; no
@@ -243,6 +259,15 @@ rect metal5 18.0 3.0 52.54 9.9
 cuts 4 5 0.55 3.05 7.1 9.85
 cuts 4 5 18.9 3.05 52.49 9.85
 pin rfsrc metal3 1.5 6.6
+
+# guard rings of M1 and M2 to a vss band under the rfsrc strap, and on to
+# the CCAS spine: through the substrate alone their bulk would sit kohms from vss
+foreach x {30.0 35.0 40.0 45.0 50.0} {
+    rect metal1 [expr {$x - 0.2}] 0.8 [expr {$x + 0.2}] 10.45
+    rect metal1 [expr {$x - 0.2}] 13.6 [expr {$x + 0.2}] 17.4
+}
+rect metal1 0.6 0.8 56.0 2.4
+cuts 1 2 0.9 0.85 55.7 2.35
 
 # M2's gate column to CCAS
 set vcas_x $gate_left
@@ -366,9 +391,9 @@ set rout_x 64.0
 lassign [resistor $rout_x 30 $rout_length $rout_width] rout_top rout_bottom
 set rout_left [expr {$rout_x - $rout_width / 2.0 + 0.5}]
 set rout_right [expr {$rout_x + $rout_width / 2.0 - 0.5}]
-rect via2 $rout_left [expr {$rout_bottom - 0.1}] $rout_right [expr {$rout_bottom + 0.1}]
+cuts 2 3 $rout_left [expr {$rout_bottom - 0.1}] $rout_right [expr {$rout_bottom + 0.1}]
 rect metal3 [expr {$rout_left - 0.1}] 23.8 [expr {$rout_right + 0.1}] [expr {$rout_bottom + 0.19}]
-rect via2 $rout_left [expr {$rout_top - 0.1}] $rout_right [expr {$rout_top + 0.1}]
+cuts 2 3 $rout_left [expr {$rout_top - 0.1}] $rout_right [expr {$rout_top + 0.1}]
 rect metal3 [expr {$rout_left - 0.1}] [expr {$rout_top - 0.19}] [expr {$rout_right + 0.1}] 32.0
 pin rfout metal3 $rout_x 31.5
 
@@ -443,14 +468,14 @@ foreach cx [list [expr {$ax - 2.6}] [expr {$ax + 6*$pitch_x + 2.6}]] {
 for {set r 1} {$r <= 3} {incr r} {
     set cy [expr {$ay + $r * $pitch_y}]
     rect metal6 [expr {$ax + $pitch_x - $top_half}] [expr {$cy - $top_half}] [expr {$ax + 5*$pitch_x + $top_half}] [expr {$cy + $top_half}]
-    rect via6 [expr {$ax + $pitch_x - $top_half + 0.2}] [expr {$cy - $top_half + 0.2}] [expr {$ax + 5*$pitch_x + $top_half - 0.2}] [expr {$cy + $top_half - 0.2}]
+    cuts 6 7 [expr {$ax + $pitch_x - $top_half + 0.2}] [expr {$cy - $top_half + 0.2}] [expr {$ax + 5*$pitch_x + $top_half - 0.2}] [expr {$cy + $top_half - 0.2}]
 }
 foreach c {1 5} {
     set cx [expr {$ax + $c * $pitch_x}]
     rect metal6 [expr {$cx - $top_half}] [expr {$ay + $pitch_y}] [expr {$cx + $top_half}] [expr {$ay + 3*$pitch_y}]
     foreach r {1 2} {
         set cy [expr {$ay + $r * $pitch_y}]
-        rect via6 [expr {$cx - $top_half + 0.2}] [expr {$cy + $top_half}] [expr {$cx + $top_half - 0.2}] [expr {$cy + $pitch_y - $top_half}]
+        cuts 6 7 [expr {$cx - $top_half + 0.2}] [expr {$cy + $top_half}] [expr {$cx + $top_half - 0.2}] [expr {$cy + $pitch_y - $top_half}]
     }
 }
 set sheet_bottom [expr {$ay + $pitch_y - $top_half}]
@@ -461,7 +486,7 @@ set cf_x [expr {$ax + 6*$pitch_x + 8.0 + $fixed_side / 2.0}]
 set cf_y [expr {$ay + 2*$pitch_y}]
 set cf_top [expr {$fixed_side / 2.0 - 0.2}]
 place cap_cmim $cf_x $cf_y w $fixed_side l $fixed_side
-rect via6 [expr {$cf_x - $cf_top + 0.2}] [expr {$cf_y - $cf_top + 0.2}] [expr {$cf_x + $cf_top - 0.2}] [expr {$cf_y + $cf_top - 0.2}]
+cuts 6 7 [expr {$cf_x - $cf_top + 0.2}] [expr {$cf_y - $cf_top + 0.2}] [expr {$cf_x + $cf_top - 0.2}] [expr {$cf_y + $cf_top - 0.2}]
 rect metal7 [expr {$ax + $pitch_x - $top_half}] $sheet_bottom [expr {$cf_x + $cf_top}] $sheet_top
 
 # tank pin at the top edge, beside the decap's vddt pin
@@ -495,7 +520,7 @@ rect metal3 79.58 8.2 127.86 11.2
 foreach {bit x1 x2 y1 y2} {0 105.4 127.86 19.4 20.2  1 79.58 120.5 20.6 21.8  2 87.5 126.5 22.2 24.6} {
     rect metal2 $x1 $y1 $x2 $y2
     rect metal3 $x1 $y1 $x2 $y2
-    rect via2 [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]
+    cuts 2 3 [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]
 }
 
 # jumpers from each bit bus down to its switch's drain bus
