@@ -5,10 +5,29 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import rfmeasure as rf  # noqa: E402
 from spicerun import run_ngspice, spiceinit  # noqa: E402
 
-# The decap block gives way to 10 pF of the kit's MIM from VDD to VSS, the chip's ordinary
-# decoupling, so the tank current returns through it and the bondwires.
-DECAP_LINE = "xdecap VDD vddt VSS decap"
+# The core's tank decap is taken out and the decap block gives way to 10 pF of the kit's MIM
+# from VDD to VSS, the chip's ordinary decoupling, so the tank current returns through it, the
+# 5 ohm feed and the bondwires.
+DECAP_LINE = "xdecap VDD VSS decap"
 ORDINARY = "xdecap VDD VSS cap_cmim w=81.65e-6 l=81.65e-6 m=1"
+
+
+def without_tank_decap(text):
+    """The cells netlist less the tank decap: MOS gated by vddt with every other terminal on vss,
+    and MIMs from vddt to vss."""
+    kept, dropped = [], 0
+    for line in text.splitlines():
+        words = line.split()
+        nets = [word.split("__")[0] for word in words[1:5]]
+        mos = len(words) > 5 and words[5] in ("sg13_lv_nmos",) and nets[1] == "vddt" and {nets[0], nets[2], nets[3]} == {"vss"}
+        mim = len(words) > 3 and words[3] == "cap_cmim" and set(nets[:2]) == {"vddt", "vss"}
+        if words and words[0][0] in "Xx" and (mos or mim):
+            dropped += 1
+            continue
+        kept.append(line)
+    if dropped == 0:
+        raise rf.MeasureError("the cells netlist holds no tank decap device")
+    return "\n".join(kept) + "\n"
 
 
 def deck(root, folder):
@@ -27,7 +46,11 @@ def deck(root, folder):
         if old not in body:
             raise rf.MeasureError(f"lna_ac.sp holds no '{old}'")
         body = body.replace(old, new)
-    includes = "".join(f".include {os.environ[name]}\n" for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+    with open(os.environ["SIGNOFF_NETLIST"]) as handle:
+        cells = without_tank_decap(handle.read())
+    with open(os.path.join(folder, "cells_ordinary.spice"), "w") as handle:
+        handle.write(cells)
+    includes = f".include {os.environ['SIGNOFF_HEADER']}\n.include cells_ordinary.spice\n"
     return f"{title} (ordinary decoupling only)\n{includes}{body}"
 
 

@@ -250,6 +250,13 @@ rect metal6 8.7 8.5 17.3 14.3
 cuts 5 6 9.1 11.4 16.9 13.9
 pin rfin metal4 1.5 12.65
 
+# rfin on to M1's right gate pad in TopMetal1 over the rfsrc strap, so both
+# gate buses are fed from both ends
+rect metal6 17.0 3.6 55.7 8.4
+rect metal5 53.1 3.6 55.45 8.4
+cuts 5 6 53.2 3.7 55.35 8.3
+cuts 4 5 53.3 3.7 54.4 8.3
+
 # rfsrc strap from M1's source bus to the pin where the bondwire lands; no
 # Via4 within 0.81 um of Cex's MIM
 rect metal3 0.5 3.0 27.5 10.2
