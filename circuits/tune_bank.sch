@@ -12,10 +12,10 @@ C {ipin.sym} -600 -280 0 0 {name=p5 lab=code0}
 C {iopin.sym} -600 -250 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -600 -220 0 0 {name=p7 lab=vss}
 T {FIXED PART} -400 -460 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} -400 -300 0 0 {name=CF model=cap_cmim w=25.5e-6 l=25.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -400 -300 0 0 {name=CF model=cap_cmim w=24.6e-6 l=24.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -400 -330 0 0 {name=l1 lab=tank}
 C {lab_pin.sym} -400 -270 0 0 {name=l2 lab=vss}
-T {0.98 pF: code 0 at 2.60 GHz at tt with the mixer load and the drawn core; 2.44 GHz lies 3.5 codes from code 0 at ss_hot and 3.9 codes from code 15 at ff_cold; 26 um lets the forced-offset search end on code 0 at ss_hot} -380 -320 0 0 0.2 0.2 {}
+T {0.91 pF: the core drawn for its currents put about 70 fF more on the tank; 24.6 um sets 2.44 GHz about four codes inside either end of the bank at ss_hot and ff_cold on the merged extraction, and keeps code 0 above it at ss_hot with every finger separate and the wiring's resistance} -380 -320 0 0 0.2 0.2 {}
 T {BIT 0} 0 -460 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 -300 0 0 {name=C0A model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -330 0 0 {name=l3 lab=tank}

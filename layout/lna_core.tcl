@@ -17,7 +17,7 @@ set minvp_width 1.0
 set minvn_width 0.5
 set switch_nf {12 24 48 96}  ;# MS0..MS3, fingers of 2 um
 set unit_side 6.0
-set fixed_side 25.5          ;# CF, 0.98 pF: 2.44 GHz at least 3.5 codes inside the bank at every corner
+set fixed_side 24.6          ;# CF, 0.91 pF: 2.44 GHz about four codes inside the bank at every corner
 set rh_segments {47.5 47.5 47.5 47.5}  ;# RH0..RH3, 190 um each in series pieces
 set rd_segments {50.0 50.0}             ;# RD1 and RD2, 100 um each
 
