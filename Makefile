@@ -116,19 +116,17 @@ bad_inputs: build
 	signoff sim $(BAD_INPUTS_CONFIG) calibration_no_tone --corner tt -j 1 --out build/bad_inputs
 
 # WIRING AGAINST THE R+C EXTRACTION
-# Outside CI. build/rc/rc.toml and build/rc/c.toml are copies of $(CONFIG) in which lna_core
-# is Magic's own extraction (every finger separate) with resistance and capacitance, and with
-# capacitance alone. make rc_truth runs the whole IP's small-signal benches and the model bench
-# on the first at every corner; make wiring runs lna_ac and lna_noise on both, for the wiring's
-# effect. Each run writes build/rc/BENCH.CONFIG.CORNER.log.
+# Outside CI. layout/rc_configs.py writes copies of $(CONFIG) into build/rc/ in which lna_core
+# is Magic's own extraction (every finger separate), with resistance and capacitance (rc.toml)
+# and with capacitance alone (c.toml), and copies of the small-signal decks that use KLU for
+# their AC sweeps and leave out the noise spectrum drawn only for the plots. make rc_truth runs
+# the whole IP's small-signal benches and the model bench on rc.toml at every corner; make
+# wiring runs lna_ac and lna_noise on c.toml, for the wiring's effect against rc_truth.
 RC_CORNERS := tt ss_hot ff_cold ss_cold
 RC_BENCHES := lna_ac lna_noise lna_stability model
 
-build/rc/rc.toml build/rc/c.toml: $(CONFIG)
-	@mkdir -p build/rc
-	sed 's#^extracted = "build/extracted/lna_core_merged.spice"#parasitics = "rc"#' $(CONFIG) > build/rc/rc.toml
-	sed 's#^extracted = "build/extracted/lna_core_merged.spice"#parasitics = "c"#' $(CONFIG) > build/rc/c.toml
-	@grep -q '^parasitics = "rc"' build/rc/rc.toml && grep -q '^parasitics = "c"' build/rc/c.toml
+build/rc/rc.toml build/rc/c.toml: $(CONFIG) layout/rc_configs.py benches/lna_ac.sp benches/lna_noise.sp benches/lna_stability.sp
+	$(PYTHON) layout/rc_configs.py $(CONFIG) build/rc
 
 .PHONY: rc_truth wiring
 rc_truth: build build/rc/rc.toml
@@ -138,9 +136,9 @@ rc_truth: build build/rc/rc.toml
 	  grep -E "^$$bench $$corner:|^row " build/rc/$$bench.rc.$$corner.log || status=1; \
 	done; done; exit $$status
 
-wiring: build build/rc/rc.toml build/rc/c.toml
-	@status=0; for corner in $(RC_CORNERS); do for bench in lna_ac lna_noise; do for kind in rc c; do \
-	  signoff sim build/rc/$$kind.toml $$bench --corner $$corner --samples 0 -j 1 --out build/rc/$$bench.$$kind.$$corner \
-	    > build/rc/$$bench.$$kind.$$corner.log 2>&1 || status=1; \
-	  grep -E "^$$bench $$corner:" build/rc/$$bench.$$kind.$$corner.log | sed "s/^/$$kind /" || status=1; \
-	done; done; done; exit $$status
+wiring: build build/rc/c.toml
+	@status=0; for corner in $(RC_CORNERS); do for bench in lna_ac lna_noise; do \
+	  signoff sim build/rc/c.toml $$bench --corner $$corner --samples 0 -j 1 --out build/rc/$$bench.c.$$corner \
+	    > build/rc/$$bench.c.$$corner.log 2>&1 || status=1; \
+	  grep -E "^$$bench $$corner:" build/rc/$$bench.c.$$corner.log || status=1; \
+	done; done; exit $$status

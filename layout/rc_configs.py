@@ -1,0 +1,71 @@
+"""Writes copies of the whole IP's configuration that simulate Magic's own extraction of the core.
+
+rc.toml takes resistance and capacitance, c.toml capacitance alone; in both every finger stays
+separate. The small-signal decks are copied beside them with KLU for their AC and S-parameter
+sweeps (four times faster on the R+C extraction, same figures) and without the 101-point noise
+spectrum that only the datasheet's plots read.
+"""
+import os
+import sys
+
+MERGED = 'extracted = "build/extracted/lna_core_merged.spice"'
+DECKS = ("lna_ac", "lna_noise", "lna_stability")
+SPECTRUM = ("* for the datasheet's plots alone", "  noise v(rfout) vsource lin 101 2.2e9 2.7e9")
+
+
+class ConfigError(Exception):
+    pass
+
+
+def replace_once(text, old, new, where):
+    if text.count(old) != 1:
+        raise ConfigError(f"{where} holds {text.count(old)} copies of '{old}', not one")
+    return text.replace(old, new)
+
+
+def fast_deck(text, name):
+    text = replace_once(text, "set wr_vecnames\n", "set wr_vecnames\noption klu\n", name)
+    if name == "lna_noise":
+        # KLU breaks .noise: the default solver for every noise run
+        text = replace_once(text, "  noise v(rfout) vsource lin 3 2.43e9 2.45e9\n",
+                            "  option sparse\n  noise v(rfout) vsource lin 3 2.43e9 2.45e9\n", name)
+        text = replace_once(text, "  ac lin 241 1.9e9 3.1e9\n", "  option klu\n  ac lin 241 1.9e9 3.1e9\n", name)
+        lines = text.splitlines(keepends=True)
+        start = [k for k, line in enumerate(lines) if line.startswith(SPECTRUM[0])]
+        if len(start) != 1 or not lines[start[0] + 1].startswith(SPECTRUM[1]):
+            raise ConfigError("lna_noise holds no single spectrum block")
+        end = start[0] + 1
+        while not lines[end].strip() == "destroy all":
+            end += 1
+        del lines[start[0]:end + 1]
+        text = "".join(lines)
+    return text
+
+
+def main(config, folder):
+    os.makedirs(folder, exist_ok=True)
+    with open(config) as handle:
+        text = handle.read()
+    for name in DECKS:
+        with open(os.path.join("benches", f"{name}.sp")) as handle:
+            deck = fast_deck(handle.read(), name)
+        path = os.path.join(folder, f"{name}.sp")
+        with open(path, "w") as handle:
+            handle.write(deck)
+        text = replace_once(text, f'deck = "benches/{name}.sp"', f'deck = "{path}"', config)
+    for kind in ("rc", "c"):
+        copy = replace_once(text, MERGED, f'parasitics = "{kind}"', config)
+        copy = replace_once(copy, 'include = "signoff/enktune_lna.limits.toml"',
+                            'include = "signoff/enktune_lna.limits.toml"\nname = "enktune_lna_' + kind + '"', config)
+        with open(os.path.join(folder, f"{kind}.toml"), "w") as handle:
+            handle.write(copy)
+    print(f"wrote {folder}/rc.toml, {folder}/c.toml and the fast decks")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        sys.exit("usage: rc_configs.py CONFIG FOLDER")
+    try:
+        main(*sys.argv[1:])
+    except ConfigError as error:
+        sys.exit(f"rc_configs: {error}")
