@@ -1,12 +1,9 @@
-# Rows of thin-oxide nMOS fingers, gate on vddt, with one MIM over each row.
-# Every level change is an array of cuts, and every layer is a plate or a bar
-# as long as the row, so the tank current never meets a single cut.
 proc tank_decap {x0 y0} {
     # SIZES
-    set finger_l 1.0
+    set finger_l 0.8
     set finger_w 10.76          ;# one row between two bands of poly contacts
     set rows 10
-    set groups {13 25 25 13}    ;# fingers a group, a substrate tie between groups
+    set groups {15 29 29 15}    ;# fingers a group, a substrate tie between groups
     set width 110.0
     set height 117.0
     set strap 8.0               ;# vss strap on the left edge, metal3 to metal6
@@ -19,7 +16,7 @@ proc tank_decap {x0 y0} {
     set bar_x [expr {$strap_x + 0.24}]
     set plane_x [expr {$strap_x + 1.64}]
 
-    # bands between the rows: poly contacts, then the vddt bars of metal1 to metal5
+    # bands between the rows, and the vddt bars over them
     set bands {}
     set bar_low {}
     set bar_high {}
@@ -30,10 +27,19 @@ proc tank_decap {x0 y0} {
         lappend bar_high [expr {min($yb + 1.4, $top - 0.3)}]
     }
 
+    # Magic reads a Via1 or TopVia1 array at minimum spacing back from GDS as one
+    # contact and lumps it at its centre, so these are drawn as patches 0.3 um
+    # or more apart, each of which stays a contact of its own.
+
     # FINGERS
     # Each finger is a poly column over the whole height, contacted in every
     # band, so its current enters the bars right where it lies.
-    set gx [expr {$x0 + 0.45}]
+    set span [expr {0.9 * ([llength $groups] - 1)}]
+    foreach n $groups {
+        set span [expr {$span + $n * $pitch + 0.38}]
+    }
+    set gx [expr {$x0 + ($width - $span) / 2.0}]
+    set patch [expr {$pitch >= 1.38 ? 1.03 : 0.62}]   ;# three or two Via1 columns a finger
     set ties {}
     foreach n $groups {
         set gx1 [expr {$gx + $n * $pitch + 0.38}]
@@ -42,6 +48,8 @@ proc tank_decap {x0 y0} {
             rect poly $fx [expr {$y0 + 0.3}] [expr {$fx + $finger_l}] [expr {$top - 0.3}]
             foreach yb $bands {
                 rect pc [expr {$fx + 0.07}] [expr {$yb + 0.14}] [expr {$fx + $finger_l - 0.07}] [expr {$yb + 0.66}]
+                set vx [expr {$fx + ($finger_l - $patch) / 2.0}]
+                rect via1 $vx [expr {$yb + 0.09}] [expr {$vx + $patch}] [expr {$yb + 0.71}]
             }
         }
         for {set r 0} {$r < $rows} {incr r} {
@@ -52,12 +60,13 @@ proc tank_decap {x0 y0} {
                 set sx [expr {$gx + 0.19 + $k * $pitch}]
                 rect ndc [expr {$sx - 0.08}] [expr {$ya + 0.18}] [expr {$sx + 0.08}] [expr {$yt - 0.18}]
                 rect metal1 [expr {$sx - 0.15}] [expr {$ya + 0.13}] [expr {$sx + 0.15}] [expr {$yt - 0.13}]
-                rect via1 [expr {$sx - 0.1}] [expr {$ya + 0.89}] [expr {$sx + 0.1}] [expr {$yt - 0.89}]
+                for {set vy [expr {$ya + 0.89}]} {$vy + 0.62 <= $yt - 0.89} {set vy [expr {$vy + 0.92}]} {
+                    rect via1 [expr {$sx - 0.1}] $vy [expr {$sx + 0.1}] [expr {$vy + 0.62}]
+                }
             }
         }
         foreach yb $bands {
             rect metal1 [expr {$gx - 0.03}] [expr {$yb + 0.09}] [expr {$gx1 + 0.03}] [expr {$yb + 0.71}]
-            rect via1 [expr {$gx + 0.02}] [expr {$yb + 0.09}] [expr {$gx1 - 0.02}] [expr {$yb + 0.71}]
         }
         lappend ties [expr {$gx1 + 0.45}]
         set gx [expr {$gx1 + 0.9}]
@@ -70,7 +79,10 @@ proc tank_decap {x0 y0} {
         rect ptapc [expr {$tx - 0.08}] [expr {$y0 + 0.39}] [expr {$tx + 0.08}] [expr {$top - 0.39}]
         rect metal1 [expr {$tx - 0.15}] [expr {$y0 + 0.34}] [expr {$tx + 0.15}] [expr {$top - 0.34}]
         for {set r 0} {$r < $rows} {incr r} {
-            rect via1 [expr {$tx - 0.1}] [expr {[lindex $bands $r] + 1.69}] [expr {$tx + 0.1}] [expr {[lindex $bands [expr {$r + 1}]] - 0.89}]
+            set ya [expr {[lindex $bands $r] + 0.8}]
+            for {set vy [expr {$ya + 0.89}]} {$vy + 0.62 <= $ya + $finger_w - 0.89} {set vy [expr {$vy + 0.92}]} {
+                rect via1 [expr {$tx - 0.1}] $vy [expr {$tx + 0.1}] [expr {$vy + 0.62}]
+            }
         }
     }
 
@@ -112,29 +124,46 @@ proc tank_decap {x0 y0} {
     }
 
     # TOPMETAL1
-    # vss on the strap, vddt as a plane over the rest, fed from the bars by TopVia1
+    # vss on the strap, and a vddt plane over the rest that the bars feed
     rect metal6 $x0 $y0 $strap_x $top
-    rect via5 [expr {$x0 + 0.32}] [expr {$y0 + 0.32}] [expr {$strap_x - 0.32}] [expr {$top - 0.32}]
     rect metal6 $plane_x $y0 [expr {$x0 + $width}] $top
+    for {set vx [expr {$x0 + 0.32}]} {$vx + 0.62 <= $strap_x - 0.32} {set vx [expr {$vx + 1.0}]} {
+        for {set vy [expr {$y0 + 0.32}]} {$vy + 0.62 <= $top - 0.32} {set vy [expr {$vy + 1.0}]} {
+            rect via5 $vx $vy [expr {$vx + 0.62}] [expr {$vy + 0.62}]
+        }
+    }
     foreach low $bar_low high $bar_high {
-        rect via5 [expr {$plane_x + 0.32}] $low [expr {$right - 0.02}] $high
+        for {set vx [expr {$plane_x + 0.32}]} {$vx + 0.62 <= $right - 0.02} {set vx [expr {$vx + 1.0}]} {
+            for {set vy [expr {max($low, $y0 + 0.32)}]} {$vy + 0.62 <= min($high, $top - 0.32)} {set vy [expr {$vy + 1.0}]} {
+                rect via5 $vx $vy [expr {$vx + 0.62}] [expr {$vy + 0.62}]
+            }
+        }
     }
 
     # TOPMETAL2
-    # vddt over the whole block. A 2 um hole every 27.5 um keeps the plane within
-    # the 30 um that TopMetal2 may run without a slit.
-    rect metal7 $x0 $y0 [expr {$x0 + $width}] $top
-    rect via6 $plane_x $y0 [expr {$x0 + $width}] $top
-    foreach hx {27.5 55.0 82.5} {
-        foreach hy {29.25 58.5 87.75} {
-            set cx [expr {$x0 + $hx}]
-            set cy [expr {$y0 + $hy}]
-            box [expr {$cx - 2.0}]um [expr {$cy - 2.0}]um [expr {$cx + 2.0}]um [expr {$cy + 2.0}]um
-            erase via6
-            paint metal6
-            paint metal7
-            box [expr {$cx - 1.0}]um [expr {$cy - 1.0}]um [expr {$cx + 1.0}]um [expr {$cy + 1.0}]um
-            erase metal7
+    # vddt over the whole block, with a 2 um hole every 27.5 um so that the plane
+    # stays within the 30 um that TopMetal2 may run without a slit. TopVia2 keeps
+    # 1 um off the holes.
+    set holes_x {27.5 55.0 82.5}
+    set holes_y {29.25 58.5 87.75}
+    foreach {layer start half} [list metal7 $x0 1.0 via6 $plane_x 2.0] {
+        set ys [list $y0]
+        foreach hy $holes_y {
+            lappend ys [expr {$y0 + $hy - $half}] [expr {$y0 + $hy + $half}]
+        }
+        lappend ys $top
+        for {set i 0} {$i < [llength $ys] - 1} {incr i} {
+            set low [lindex $ys $i]
+            set high [lindex $ys [expr {$i + 1}]]
+            set xa $start
+            if {$i % 2} {
+                foreach hx $holes_x {
+                    rect $layer $xa $low [expr {$x0 + $hx - $half}] $high
+                    set xa [expr {$x0 + $hx + $half}]
+                }
+            }
+            rect $layer $xa $low [expr {$x0 + $width}] $high
         }
     }
+    return [list vss [list $x0 $y0 $strap_x $top] vddt [list $x0 [expr {$top - 12.0}] [expr {$x0 + $width}] $top]]
 }
