@@ -28,8 +28,8 @@ proc tank_decap {x0 y0} {
     }
 
     # Magic reads a Via1 or TopVia1 array at minimum spacing back from GDS as one
-    # contact and lumps it at its centre, so these are drawn as patches 0.3 um
-    # or more apart, each of which stays a contact of its own.
+    # contact and lumps it at its centre, so these are drawn as patches a few um
+    # long, 0.3 um or more apart, each of which stays a contact of its own.
 
     # FINGERS
     # Each finger is a poly column over the whole height, contacted in every
@@ -48,8 +48,15 @@ proc tank_decap {x0 y0} {
             rect poly $fx [expr {$y0 + 0.3}] [expr {$fx + $finger_l}] [expr {$top - 0.3}]
             foreach yb $bands {
                 rect pc [expr {$fx + 0.07}] [expr {$yb + 0.14}] [expr {$fx + $finger_l - 0.07}] [expr {$yb + 0.66}]
-                set vx [expr {$fx + ($finger_l - $patch) / 2.0}]
-                rect via1 $vx [expr {$yb + 0.09}] [expr {$vx + $patch}] [expr {$yb + 0.71}]
+            }
+        }
+        # one Via1 patch over every four gate contacts of a band
+        for {set k 0} {$k < $n} {incr k 4} {
+            set last [expr {min($k + 3, $n - 1)}]
+            set xa [expr {$gx + 0.38 + $k * $pitch + ($finger_l - $patch) / 2.0}]
+            set xb [expr {$gx + 0.38 + $last * $pitch + ($finger_l + $patch) / 2.0}]
+            foreach yb $bands {
+                rect via1 $xa [expr {$yb + 0.09}] $xb [expr {$yb + 0.71}]
             }
         }
         for {set r 0} {$r < $rows} {incr r} {
@@ -60,9 +67,7 @@ proc tank_decap {x0 y0} {
                 set sx [expr {$gx + 0.19 + $k * $pitch}]
                 rect ndc [expr {$sx - 0.08}] [expr {$ya + 0.18}] [expr {$sx + 0.08}] [expr {$yt - 0.18}]
                 rect metal1 [expr {$sx - 0.15}] [expr {$ya + 0.13}] [expr {$sx + 0.15}] [expr {$yt - 0.13}]
-                for {set vy [expr {$ya + 0.89}]} {$vy + 0.62 <= $yt - 0.89} {set vy [expr {$vy + 0.92}]} {
-                    rect via1 [expr {$sx - 0.1}] $vy [expr {$sx + 0.1}] [expr {$vy + 0.62}]
-                }
+                rect via1 [expr {$sx - 0.1}] [expr {$ya + 0.89}] [expr {$sx + 0.1}] [expr {$yt - 0.89}]
             }
         }
         foreach yb $bands {
@@ -80,9 +85,7 @@ proc tank_decap {x0 y0} {
         rect metal1 [expr {$tx - 0.15}] [expr {$y0 + 0.34}] [expr {$tx + 0.15}] [expr {$top - 0.34}]
         for {set r 0} {$r < $rows} {incr r} {
             set ya [expr {[lindex $bands $r] + 0.8}]
-            for {set vy [expr {$ya + 0.89}]} {$vy + 0.62 <= $ya + $finger_w - 0.89} {set vy [expr {$vy + 0.92}]} {
-                rect via1 [expr {$tx - 0.1}] $vy [expr {$tx + 0.1}] [expr {$vy + 0.62}]
-            }
+            rect via1 [expr {$tx - 0.1}] [expr {$ya + 0.89}] [expr {$tx + 0.1}] [expr {$ya + $finger_w - 0.89}]
         }
     }
 
@@ -127,15 +130,19 @@ proc tank_decap {x0 y0} {
     # vss on the strap, and a vddt plane over the rest that the bars feed
     rect metal6 $x0 $y0 $strap_x $top
     rect metal6 $plane_x $y0 [expr {$x0 + $width}] $top
-    for {set vx [expr {$x0 + 0.32}]} {$vx + 0.62 <= $strap_x - 0.32} {set vx [expr {$vx + 1.0}]} {
-        for {set vy [expr {$y0 + 0.32}]} {$vy + 0.62 <= $top - 0.32} {set vy [expr {$vy + 1.0}]} {
-            rect via5 $vx $vy [expr {$vx + 0.62}] [expr {$vy + 0.62}]
+    set limit_x [expr {$strap_x - 0.32}]
+    set limit_y [expr {$top - 0.32}]
+    for {set vx [expr {$x0 + 0.32}]} {$vx + 0.62 <= $strap_x - 0.32} {set vx [expr {$vx + 4.0}]} {
+        for {set vy [expr {$y0 + 0.32}]} {$vy + 0.62 <= $top - 0.32} {set vy [expr {$vy + 4.0}]} {
+            rect via5 $vx $vy [expr {min($vx + 3.4, $limit_x)}] [expr {min($vy + 3.4, $limit_y)}]
         }
     }
+    set limit_x [expr {$right - 0.02}]
     foreach low $bar_low high $bar_high {
-        for {set vx [expr {$plane_x + 0.32}]} {$vx + 0.62 <= $right - 0.02} {set vx [expr {$vx + 1.0}]} {
-            for {set vy [expr {max($low, $y0 + 0.32)}]} {$vy + 0.62 <= min($high, $top - 0.32)} {set vy [expr {$vy + 1.0}]} {
-                rect via5 $vx $vy [expr {$vx + 0.62}] [expr {$vy + 0.62}]
+        set limit_y [expr {min($high, $top - 0.32)}]
+        for {set vx [expr {$plane_x + 0.32}]} {$vx + 0.62 <= $right - 0.02} {set vx [expr {$vx + 4.0}]} {
+            for {set vy [expr {max($low, $y0 + 0.32)}]} {$vy + 0.62 <= min($high, $top - 0.32)} {set vy [expr {$vy + 4.0}]} {
+                rect via5 $vx $vy [expr {min($vx + 3.4, $limit_x)}] [expr {min($vy + 3.4, $limit_y)}]
             }
         }
     }

@@ -12,9 +12,9 @@ detector and latch down, so every part meets its gain and noise figure without f
           board and package (bench side)                 enktune_lna
  50 ohm -- 10 pF -- Lg 9.5 nH (Q 40) --+-- RFIN -- M1/M2 cascode -- tank -- Rout 8.7 ohm -- RFOUT -- mixer, 500 fF
                       pad + ESD 100 fF |    | RFSRC               |   Ltank 2 nH (Q 10) to VDDT
-                                       |    Ls 1.0 nH (Q 15)      |   tune_bank, 4 bits
+                                       |    Ls 1.0 nH (Q 15)      |   tune_bank, 4 bits; tank_decap 109 pF VDDT to VSS
                                             vbias <-- bias_gen    +-- peak_detector -- hold A/B -- strongarm -- CMP
- VDD -- 1 nH -- VDD -- 5 ohm -- VDDT, decap 118 pF to VSS                  ^ det_en, track/reset A/B, strobe
+ VDD -- 1 nH -- VDD -- 5 ohm -- VDDT; decap 59 pF VDD to VSS                ^ det_en, track/reset A/B, strobe
  CLK, RST_N --> tune_fsm (RTL) --> code[3:0], det_en, track_a/b, reset_a/b, strobe_en, done
 ```
 
