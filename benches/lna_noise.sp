@@ -63,15 +63,9 @@ echo "rs_opt_ohm = $&rs_opt"
 echo "fmin_db = $&fmin_db"
 destroy all
 
-* codes by alter, so each code's operating point starts from the last one; alterparam and
-* reset set the whole circuit up again, six times slower on the R+C extraction
-let supply_volts = @vsupply[dc]
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let bank_code = $code
-  alter vcode3 dc = supply_volts * (floor(bank_code / 8) - 2 * floor(bank_code / 16))
-  alter vcode2 dc = supply_volts * (floor(bank_code / 4) - 2 * floor(bank_code / 8))
-  alter vcode1 dc = supply_volts * (floor(bank_code / 2) - 2 * floor(bank_code / 4))
-  alter vcode0 dc = supply_volts * (bank_code - 2 * floor(bank_code / 2))
+  alterparam code = $code
+  reset
   ac lin 241 1.9e9 3.1e9
   let gain_db = db(v(rfout))
   wrdata lna_noise_code{$code}.txt gain_db
