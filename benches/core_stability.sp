@@ -11,7 +11,8 @@ vport2 port2 0 dc 0 ac 1 portnum=2 z0=50
 
 .control
 set num_threads=1
-* KLU: four times faster on the R+C extraction, same figures
+* KLU: four times faster on the R+C extraction, same figures. A 50 MHz grid gave the same
+* least mu at tt as lna_stability's 25 MHz one (1.1002) in half the time.
 option klu
 set wr_singlescale
 set wr_vecnames
@@ -26,7 +27,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter vcode2 dc = supply_volts * (floor(bank_code / 4) - 2 * floor(bank_code / 8))
   alter vcode1 dc = supply_volts * (floor(bank_code / 2) - 2 * floor(bank_code / 4))
   alter vcode0 dc = supply_volts * (bank_code - 2 * floor(bank_code / 2))
-  sp lin 381 0.5e9 10e9
+  sp lin 191 0.5e9 10e9
   let re_s11 = real(S_1_1)
   let im_s11 = imag(S_1_1)
   let re_s12 = real(S_1_2)

@@ -5,7 +5,8 @@ The plan was reviewed before any design work by reviewers who had no part in it 
 the requirements and the plan. They worked concrete cases through it by hand and reported only
 faults they could show. A second review of the plan added three cases (S1 to S3), and a review
 of the whole circuit at typical on the schematic added four (V1 to V4). The whole run after the
-bank was recentred added one (V5). The table keeps each
+bank was recentred added one (V5), and a review of the drawn core on its resistance-and-
+capacitance extraction with the plan's layout sections added five (W1 to W5). The table keeps each
 finding with its failing case, its severity, the fix, and the test or run that covers it.
 "Pending" marks a run that does not exist yet; every pending item is also a row of
 ``signoff/pending``.
@@ -191,3 +192,51 @@ figure says which.
        at tt, as the model's 16.1 MHz), row ``calibration_mismatch`` 15.7 to 16.6 MHz. With the
        fixed MIM at 0.98 pF (signoff's release run at 6b44db1): 13.5 to 16.8 MHz (14.6 MHz at
        tt, as the model's 14.6 MHz) and 14.6 to 15.0 MHz.
+   * - W1
+     - The drawn core passed only on a capacitance-only extraction: on Magic's R+C extraction of
+       the same layout it gave 1.95 dB at its best code at tt, and the whole IP 2.5 dB with a
+       noise figure of 4.02 dB. Every level change was one cut; the tank reached the bank through
+       about 15 ohm of vias and the bank returned to vss through 60 to 80 ohm.
+     - fatal
+     - The core redrawn for its currents: arrays of cuts at every level change (drawn as patches,
+       since Magic lumps an array at its centre), a TopMetal2 sheet over the bank and CF, each
+       unit's bottom plate down a tab to its own track, the switches on wide buses, a Metal5 and
+       TopMetal1 vss plane to the tank decap, the rfsrc strap to the edge, M1's gate fed from both
+       ends, M1's and M2's guard rings tied to vss by metal. Notes "Core layout: single cuts in
+       the tank loop", "RF current paths of the core and their resistance".
+     - signoff/lna_core.toml on the R+C extraction at every corner: rows ``core_gain`` (at least
+       16 dB), ``core_noise_figure``, ``core_s11``, ``core_stability``; the planted slip
+       ``decap_single_cut``. Figures in the README.
+   * - W2
+     - The tank loop closed through the decap block, with no budget and no run that sees its
+       resistance; 0.39 ohm there costs the last 0.75 dB at ss_cold.
+     - serious
+     - The tank decap (109 pF of thin-oxide nMOS under MIM, note "Tank decap") drawn inside the
+       core beside CF, so the loop is one layout and one extraction; budget 0.15 ohm from the vss
+       pin through the decap to the vddt pin.
+     - The core's R+C rows with the decap in the loop; layout/path_resistance.py gives the loop
+       0.028 ohm (note "RF current paths of the core and their resistance").
+   * - W3
+     - The budgets of the smaller bank bits ran the wrong way (62 mohm for the LSB).
+     - serious
+     - Bit k of weight w gets 0.5 ohm × 8/w, since the loss goes as R·(ωC)².
+     - layout/path_resistance.py on the R+C netlist: 0.70, 1.50, 3.63 and 7.65 ohm for bits 3 to
+       0 against 0.5, 1, 2 and 4 ohm; the switches' own strips are about half of bit 3's, and the
+       four cost 0.14 dB in all (note "RF current paths of the core and their resistance").
+   * - W4
+     - A core gain row at the best code is about 0.4 dB optimistic against the specification's
+       definition.
+     - serious
+     - The core's rows use lna_ac's definitions: the worst code whose peak lies within 60 MHz of
+       2.44 GHz, S11 over the band for the tuned codes, μ over all 16 codes.
+     - Benches core_ac, core_noise and core_stability on one fixture (benches/core_fixture.inc,
+       the IP's own bias generator), every corner.
+   * - W5
+     - The whole IP's rows are judged on the merged capacitance-only netlist, which differs from
+       the R+C truth by the wiring and by the fingers' model.
+     - serious
+     - The whole IP's small-signal benches and the model bench run on Magic's R+C netlist outside
+       CI (``make rc_truth``), and lna_ac and lna_noise on Magic's capacitance-only netlist with
+       separate fingers (``make wiring``), which gives the wiring's effect at every corner.
+     - Figures in the README beside the CI figures; the policy of the plan's "Extraction"
+       section decides the whole IP's netlist (README).
