@@ -2,14 +2,16 @@
 
 rc.toml takes resistance and capacitance, c.toml capacitance alone; in both every finger stays
 separate. The small-signal decks are copied beside them with KLU for their AC and S-parameter
-sweeps (four times faster on the R+C extraction, same figures) and without the 101-point noise
-spectrum that only the datasheet's plots read.
+sweeps (four times faster on the R+C extraction, same figures), without the 101-point noise
+spectrum that only the datasheet's plots read, and with three hours a run.
 """
 import os
 import sys
 
 MERGED = 'extracted = "build/extracted/lna_core_merged.spice"'
 DECKS = ("lna_ac", "lna_noise", "lna_stability")
+# every finger separate and 20,000 wire resistors: the model bench passed 30 minutes at a corner
+MINUTES = 180
 SPECTRUM = ("* for the datasheet's plots alone", "  noise v(rfout) vsource lin 101 2.2e9 2.7e9")
 
 
@@ -52,7 +54,9 @@ def main(config, folder):
         path = os.path.join(folder, f"{name}.sp")
         with open(path, "w") as handle:
             handle.write(deck)
-        text = replace_once(text, f'deck = "benches/{name}.sp"', f'deck = "{path}"', config)
+        text = replace_once(text, f'deck = "benches/{name}.sp"', f'deck = "{path}"\nminutes = {MINUTES}', config)
+    text = replace_once(text, 'command = "python3 benches/model.py"',
+                        f'command = "python3 benches/model.py"\nminutes = {MINUTES}', config)
     for kind in ("rc", "c"):
         copy = replace_once(text, MERGED, f'parasitics = "{kind}"', config)
         copy = replace_once(copy, 'include = "signoff/enktune_lna.limits.toml"',

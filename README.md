@@ -20,76 +20,48 @@ detector and latch down, so every part meets its gain and noise figure without f
 
 ## Results
 
-The core (lna_core with its bank) is drawn and every bench simulates its extraction, with the
+The core (lna_core with its bank and its tank decap) is drawn for its RF currents and signed off
+on Magic's resistance-and-capacitance extraction by signoff/lna_core.toml. The whole IP's rows
+(signoff/enktune_lna.toml) simulate Magic's capacitance-only extraction of the core with the
 fingers of each transistor merged back into one multi-finger device (see the engineering note on
-the extracted core's fingers). The bias generator, detector, latch and decoupling block are
+the extracted core's fingers); the bias generator, detector, latch and decoupling block are
 schematics. Transistor rows run at the four corners tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C),
-ff_cold (1.32 V, -40 C) and ss_cold (1.08 V, -40 C). Every figure below comes from the whole
-`signoff run signoff/enktune_lna.toml --release` of 2026-12-25 on a clean clone at 6b44db1
-(bench and corners named in each row).
+ff_cold (1.32 V, -40 C) and ss_cold (1.08 V, -40 C). The CI figures come from `.ci/run` on a
+clean clone with an empty HOME at @CI@ on 2026-12-25; the R+C figures from `make rc_truth`
+(Magic's R+C netlist of the core, every finger separate, in the whole IP) at the same layout.
 
-| Row | Limit | Worst (corner) | Range over corners | Run |
-|---|---|---|---|---|
-| gain at 2.44 GHz, worst code whose peak is within 60 MHz | ≥ 15 dB | 16.89 dB (ss_cold) | 16.89 to 18.61 dB | lna_ac, 4 corners |
-| noise figure at 2.44 GHz, source at 290 K | ≤ 4.0 dB | 1.68 dB (ss_hot) | 1.24 to 1.68 dB | lna_noise, 4 corners |
-| noise figure, typical (stretch) | ≤ 3.0 dB | 1.46 dB (tt) | | lna_noise@tt |
-| S11, 2.40 to 2.48 GHz | ≤ -7 dB | -10.88 dB (ff_cold) | -12.26 to -10.88 dB | lna_ac, 4 corners |
-| μ, 0.5 to 10 GHz, all 16 codes | ≥ 1.05 | 1.087 (ff_cold) | 1.087 to 1.127 | lna_stability, 4 corners |
-| tuning range past 2.44 GHz | ≥ 0 MHz | 59.4 MHz (ff_cold) | 59.4 to 144.3 MHz | lna_ac, 4 corners |
-| calibrated peak from 2.44 GHz, start code 0 | ≤ 60 MHz | 16.8 MHz (ff_cold) | 13.5 to 16.8 MHz | calibration, 4 corners |
-| clocks from reset release to done | ≤ 40 | 35 (ff_cold) | 31 to 35 | calibration, 4 corners |
-| gain of the -25 dBm tone after calibration | ≥ 15 dB | 17.42 dB (ss_cold) | 17.42 to 19.29 dB | calibration, 4 corners |
-| power after calibration | ≤ 6 mW | 3.99 mW (tt) | | calibration@tt |
-| bias start-up, fast and 100 µs ramps | ≤ 2 µs | 0.71 µs (ss_cold) | 0 to 0.71 µs | bias_startup, 4 corners |
-| latch offset σ, 30 samples | ≤ 3 mV | 1.22 mV (tt) | | comparator_offset@tt |
-| logic testbench failures | 0 | 0 | | logic_bench |
-| unknown outputs after reset | 0 | 0 | | logic_reset |
-| logic flow: routing violations, setup and hold slack | 0, ≥ 0, ≥ 0 | 0, 1.768 ns, 0.124 ns | | logic_flow |
-| model gain against the transistors at the calibrated code | ≤ 1 dB | 0.07 dB (tt) | 0.05 to 0.07 dB | model, 4 corners |
-| calibrated peak, model, 16 start codes, 6 mismatch samples a corner | ≤ 60 MHz | 17.3 MHz (ff_cold, sample 2) | 13.2 to 17.3 MHz | model, 4 corners |
-| clocks to done, model, 16 start codes, 6 samples a corner | ≤ 40 | 39 | 35 to 39 | model, 4 corners |
-| IIP3 at the calibrated code (stretch) | ≥ -10 dBm | -7.0 dBm (ss_hot) | -7.0 to -4.4 dBm | model, 4 corners |
+@SPEC_TABLE@
 
 The model rows come from models/enktune_lna.sv, a real-number model whose parameters the bench
 `model` fits from its own transistor runs at each corner and sample, with rtl/tune_fsm.sv in the
 loop; the document "Real-number model" gives its equations and every run.
 
-The project's own rows, from the same run:
+The project's own rows, from the same CI run:
 
-| Row | Limit | Worst (corner) | Run |
-|---|---|---|---|
-| search error at a latch offset of ±8 mV, 16 start codes, peak anywhere in the bank | ≤ 60 MHz | 56.4 MHz (ff_cold) | search_offset, 4 corners |
-| model calibration with the latch offset forced to ±8 mV, 16 start codes | ≤ 60 MHz | 38.3 MHz (ss_cold); 33.8 to 38.3 MHz | model, 4 corners |
-| held-value spread over nine visits at one tank amplitude | ≤ 4 mV | 3.63 mV (ss_hot) | detector_visits, 4 corners |
-| held difference for a 1% tank step at the top | ≥ 1.5 mV | 1.56 mV (tt) | detector_visits, 4 corners |
-| latch offset σ, 30 samples, every corner | ≤ 2 mV | 1.25 mV (ss_hot) | comparator_offset, 4 corners |
-| calibrated peak with mismatch, 4 samples | ≤ 60 MHz | 15.0 MHz; 14.6 to 15.0 MHz | calibration@tt |
-| M1's gate drift over the search | ≤ 1 mV | 0.94 mV (ss_cold) | calibration, 4 corners |
-| largest bank-switch Vds | ≤ 1.5 V | 0.81 V (ff_cold) | calibration, 4 corners |
-| vbias at reset release from its final value | ≤ 4 mV | 2.35 mV (ss_hot) | calibration, 4 corners |
+@PROJECT_TABLE@
+
+The core alone on its R+C extraction (signoff/lna_core.toml, same CI run), by the whole IP's
+definitions, with the package, the tank inductor, the 5 ohm tank feed, the 500 fF load and the
+IP's bias generator around it:
+
+@CORE_TABLE@
+
+The core's S11 row is the project's own and is open in signoff/pending: on the netlist with every
+finger separate, M1's gate capacitance reads a third higher and the input's real part about 25
+ohm (note "Core S11 on the R+C extraction with every finger separate"). Each RF path's resistance
+on that extraction stands against its budget in the note "RF current paths of the core and their
+resistance": CF 0.11 ohm, the tank loop's return through the decap 0.028 ohm, bit 3 0.70 ohm
+(budget 0.5), M1's sources 0.55 ohm and its gate 1.38 ohm (budgets 0.5), together less than a
+tenth of a dB of gain beyond the budgets.
 
 Planted faults, each a patch that signoff applies to a copy: the bias start-up device
-disconnected (caught by row startup), a search that never reverses (logic_bench) and a missing
-via in a bank switch (LVS of lna_core) run in every CI run; the bank's fixed MIM drawn 30% large
-runs only in `signoff run --release`, because signoff reruns the model rows alone under it (24
-model runs, 30 minutes). In the release run above it was caught by model_calibration_peak
-(79.92 MHz at ss_hot, 12 of 24 runs above 60 MHz) and by model_forced_offset (324.89 MHz), and
-the run ended SIGNOFF PASS with 4 of 4 faults caught.
+disconnected (caught by row startup), a search that never reverses (logic_bench), the bank units'
+track landings left out (LVS of lna_core), and the tank decap's TopVia2 array drawn as one cut
+(row core_gain of lna_core on the R+C extraction) run in every CI run. The bank's fixed MIM drawn
+30% large runs only in `signoff run --release`, because signoff reruns the model rows alone under
+it; it was caught at 6b44db1 and has not been rerun on the redrawn core (signoff/pending).
 
-The detector and latch decide held differences of 6.3 to 8.2 mV right in both orders at every
-corner (detector_latch), and a held cap moves at most 0.013 mV across a strobe (latch kickback).
-In the whole CI run at ff0f6c4 the whole-circuit transient on the extracted core took 5.7 to 7.5
-minutes a corner on one thread (calibration, transient_s, on an 8-core machine shared with the
-run's other benches) and the model bench 2.3 to 3.1 minutes a run; the model bench takes 2 minutes
-45 seconds at tt alone. signoff prints these rows as met "on the schematic"; the lna_core in each
-bench's netlist is still the extraction, as the first line of each run's cells.spice says, and the
-other blocks are schematics.
-signoff/lna_core.toml judges the drawn core itself: DRC and LVS clean, and the core alone on
-Magic's resistance-and-capacitance extraction (rows core_gain, core_noise_figure, core_s11 and
-core_stability, from the benches core_ac, core_noise and core_stability on one fixture,
-benches/core_fixture.inc). These four rows came in after the release run above, which has no
-figure of them.
-
+@TIMES@
 ![calibration at tt](doc/calibration_tt.png)
 
 The plot (generated by `benches/plot_calibration.py` from `calibration@tt` of the same run)

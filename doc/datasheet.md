@@ -133,55 +133,59 @@ so the noise of the clocked detector and latch during the search is not simulate
 
 ## Layout
 
-The core (lna_core with its bank tune_bank) is drawn by layout/lna_core.tcl with Magic's IHP
-device generators and straight wires, and `make layout` writes build/layout/lna_core.gds. M1 and
-M2 are 48 fingers of 2 um with gate contacts at both ends, Cex sits beside M1's gate and source,
-and CCAS above M2. The bank is a 7 by 5 array of equal 6 um MIM units on a 9 um pitch: the 15
-active units sit in the inner 5 by 3, each bit symmetric about the centre unit (bit 0), and the
-20 units of the outer ring are dummies with both plates on VSS. CF (25.5 um square, 0.98 pF) stands
-beside the array, and the tank crosses the dummy ring in TopMetal2. The switches MS0 to MS3 are
-below the array, and each of RH0 to RH3 (190 um) and RD1, RD2 (100 um) is drawn as rppd pieces in
-series. Every transistor has its own guard ring. doc/lna_core_layout.png is drawn from the GDS by
-layout/plot_layout.py (`make layout-plot`).
+The core (lna_core with its bank tune_bank and its tank decap tank_decap) is drawn by
+layout/lna_core.tcl, which sources layout/tank_decap.tcl, with Magic's IHP device generators and
+straight wires; `make layout` writes build/layout/lna_core.gds. It is drawn for the tank's
+current (note "RF current paths of the core and their resistance"):
 
-Figures of the extracted layout, from `signoff run signoff/lna_core.toml` of 2026-12-25 at
-6b44db1:
+- M1 and M2 are 48 fingers of 2 um in two rows that share the cascode bus. Every strip reaches
+  Metal3 through a column of Via2; M1's sources run into a Metal3 to Metal5 strap to the rfsrc
+  pin at the left edge, where Ls lands, and its gate buses are fed from both ends, the far end
+  through TopMetal1 over the rfsrc strap. Both guard rings are tied to vss by metal.
+- The bank is a 7 by 5 array of equal 6 um MIM units on a 9 um by 10 um pitch: the 15 active
+  units sit in the inner 5 by 3, each bit symmetric about the centre unit (bit 0), and the 20
+  units of the outer ring are dummies with both plates on vss, joined around the ring. A
+  TopMetal2 sheet lies over the units' TopMetal1 plates and CF (24.6 um, 0.91 pF) with arrays of
+  TopVia2, and carries the tank pin at the core's top edge. Each unit's bottom plate goes down a
+  Metal5 tab to its own Metal4 track through an array of Via4 kept 0.81 um from every MIM.
+- MS3 sits under the array on its bit's tracks; MS1, MS2 and MS0 sit in a row below, fed from
+  bit buses of Metal2 under Metal3. Their sources climb to a Metal5 and TopMetal1 vss plane that
+  runs beside CF to the tank decap's vss strap, where the vss pin sits.
+- The tank decap (109 pF, note "Tank decap") lies beside CF: ten rows of thin-oxide nMOS fingers
+  with a MIM over each row, a TopMetal2 vddt plane with the vddt pin beside the tank pin, so the
+  tank loop from the tank pin through the bank, vss and the decap to vddt is one layout.
+- Every via over an area is drawn as patches 0.3 um or more apart, because Magic reads an array
+  at minimum spacing back from GDS as one contact at its centre.
+
+doc/lna_core_layout.png is drawn from the GDS by layout/plot_layout.py (`make layout-plot`).
+
+![core layout](lna_core_layout.png)
+
+Figures of the drawn core, from `signoff run signoff/lna_core.toml` in the CI run at @CI@:
 
 | Item | Value |
 |---|---|
 | DRC, kit KLayout deck | no violation (antenna and density rules not run) |
-| LVS | 38 devices and 12 ports match |
-| size | 189.05 um by 116.8 um, 22081 um2 |
-| wiring capacitance, Magic, all nets (sum of the extracted netlist's capacitors) | 738 fF |
+| LVS | all devices and 13 ports match |
+| size | 296 um by 117 um |
 
-signoff/lna_core.toml also judges the core alone on Magic's resistance-and-capacitance
-extraction, with the package, the tank inductor, the 5 ohm tank supply feed, the 500 fF load and a
-replica bias around it (benches core_ac, core_noise and core_stability on one fixture,
-benches/core_fixture.inc), at every corner. These rows came in after the run at 6b44db1, so the
-table above has no figure of them.
+signoff/lna_core.toml judges the core alone on Magic's resistance-and-capacitance extraction
+(every finger separate), with the package, the tank inductor, the 5 ohm tank supply feed, the
+500 fF load and the IP's own bias generator around it (benches core_ac, core_noise and
+core_stability on one fixture, benches/core_fixture.inc), at every corner, by the whole IP's
+definitions:
 
-| Row | Bench | Figure | Limit |
-|---|---|---|---|
-| core_gain | core_ac | gain at 2.44 GHz of the worst code whose peak lies within 60 MHz of it | ≥ 16 dB |
-| core_noise_figure | core_noise | noise figure at 2.44 GHz, worst tuned code | ≤ 2.5 dB |
-| core_s11 | core_ac | S11 from 2.40 to 2.48 GHz, worst tuned code | ≤ -9 dB |
-| core_stability | core_stability | least μ from 0.5 to 10 GHz, all 16 codes | ≥ 1.05 |
+@CORE_TABLE@
 
 The project's own measurement of two kit rules on the same GDS (`make kit_rules`,
-layout/kit_rules.py) finds no LU.b violation (the farthest N+ point lies 1.44 um from a
-substrate tie) and no wide-metal spacing violation (the tightest covered space is 0.06 um above
-its rule).
+layout/kit_rules.py, in the same CI run) finds no LU.b violation (the farthest N+ point lies
+18.38 um from a substrate tie, in the tank decap) and no wide-metal spacing violation (the
+tightest covered space sits exactly at its rule, 0.24 um on Metal4 and Metal5).
 
-Magic extracts each finger as a transistor of its own; the benches of signoff/enktune_lna.toml
-simulate the extraction with the fingers merged back into multi-finger devices, every parasitic
-capacitor kept (engineering note on the extracted core's fingers). lna_ac at tt on 2026-12-25 at
-6b44db1, from `signoff sim signoff/enktune_lna.toml lna_ac --corner tt`, with `--schematic` for the
-schematic and with the fingers one by one from a copy of the configuration whose extracted netlist
-is Magic's own:
+The whole IP's benches (signoff/enktune_lna.toml) simulate Magic's capacitance-only extraction
+with the fingers merged back into multi-finger devices (engineering note on the extracted core's
+fingers), as the kit's own LVS and models describe a multi-finger device. Against Magic's own
+netlists, in which every finger is a device of its own, at every corner (`make wiring` and
+`make rc_truth`, the CI run for the merged netlist):
 
-| Figure | Schematic | Extracted, fingers merged | Extracted, fingers one by one | Limit |
-|---|---|---|---|---|
-| gain, worst tuned code | 18.16 dB | 18.57 dB | 17.64 dB | ≥ 15 dB |
-| S11, 2.40 to 2.48 GHz | -13.55 dB | -11.54 dB | -11.66 dB | ≤ -7 dB |
-| tuning range margin | 128.4 MHz | 144.3 MHz | 114.6 MHz | ≥ 0 MHz |
-| codes whose gain peak lies within 60 MHz of 2.44 GHz | 5 | 6 | 6 | |
+@WIRING_TABLE@
