@@ -47,7 +47,7 @@ figure says which.
      - fatal
      - Phase plan with one event per node per edge (isolate, strobe and code, reset, track);
        latch kickback under 0.5 mV.
-     - Row ``calibration_peak``; the bench ``detector_latch`` (a 5 mV difference in both orders,
+     - Row ``calibration_peak``; the bench ``detector_latch`` (a 4% tank step in both orders,
        prints wrong decisions and kickback); the RTL testbench checks the edge plan.
    * - R4
      - The frequency-error budget does not close at a 4σ latch offset.
@@ -75,8 +75,9 @@ figure says which.
      - While RST_N is low a transmission gate (MRB, MRBP) in series with 5 kohm (RBS) is placed
        across the 10 kohm Rb; 10 pF DC block; separate detector bias branch; gain and power from
        200 ns after done. The 5 kohm in series keeps a tone during reset from pumping the gate.
-     - Row ``gate_drift`` (calibration, M1's mean gate voltage, budget 1 mV): at most 0.94 mV,
-       at ss_cold, in signoff's release run at 6b44db1 (``calibration``, every corner). A bare
+     - Row ``gate_drift`` (calibration, M1's mean gate voltage, budget 1 mV): at most 0.97 mV,
+       at ss_cold, in the CI run at 1b5c1f1 on the redrawn core (0.94 mV in signoff's release run
+       at 6b44db1) (``calibration``, every corner). A bare
        transmission gate had left 4.24 mV at ss_cold.
    * - R7
      - Gain margin at ss_hot is about 1 dB once the loop resistance is counted.
@@ -215,7 +216,7 @@ figure says which.
        core beside CF, so the loop is one layout and one extraction; budget 0.15 ohm from the vss
        pin through the decap to the vddt pin.
      - The core's R+C rows with the decap in the loop; layout/path_resistance.py gives the loop
-       0.028 ohm (note "RF current paths of the core and their resistance").
+       0.025 ohm (note "RF current paths of the core and their resistance").
    * - W3
      - The budgets of the smaller bank bits ran the wrong way (62 mohm for the LSB).
      - serious

@@ -119,3 +119,8 @@ offset, so the sweep's last pairs can be decided by the offset. One code is abou
 testbench's tank, the same order as the search's error inside the bank at that offset (up to
 2.1 codes in search_offset). This is a finding on the search, not a change: rtl/tune_fsm.sv is
 kept as it is.
+
+## Runs on the redrawn core
+
+The whole-circuit run with no tone was made before the core was redrawn for its RF currents; it
+has not been repeated on the redrawn core. The RTL testbench cases run in every CI run.

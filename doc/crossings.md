@@ -78,3 +78,8 @@ Notes on these runs:
   6 mA, twice its current at tt, because the beta multiplier holds gm at the low rppd of the bcs
   corner. The specification bounds power at tt only.
 - The calibration bench and lna_noise were not run at the crossings.
+
+## Runs on the redrawn core
+
+These crossing runs were made before the core was redrawn for its RF currents and its tank decap
+moved inside it; they have not been repeated on the redrawn core.

@@ -67,48 +67,53 @@ from all 16 start codes and with the tank peak anywhere in the bank. Its worst e
 56 MHz over the four corners (detector and latch schematic).
 
 The real-number model (bench `model`) runs the same search on the bank's own code spacing and the
-detector's measured transfer. With each sample's own latch offset it ends 13.2 to 17.3 MHz from
-2.44 GHz at worst over all start codes, corners and six mismatch samples a corner. With the offset
-forced to ±8 mV it ends 33.8 to 38.3 MHz off over the four corners (doc/model_calibration.png);
-the bank's fixed capacitor puts 2.44 GHz 3.5 codes from code 0 at ss_hot and 3.9 codes from
-code 15 at ff_cold, so that an offset which drives the search towards an end of the bank still
-ends near 2.44 GHz.
+detector's measured transfer. With each sample's own latch offset it ends 5.1 to 29.6 MHz from
+2.44 GHz at worst over all start codes, corners and six mismatch samples a corner (CI run at
+1b5c1f1). With the offset forced to ±8 mV it ends 27.1 to 38.7 MHz off over the four corners
+(doc/model_calibration.png); the bank's fixed capacitor (0.91 pF) puts 2.44 GHz about four codes
+inside either end of the bank at ss_hot and ff_cold, so that an offset which drives the search
+towards an end of the bank still ends near 2.44 GHz.
 
 With no tone at all, with a tone outside the band, or with RST_N pulsed during the search,
 calibration still ends within 40 clocks with DONE high and a defined code. With no tone the code
 says nothing about the tank (code 2 at tt after 31 clocks in the whole circuit, `make
-bad_inputs` of 2026-12-25 at 6b44db1), and a tone beyond the bank's
+bad_inputs` of 2026-12-25 at 6b44db1, before the core was redrawn; not rerun since), and a tone beyond the bank's
 range ends on the nearest end code, or one code inside it with a 4σ latch offset (RTL testbench).
 
 ![calibration error of the model against latch offset](model_calibration.png)
 
-Model (`make plots`, benches/plot_model.py): the nominal model run of each corner from signoff's
-release run at 6b44db1 (block runs on the extracted core), rerun with the latch offset set from
+Model (`make plots`, benches/plot_model.py): the nominal model run of each corner from the CI
+run at 1b5c1f1 (block runs on the extracted core), rerun with the latch offset set from
 -12 to +12 mV; solid, the worst final error over the 16 start codes; dotted, from start code 0;
 shaded, ±8 mV (4σ of 2 mV).
 
 ## Performance
 
-Whole `signoff run signoff/enktune_lna.toml --release` of 2026-12-25 at 6b44db1, extracted
-core; "typical" is tt (1.2 V, 27 C), "worst" the worst of tt, ss_hot, ff_cold and ss_cold.
+`.ci/run` on a clean clone at 1b5c1f1 on 2026-12-25 (signoff/enktune_lna.toml), Magic's
+capacitance-only extraction of the core with the fingers merged; "typical" is tt (1.2 V, 27 C),
+"worst" the worst of tt, ss_hot, ff_cold and ss_cold. The README gives the same rows on Magic's
+R+C netlist of the core beside them.
 
 | Parameter | Typical | Worst | Limit | Run |
 |---|---|---|---|---|
 | voltage gain into 500 fF at 2.44 GHz after calibration | 18.9 dB | 17.4 dB (ss_cold) | ≥ 15 dB | calibration |
-| small-signal gain, worst tuned code | 18.6 dB | 16.9 dB (ss_cold) | ≥ 15 dB | lna_ac |
-| noise figure at 2.44 GHz | 1.46 dB | 1.68 dB (ss_hot) | ≤ 4.0 dB | lna_noise |
+| small-signal gain, worst tuned code | 18.4 dB | 16.9 dB (ss_cold) | ≥ 15 dB | lna_ac |
+| noise figure at 2.44 GHz | 1.16 dB | 1.40 dB (ss_hot) | ≤ 4.0 dB | lna_noise |
 | hand values beside it: Rs,opt and Fmin of M1 | 172 ohm, 0.37 dB | | | lna_noise |
-| S11, 2.40 to 2.48 GHz | -11.5 dB | -10.9 dB (ff_cold) | ≤ -7 dB | lna_ac |
-| least μ, 0.5 to 10 GHz, every code | 1.105 | 1.087 (ff_cold) | ≥ 1.05 | lna_stability |
-| tuning range past 2.44 GHz | 144 MHz | 59 MHz (ff_cold) | ≥ 0 MHz | lna_ac |
-| gain peak of the calibrated code from 2.44 GHz | 14.6 MHz | 16.8 MHz (ff_cold) | ≤ 60 MHz | calibration |
-| the same with mismatch, 4 samples | 14.6 to 15.0 MHz | | ≤ 60 MHz | calibration@tt |
+| S11, 2.40 to 2.48 GHz | -11.3 dB | -10.4 dB (ss_cold) | ≤ -7 dB | lna_ac |
+| least μ, 0.5 to 10 GHz, every code | 1.098 | 1.081 (ff_cold) | ≥ 1.05 | lna_stability |
+| tuning range past 2.44 GHz | 124 MHz | 45 MHz (ff_cold) | ≥ 0 MHz | lna_ac |
+| gain peak of the calibrated code from 2.44 GHz | 10.9 MHz | 27.1 MHz (ss_hot) | ≤ 60 MHz | calibration |
+| the same with mismatch, 4 samples | 10.5 to 11.3 MHz | | ≤ 60 MHz | calibration@tt |
 | clocks from reset release to done | 33 | 35 (ff_cold) | ≤ 40 | calibration |
-| supply power after calibration | 3.99 mW | | ≤ 6 mW at tt | calibration |
+| supply power after calibration | 4.00 mW | | ≤ 6 mW at tt | calibration |
 | bias start-up after VDD reaches 90% | 0.48 µs | 0.71 µs (ss_cold) | ≤ 2 µs | bias_startup |
 | latch offset σ (30 samples) | 1.22 mV | 1.25 mV (ss_hot) | ≤ 3 mV | comparator_offset |
-| IIP3 at the calibrated code (model fit to a transistor power sweep) | -6.0 dBm | -7.0 dBm (ss_hot) | ≥ -10 dBm (stretch) | model |
+| IIP3 at the calibrated code (model fit to a transistor power sweep) | -6.1 dBm | -7.1 dBm (ss_hot) | ≥ -10 dBm (stretch) | model |
 | model gain against a transistor transient at the calibrated code | 0.07 dB | 0.07 dB (tt) | ≤ 1 dB | model |
+
+The noise figures are about 0.3 dB lower than in earlier releases because the source resistor
+now sits at 290 K (note "Noise benches: the source resistor was at 317 K").
 
 The hand values use the equations of the "MOSFET LNA Design" lecture (A. M. Niknejad), section
 "Minimum Noise for MOS Amp", with Rg = Rpoly + 1/(5gm) and γ/α = 2, and gm and Cgs read from a copy
@@ -161,7 +166,8 @@ doc/lna_core_layout.png is drawn from the GDS by layout/plot_layout.py (`make la
 
 ![core layout](lna_core_layout.png)
 
-Figures of the drawn core, from `signoff run signoff/lna_core.toml` in the CI run at @CI@:
+Figures of the drawn core, from `signoff run signoff/lna_core.toml` in the CI run at 1b5c1f1 (DRC,
+LVS) and at 195df0a (the rows below), the same layout:
 
 | Item | Value |
 |---|---|
@@ -175,7 +181,15 @@ signoff/lna_core.toml judges the core alone on Magic's resistance-and-capacitanc
 core_stability on one fixture, benches/core_fixture.inc), at every corner, by the whole IP's
 definitions:
 
-@CORE_TABLE@
+| Row | Limit | tt | ss_hot | ff_cold | ss_cold | Bench |
+|---|---|---|---|---|---|---|
+| core_gain: gain, worst code whose peak is within 60 MHz | ≥ 16 dB | 17.47 dB | 17.00 dB | 17.87 dB | 16.02 dB | core_ac |
+| core_noise_figure: noise figure at 2.44 GHz | ≤ 2.5 dB | 1.44 dB | 1.74 dB | 1.14 dB | 1.32 dB | core_noise |
+| core_s11: S11, 2.40 to 2.48 GHz (open, signoff/pending) | ≤ -9 dB | -8.48 dB | -8.04 dB | -8.82 dB | -7.27 dB | core_ac |
+| core_stability: μ, 0.5 to 10 GHz, all 16 codes | ≥ 1.05 | 1.100 | 1.116 | 1.085 | 1.114 | core_stability |
+
+The planted slip decap_single_cut (the decap's TopVia2 array drawn as one cut) is caught by
+core_gain, and bank_switch_via (the units' track landings left out) by LVS.
 
 The project's own measurement of two kit rules on the same GDS (`make kit_rules`,
 layout/kit_rules.py, in the same CI run) finds no LU.b violation (the farthest N+ point lies
@@ -188,4 +202,26 @@ fingers), as the kit's own LVS and models describe a multi-finger device. Agains
 netlists, in which every finger is a device of its own, at every corner (`make wiring` and
 `make rc_truth`, the CI run for the merged netlist):
 
-@WIRING_TABLE@
+| Figure | Corner | Merged C-only (CI) | Magic C-only | Magic R+C | R+C against Magic C-only |
+|---|---|---|---|---|---|
+| gain, worst tuned code | tt | 18.39 dB | 17.52 dB | 17.11 dB | -0.40 dB |
+| | ss_hot | 17.71 dB | 17.04 dB | 16.63 dB | -0.41 dB |
+| | ff_cold | 18.93 dB | 17.94 dB | 17.61 dB | -0.33 dB |
+| | ss_cold | 16.85 dB | 16.03 dB | not ended | |
+| noise figure, worst tuned code | tt | 1.16 dB | 1.25 dB | 1.46 dB | +0.21 dB |
+| | ss_hot | 1.40 dB | 1.53 dB | 1.78 dB | +0.26 dB |
+| | ff_cold | 0.93 dB | 0.98 dB | 1.15 dB | +0.17 dB |
+| | ss_cold | 1.05 dB | 1.16 dB | not run | |
+| S11, 2.40 to 2.48 GHz | tt | -11.29 dB | -10.91 dB | -8.90 dB | |
+| | ss_hot | -11.34 dB | -10.26 dB | -8.41 dB | |
+| | ff_cold | -10.79 dB | -11.49 dB | -9.20 dB | |
+| | ss_cold | -10.39 dB | -9.17 dB | not ended | |
+| bank peaks, every code | tt, ss_hot, ff_cold | | | | 7 to 25 MHz lower |
+
+The wiring's resistance costs 0.33 to 0.41 dB of gain, inside the plan's 0.5 dB, but moves the
+bank's peaks 7 to 25 MHz and adds 0.17 to 0.26 dB of noise figure, past its 10 MHz and 0.2 dB,
+so by the plan the whole IP should move to a merged netlist that keeps the RF nets' resistance.
+That netlist is not built yet, and the whole IP's rows stay on the merged capacitance-only
+netlist (signoff/pending). Every specification row that these benches give holds on Magic's R+C
+netlist at the corners that ended (README). Magic's netlists come from `make wiring` and
+`make rc_truth` at 195df0a, with the core's layout of the CI run.

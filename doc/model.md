@@ -125,3 +125,9 @@ Under a fault signoff reruns the row alone at two jobs: 24 model runs for
 model_calibration_peak (1820 s, about half an hour, in the release run) and 4 for
 model_forced_offset (324 s), beside the other entries. CI's 30 minutes leave no room for either, so both [[fault]] entries
 run with `signoff run --release` only; signoff/pending says so.
+
+## Runs on the redrawn core
+
+The runs recorded below were made on the core as it was drawn before it was redrawn for its RF
+currents (release run at 6b44db1). On the redrawn core the model's rows come from the CI run at
+1b5c1f1 and stand in the README; the runs below were not repeated on it.

@@ -28,18 +28,18 @@ into nodes of high impedance, so a few ohm there cost nothing measurable.
 ## On the extraction
 
 Figures from layout/path_resistance.py on Magic's resistance-and-capacitance extraction of the
-core (the netlist of `signoff run signoff/lna_core.toml`, core_ac@tt, layout at 34f3396). Each
+core (the netlist of core_ac@tt in a clean-clone CI run at 6905f78, the layout of 1b5c1f1). Each
 path is the effective resistance with each end's terminals taken together; the script also
 prints the worst single terminal.
 
 | Path | Segments | Total | Budget | Loss or cost |
 |---|---|---|---|---|
-| CF | tank pin to plate 0.030, plate to vss pin 0.076 | 0.106 ohm | 0.5 ohm | 0.04 dB |
-| bit 3 | 0.044, drain net 0.388, sources to vss pin 0.270 | 0.70 ohm | 0.5 ohm | 0.07 dB |
-| bit 2 | 0.045, 1.024, 0.430 | 1.50 ohm | 1.0 ohm | 0.04 dB |
-| bit 1 | 0.052, 2.792, 0.788 | 3.63 ohm | 2.0 ohm | 0.02 dB |
-| bit 0 | 0.066, 6.239, 1.342 | 7.65 ohm | 4.0 ohm | 0.01 dB |
-| tank return | vss pin to decap 0.019, decap to vddt pin 0.008 | 0.028 ohm | 0.15 ohm | 0.06 dB |
+| CF | tank pin to plate 0.030, plate to vss pin 0.071 | 0.102 ohm | 0.5 ohm | 0.04 dB |
+| bit 3 | 0.044, drain net 0.388, sources to vss pin 0.269 | 0.70 ohm | 0.5 ohm | 0.07 dB |
+| bit 2 | 0.045, 1.024, 0.429 | 1.50 ohm | 1.0 ohm | 0.04 dB |
+| bit 1 | 0.052, 2.792, 0.787 | 3.63 ohm | 2.0 ohm | 0.02 dB |
+| bit 0 | 0.066, 6.239, 1.341 | 7.65 ohm | 4.0 ohm | 0.01 dB |
+| tank return | vss pin to decap 0.017, decap to vddt pin 0.008 | 0.025 ohm | 0.15 ohm | 0.06 dB |
 | M1's sources to rfsrc | | 0.55 ohm | 0.5 ohm | noise factor +1.1% |
 | rfin to M1's gates | | 1.38 ohm | 0.5 ohm | noise factor +2.8% |
 | M2's drains to tank | | 1.54 ohm | 3 ohm | |

@@ -100,7 +100,14 @@ inverted at every corner. The gate current is at most 13.5 uA, at ff_cold.
   0.40 um inside TopMetal1. TopVia1 now keeps 0.42 um off the block's edges.
 - Without the holes, TopMetal2 fails Slt.c.TM2 (no slit in a plane over 30 um).
 
-## Not done here
+## In the core
 
-The block is not yet drawn inside lna_core, so signoff/lna_core.toml and the whole-circuit rows
-were not rerun, and layout/kit_rules.py was not run on it. Mismatch was not simulated.
+The block now sits inside lna_core beside CF, its vss strap joined by the core's Metal5 and
+TopMetal1 vss plane over y 36 to 105 of its 117 um, its vddt pin beside the tank pin. To halve
+the extraction's nodes the Via1 over the gate contacts is one patch a band for every four
+fingers, each source and drain strip has one Via1 patch, and the TopVia1 patches are 3.4 um on a
+4 um pitch: the block's own bench then gave 109.09 pF and 30.27 mohm at tt. On the core's R+C
+extraction the loop from the core's vss pin through the decap to its vddt pin is 0.025 ohm
+(note "RF current paths of the core and their resistance"), and `make kit_rules` puts the
+farthest N+ point of the core 18.38 um from a substrate tie, in this block. Mismatch was not
+simulated.
