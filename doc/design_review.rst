@@ -29,13 +29,15 @@ figure says which.
      - The tank current returns from the bank (VSS) to the inductor (VDD) through only the
        ordinary decoupling and the bondwires, which lifts the whole tuning range above 2.44 GHz.
      - fatal
-     - Decap block with at least 100 pF from the tank supply VDDT to VSS, fed from VDD through
-       5 ohm; the same package and supply network in every bench.
+     - At least 100 pF from the tank supply VDDT to VSS, fed from VDD through 5 ohm, first in
+       the decap block and since W2 as the tank decap inside the drawn core; the same package
+       and supply network in every bench.
      - Rows ``tuning_range`` and ``calibration_peak``; ``make review`` runs the bench
-       ``ordinary_decoupling``, lna_ac with the decap block replaced by 10 pF from VDD to VSS.
-       At tt its gain peaks span 2.513 to 2.722 GHz and the best gain at 2.44 GHz is 6.5 dB,
-       against 2.276 to 2.615 GHz and 17.8 dB with the decap block (``ordinary_decoupling@tt``
-       and ``lna_ac@tt``).
+       ``ordinary_decoupling``, lna_ac with the tank decap taken out of the core's netlist and
+       the decap block replaced by 10 pF from VDD to VSS. Before the redraw, at tt, its gain
+       peaks spanned 2.513 to 2.722 GHz and the best gain at 2.44 GHz was 6.5 dB, against 2.276
+       to 2.615 GHz and 17.8 dB with the decap (``ordinary_decoupling@tt`` and ``lna_ac@tt``);
+       it has not been run on the redrawn core.
    * - R2
      - μ falls below 1.05 above about 4 GHz with a lossless 2 pF output.
      - fatal
