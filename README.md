@@ -27,9 +27,9 @@ fingers of each transistor merged back into one multi-finger device (see the eng
 the extracted core's fingers); the bias generator, detector, latch and decoupling block are
 schematics. Transistor rows run at the four corners tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C),
 ff_cold (1.32 V, -40 C) and ss_cold (1.08 V, -40 C). The CI figures come from `.ci/run` on a
-clean clone with an empty HOME at 1b5c1f1 on 2026-12-25, whose whole-IP sign-off ended SIGNOFF PASS;
-the R+C figures from `make rc_truth`
-(Magic's R+C netlist of the core, every finger separate, in the whole IP) at the same layout.
+clean clone with an empty HOME at 1b5c1f1 on 2026-12-25, whose whole-IP sign-off ended SIGNOFF
+PASS; the R+C figures from `make rc_truth` (Magic's R+C netlist of the core, every finger
+separate, in the whole IP) at the same layout.
 
 | Row | Limit | CI, merged C-only: worst (corner) | CI: range over corners | Magic R+C (rc_truth): tt, ss_hot, ff_cold | Run |
 |---|---|---|---|---|---|
@@ -56,7 +56,9 @@ the R+C figures from `make rc_truth`
 The R+C column is the whole IP with Magic's own R+C netlist of the core in place (every finger
 separate), from `make rc_truth` at 195df0a, whose core layout is the one above. At ss_cold its
 lna_ac passed signoff's 30 minutes beside the CI run and has no figure, and the model bench passed
-the same limit at every corner (signoff/pending); make rc_truth now gives each run three hours.
+the same limit at tt, ss_hot and ff_cold and was stopped unfinished at ss_cold (signoff/pending);
+make rc_truth now gives each run three hours. Rows marked "(no core)" come from benches that hold
+no lna_core.
 The whole-circuit transient is not run there.
 
 The model rows come from models/enktune_lna.sv, a real-number model whose parameters the bench
