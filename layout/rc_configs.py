@@ -55,8 +55,8 @@ def main(config, folder):
         with open(path, "w") as handle:
             handle.write(deck)
         text = replace_once(text, f'deck = "benches/{name}.sp"', f'deck = "{path}"\nminutes = {MINUTES}', config)
-    text = replace_once(text, 'command = "python3 benches/model.py"',
-                        f'command = "python3 benches/model.py"\nminutes = {MINUTES}', config)
+    model = 'command = "python3 benches/model.py"\ncell = ["lna_core", "bias_gen", "peak_detector", "strongarm", "decap"]\n'
+    text = replace_once(text, model + "minutes = 60\n", model + f"minutes = {MINUTES}\n", config)
     for kind in ("rc", "c"):
         copy = replace_once(text, MERGED, f'parasitics = "{kind}"', config)
         copy = replace_once(copy, 'include = "signoff/enktune_lna.limits.toml"',
