@@ -78,7 +78,7 @@ figure says which.
        across the 10 kohm Rb; 10 pF DC block; separate detector bias branch; gain and power from
        200 ns after done. The 5 kohm in series keeps a tone during reset from pumping the gate.
      - Row ``gate_drift`` (calibration, M1's mean gate voltage, budget 1 mV): at most 0.97 mV,
-       at ss_cold, in the CI run at 1b5c1f1 on the redrawn core (0.94 mV in signoff's release run
+       at ss_cold, in the CI run at 6905f78 on the redrawn core (0.94 mV in signoff's release run
        at 6b44db1) (``calibration``, every corner). A bare
        transmission gate had left 4.24 mV at ss_cold.
    * - R7

@@ -69,7 +69,7 @@ from all 16 start codes and with the tank peak anywhere in the bank. Its worst e
 The real-number model (bench `model`) runs the same search on the bank's own code spacing and the
 detector's measured transfer. With each sample's own latch offset it ends 5.1 to 29.6 MHz from
 2.44 GHz at worst over all start codes, corners and six mismatch samples a corner (CI run at
-1b5c1f1). With the offset forced to ±8 mV it ends 27.1 to 38.7 MHz off over the four corners
+6905f78). With the offset forced to ±8 mV it ends 27.1 to 38.7 MHz off over the four corners
 (doc/model_calibration.png); the bank's fixed capacitor (0.91 pF) puts 2.44 GHz about four codes
 inside either end of the bank at ss_hot and ff_cold, so that an offset which drives the search
 towards an end of the bank still ends near 2.44 GHz.
@@ -89,7 +89,7 @@ shaded, ±8 mV (4σ of 2 mV).
 
 ## Performance
 
-`.ci/run` on a clean clone at 1b5c1f1 on 2026-12-25 (signoff/enktune_lna.toml), Magic's
+`.ci/run` on a clean clone at 6905f78 on 2026-12-25 (signoff/enktune_lna.toml), Magic's
 capacitance-only extraction of the core with the fingers merged; "typical" is tt (1.2 V, 27 C),
 "worst" the worst of tt, ss_hot, ff_cold and ss_cold. The README gives the same rows on Magic's
 R+C netlist of the core beside them.
@@ -166,8 +166,7 @@ doc/lna_core_layout.png is drawn from the GDS by layout/plot_layout.py (`make la
 
 ![core layout](lna_core_layout.png)
 
-Figures of the drawn core, from `signoff run signoff/lna_core.toml` in the CI run at 1b5c1f1 (DRC,
-LVS) and at 195df0a (the rows below), the same layout:
+Figures of the drawn core, from `signoff run signoff/lna_core.toml` in the CI run at 6905f78:
 
 | Item | Value |
 |---|---|

@@ -130,4 +130,4 @@ run with `signoff run --release` only; signoff/pending says so.
 
 The runs recorded below were made on the core as it was drawn before it was redrawn for its RF
 currents (release run at 6b44db1). On the redrawn core the model's rows come from the CI run at
-1b5c1f1 and stand in the README; the runs below were not repeated on it.
+6905f78 and stand in the README; the runs below were not repeated on it.

@@ -28,7 +28,7 @@ into nodes of high impedance, so a few ohm there cost nothing measurable.
 ## On the extraction
 
 Figures from layout/path_resistance.py on Magic's resistance-and-capacitance extraction of the
-core (the netlist of core_ac@tt in a clean-clone CI run at 6905f78, the layout of 1b5c1f1). Each
+core (the netlist of core_ac@tt in the clean-clone CI run at 6905f78). Each
 path is the effective resistance with each end's terminals taken together; the script also
 prints the worst single terminal.
 
