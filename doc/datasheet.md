@@ -125,7 +125,7 @@ for power and the series-resonant network sets the source impedance that M1 sees
 Gain into the 500 fF mixer load, noise figure (50 ohm source at 290 K) and S11 from 2.2 to
 2.7 GHz at the code that the start-up calibration chose at each corner, with 2.40 to 2.48 GHz
 shaded. The curves come from `lna_ac` and `lna_noise`, and the codes from `calibration`, of the
-same whole run, on the extracted core.
+CI run at 1b5c1f1, whose figures equal those of the table above, on the extracted core.
 
 ![gain of every code](gain_vs_code.png)
 
