@@ -224,8 +224,8 @@ proc resistor {x y length width} {
 # INPUT PAIR
 # M1 and M2 share the cascode bus between their rows; M1's sources run down
 # into the rfsrc strap and M2's drains up into the tank bus.
-set m1 [rf_mos sg13_lv_nmos $m1_nf 40 12 3.4 3.0]
-set m2 [rf_mos sg13_lv_nmos $m2_nf 40 19 3.0 3.4]
+rf_mos sg13_lv_nmos $m1_nf 40 12 3.4 3.0
+rf_mos sg13_lv_nmos $m2_nf 40 19 3.0 3.4
 set m1_half [expr {$m1_nf * 0.255}]
 set gate_left [expr {40 - $m1_half - 1.2}]
 set gate_right [expr {40 + $m1_half + 1.6}]
@@ -516,7 +516,6 @@ for {set k 0} {$k < 4} {incr k} {
     set tap_x [expr {[lindex $sw 0] + [lindex $tap_strip $k] * 0.51}]
     gate_tap $tap_x $y 5.0
     pin code$k metal4 $tap_x 6.0
-    dict set tap $k $tap_x
     set ring_y [expr {$y - 1.59}]
     rect metal1 [expr {$x-0.2}] [expr {$ring_y-0.6}] [expr {$x+0.2}] [expr {$ring_y+0.08}]
     stack $x [expr {$ring_y-0.4}] 1 3
