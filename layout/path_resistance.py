@@ -177,6 +177,7 @@ PIN = None
 CF = Devices("CF", Capacitor("tank", "vss"))
 M1 = Devices("M1", Transistor(NMOS, "rfin", "cascode", "rfsrc"))
 M2 = Devices("M2", Transistor(NMOS, "vcas", "tank", "cascode"))
+CCAS = Devices("Ccas", Capacitor("vcas", "vss"))
 DECAP = Devices("the tank decap", Capacitor("vddt", "vss"), Capacitor("vss", "vddt"),
                 Transistor(NMOS, "vddt", "vss", "vss"), Transistor(PMOS, "vss", "vddt", "vddt"))
 
@@ -198,6 +199,7 @@ PATHS = {
     "tank_return": (0.15, [Segment("vss", PIN, DECAP), Segment("vddt", DECAP, PIN)]),
     "m1_source": (0.5, [Segment("rfsrc", M1, PIN)]),
     "m1_gate": (0.5, [Segment("rfin", PIN, M1)]),
+    "ccas": (3.0, [Segment("vcas", M2, CCAS), Segment("vss", CCAS, PIN)]),
     "m2_drain": (3.0, [Segment("tank", M2, PIN)]),
     "cascode": (3.0, [Segment("cascode", M1, M2)]),
 }
