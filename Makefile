@@ -31,17 +31,26 @@ build/layout/lna_core.gds: layout/lna_core.tcl layout/tank_decap.tcl layout/add_
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_core.tcl </dev/null
 	$(KLAYOUT_PYTHON) layout/add_extblock.py $@
 
-# Magic extracts each finger as a device; the whole IP's benches take the capacitance-only
-# extraction with the fingers merged. signoff/lna_core.toml extracts resistance too, so the
-# extraction here runs on a copy of it with capacitance alone.
+# EXTRACTION
+# Magic's R+C extraction keeps every finger a device of its own. merge_fingers.py writes the
+# signed-off netlist of both configurations from it: the fingers merged back to ng devices,
+# each device's terminals on a net joined with a correction for its strap, every other wire
+# kept. signoff extract runs on a copy of lna_core.toml that does not name that netlist, and
+# the capacitance-only copies serve only the merge check.
 extracted: build/extracted/lna_core_merged.spice
 
-build/extracted/lna_core_merged.spice: build/layout/lna_core.gds build/netlist/lna_core.spice layout/merge_fingers.py signoff/lna_core.toml
+build/extracted/lna_core_%_magic.spice: build/layout/lna_core.gds build/netlist/lna_core.spice signoff/lna_core.toml
 	@mkdir -p $(@D)
-	sed 's/^parasitics = "rc"/parasitics = "c"/' signoff/lna_core.toml > build/extracted/lna_core_c.toml
-	@grep -q '^parasitics = "c"' build/extracted/lna_core_c.toml
-	signoff extract build/extracted/lna_core_c.toml lna_core
-	$(PYTHON) layout/merge_fingers.py build/extracted/lna_core.spice $@
+	sed -e '/^extracted = /d' -e 's/^parasitics = .*/parasitics = "$*"/' signoff/lna_core.toml > build/extracted/magic_$*.toml
+	@grep -q '^parasitics = "$*"' build/extracted/magic_$*.toml
+	signoff extract build/extracted/magic_$*.toml lna_core
+	mv build/extracted/lna_core.spice $@
+
+build/extracted/lna_core_merged.spice: build/extracted/lna_core_rc_magic.spice build/netlist/lna_core.spice layout/merge_fingers.py layout/path_resistance.py
+	$(PYTHON) layout/merge_fingers.py $< $@ --schematic build/netlist/lna_core.spice
+
+build/extracted/lna_core_c_merged.spice: build/extracted/lna_core_c_magic.spice build/netlist/lna_core.spice layout/merge_fingers.py
+	$(PYTHON) layout/merge_fingers.py $< $@ --schematic build/netlist/lna_core.spice
 
 # the committed picture doc/lna_core_layout.png
 layout-plot: build/layout/lna_core.gds

@@ -27,11 +27,11 @@ class PathError(Exception):
     pass
 
 
-Device = namedtuple("Device", "name model terminals")  # terminals: (role, node) pairs
+Device = namedtuple("Device", "name model terminals fingers")  # terminals: (role, node) pairs
 Netlist = namedtuple("Netlist", "name ports resistors devices")
-Terminal = namedtuple("Terminal", "node label device")
+Terminal = namedtuple("Terminal", "node label device fingers", defaults=(1,))
 Segment = namedtuple("Segment", "net start end")
-Result = namedtuple("Result", "segment shorted worst where")
+Result = namedtuple("Result", "segment shared shorted worst where")
 
 
 def net_of(node):
@@ -69,10 +69,16 @@ def device(words, number):
     if len(nodes) != len(TERMINALS[model]):
         raise NetlistError(f"line {number}: {model} takes {len(TERMINALS[model])} nodes, "
                            f"{words[0]} has {len(nodes)}")
+    settings = {}
     for word in words[params:]:
         if "=" not in word:
             raise NetlistError(f"line {number}: unexpected word {word} after the parameters")
-    return Device(words[0], model, tuple(zip(TERMINALS[model], nodes)))
+        key, item = word.split("=", 1)
+        settings[key.lower()] = item
+    fingers = value(settings.get("ng", "1"), number)
+    if fingers < 1 or fingers != int(fingers):
+        raise NetlistError(f"line {number}: ng={settings['ng']} is not a whole number of fingers")
+    return Device(words[0], model, tuple(zip(TERMINALS[model], nodes)), int(fingers))
 
 
 def parse(text):
@@ -189,6 +195,10 @@ def bank_bit(k):
     return [Segment("tank", PIN, units), Segment(drain, units, switches), Segment("vss", switches, PIN)]
 
 
+# The kit's quasi-static MOS card has no channel resistance, so no netlist holds the decap's
+# channel; its non-quasi-static form gives 15 to 29 mohm for the 880 fingers of 0.8 um
+DECAP_CHANNEL = ("the tank decap's channel (no netlist)", 0.029)
+
 # PATHS AND BUDGETS (ohm)
 PATHS = {
     "cf": (0.5, [Segment("tank", PIN, CF), Segment("vss", CF, PIN)]),
@@ -196,7 +206,7 @@ PATHS = {
     "bit2": (1.0, bank_bit(2)),
     "bit1": (2.0, bank_bit(1)),
     "bit0": (4.0, bank_bit(0)),
-    "tank_return": (0.15, [Segment("vss", PIN, DECAP), Segment("vddt", DECAP, PIN)]),
+    "tank_return": (0.15, [Segment("vss", PIN, DECAP), Segment("vddt", DECAP, PIN)], [DECAP_CHANNEL]),
     "m1_source": (0.5, [Segment("rfsrc", M1, PIN)]),
     "m1_gate": (0.5, [Segment("rfin", PIN, M1)]),
     "ccas": (3.0, [Segment("vcas", M2, CCAS), Segment("vss", CCAS, PIN)]),
@@ -214,7 +224,7 @@ def terminals(netlist, net, side):
     if not devices:
         raise PathError(f"no {side} in the netlist ({side.noun})")
     # the bulk carries none of the path's current
-    found = [Terminal(node, f"{item.name} {match.role(role, net)}", item.name)
+    found = [Terminal(node, f"{item.name} {match.role(role, net)}", item.name, item.fingers)
              for item, match in devices for role, node in item.terminals
              if role != "bulk" and net_of(node) == net]
     if not found:
@@ -248,7 +258,7 @@ class Network:
             parent[root(i)] = root(j)
         self.component = np.array([root(i) for i in range(len(names))])
 
-    def solve(self, labels, size, sources):
+    def potentials(self, labels, size, current):
         # labels: the matrix row of each node, -1 for the grounded group
         first, second = labels[self.first], labels[self.second]
         keep = (first != second) & ((first >= 0) | (second >= 0))
@@ -260,16 +270,50 @@ class Network:
         both = (first >= 0) & (second >= 0)
         np.add.at(matrix, (first[both], second[both]), -conductance[both])
         np.add.at(matrix, (second[both], first[both]), -conductance[both])
-        current = np.zeros((size, len(sources)))
-        current[sources, np.arange(len(sources))] = 1.0
         try:
-            voltage = np.linalg.solve(matrix, current)
+            return np.linalg.solve(matrix, current)
         except np.linalg.LinAlgError as error:
             raise PathError(f"singular conductance matrix: {error}") from None
-        result = voltage[sources, np.arange(len(sources))]
+
+    def solve(self, labels, size, sources):
+        current = np.zeros((size, len(sources)))
+        current[sources, np.arange(len(sources))] = 1.0
+        result = self.potentials(labels, size, current)[sources, np.arange(len(sources))]
         if not np.all(np.isfinite(result)) or np.any(result <= 0):
             raise PathError("the solution is not a positive resistance")
         return result
+
+    def connected(self, first, second):
+        for terminal in first + second:
+            if terminal.node not in self.index:
+                raise PathError(f"{terminal.label} ({terminal.node}) is on no wire resistor")
+        root = self.component[self.index[first[0].node]]
+        for terminal in first[1:] + second:
+            if self.component[self.index[terminal.node]] != root:
+                raise PathError(f"no wire path joins {terminal.label} ({terminal.node}) "
+                                f"to {first[0].label} ({first[0].node})")
+        return self.component == root
+
+    def shared(self, first, second):
+        # P/I^2 with the current shared equally among the fingers of the first group's
+        # terminals and taken out likewise at the second's; a node listed twice takes two shares
+        component = self.connected(first, second)
+        ground = self.index[second[0].node]
+        free = component.copy()
+        free[ground] = False
+        labels = np.full(len(self.index), -1)
+        labels[free] = np.arange(np.count_nonzero(free))
+        current = np.zeros(len(self.index))
+        for group, sign in ((first, 1.0), (second, -1.0)):
+            shares = np.array([terminal.fingers for terminal in group], dtype=float)
+            np.add.at(current, [self.index[terminal.node] for terminal in group], sign * shares / shares.sum())
+        voltage = np.zeros(len(self.index))
+        if np.count_nonzero(free):
+            voltage[free] = self.potentials(labels, np.count_nonzero(free), current[free])
+        power = float(current @ voltage)
+        if not (math.isfinite(power) and power >= 0):
+            raise PathError("the solution is not a positive resistance")
+        return power
 
     def worst(self, group, other, component):
         # every node of group free, other shorted to ground, the rest free
@@ -281,20 +325,12 @@ class Network:
         return dict(zip(nodes, values))
 
     def between(self, first, second):
-        for terminal in first + second:
-            if terminal.node not in self.index:
-                raise PathError(f"{terminal.label} ({terminal.node}) is on no wire resistor")
+        component = self.connected(first, second)
         for one in first:
             for two in second:
                 if one.node == two.node:
                     raise PathError(f"{one.label} and {two.label} share node {one.node}, "
                                     f"so no wire resistance lies between them")
-        root = self.component[self.index[first[0].node]]
-        for terminal in first[1:] + second:
-            if self.component[self.index[terminal.node]] != root:
-                raise PathError(f"no wire path joins {terminal.label} ({terminal.node}) "
-                                f"to {first[0].label} ({first[0].node})")
-        component = self.component == root
         first_nodes = [self.index[terminal.node] for terminal in first]
         second_nodes = [self.index[terminal.node] for terminal in second]
 
@@ -313,7 +349,7 @@ class Network:
             candidates += [(values[node], terminal.device is not None, -i, terminal)
                            for i, (terminal, node) in enumerate(zip(named, group))]
         worst, _, _, where = max(candidates, key=lambda item: item[:3])
-        return shorted, float(worst), where
+        return self.shared(first, second), shorted, float(worst), where
 
 
 def path_resistance(netlist, network, segments):
@@ -321,8 +357,7 @@ def path_resistance(netlist, network, segments):
     for segment in segments:
         first = terminals(netlist, segment.net, segment.start)
         second = terminals(netlist, segment.net, segment.end)
-        shorted, worst, where = network.between(first, second)
-        results.append(Result(segment, shorted, worst, where))
+        results.append(Result(segment, *network.between(first, second)))
     return results
 
 
@@ -332,19 +367,22 @@ def words(items):
     return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
 
 
-def line(name, budget, results):
-    total = sum(result.shorted for result in results)
+def line(name, budget, results, terms=()):
+    total = sum(result.shared for result in results) + sum(ohm for _, ohm in terms)
+    joined = sum(result.shorted for result in results)
     worst = sum(result.worst for result in results)
     verdict = "over" if total > budget else "within"
+    listed = "".join(f", {ohm:.4g} ohm of it {label}" for label, ohm in terms)
     return (f"{name} = {total:.4g} ohm, {verdict} its budget of {budget:g} ohm "
-            f"(worst {worst:.4g} ohm, through {words([result.where.label for result in results])})")
+            f"(joined {joined:.4g} ohm, worst {worst:.4g} ohm, "
+            f"through {words([result.where.label for result in results])}{listed})")
 
 
 def segment_line(result):
     segment = result.segment
     return (f"    {describe(segment.net, segment.start)} to {describe(segment.net, segment.end)} "
-            f"on {segment.net}: {result.shorted:.4g} ohm, worst {result.worst:.4g} ohm at "
-            f"{result.where.label} ({result.where.node})")
+            f"on {segment.net}: {result.shared:.4g} ohm, joined {result.shorted:.4g} ohm, "
+            f"worst {result.worst:.4g} ohm at {result.where.label} ({result.where.node})")
 
 
 def main(argv):
@@ -368,14 +406,14 @@ def main(argv):
 
     failed = 0
     for name in arguments.paths or PATHS:
-        budget, segments = PATHS[name]
+        budget, segments, *terms = PATHS[name]
         try:
             results = path_resistance(netlist, network, segments)
         except PathError as error:
             print(f"path_resistance: {name} not computed: {error}", file=sys.stderr)
             failed += 1
             continue
-        print(line(name, budget, results))
+        print(line(name, budget, results, *terms))
         if arguments.segments:
             for result in results:
                 print(segment_line(result))

@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "layout"))
 import merge_fingers  # noqa: E402
 
@@ -26,8 +27,8 @@ def device(text, name):
 
 
 def test_parallel_fingers_merge_with_their_junctions():
-    merged, fingers, devices = merge_fingers.merge(EXTRACTED)
-    assert (fingers, devices) == (4, 2)
+    merged, report = merge_fingers.merge(EXTRACTED)
+    assert (report["fingers"], report["devices"], report["corrections"]) == (4, 2, 0)
     nets, params = device(merged, "X0")
     assert nets == ["a", "g", "c", "vss", "sg13_lv_nmos"]
     assert params["ng"] == "3" and params["w"] == "6u" and params["l"] == "0.13u"
@@ -40,7 +41,7 @@ def test_parallel_fingers_merge_with_their_junctions():
 
 
 def test_other_gate_and_other_lines_stay():
-    merged, _, _ = merge_fingers.merge(EXTRACTED)
+    merged, _ = merge_fingers.merge(EXTRACTED)
     nets, params = device(merged, "X3")
     assert nets[1] == "h" and params["ng"] == "1"
     assert "X4 a b cap_cmim l=6u w=6u" in merged
@@ -50,6 +51,9 @@ def test_other_gate_and_other_lines_stay():
 
 @pytest.mark.parametrize("text", [
     ".subckt core a vss\nC0 a vss 1f\n.ends\n",
+    (CASES / "merge_strap.spice").read_text().replace("Rw1 rfsrc__s1 rfsrc__s2 1", "Rw1 rfsrc__s1 rfsrc__s2"),
+    (CASES / "merge_strap.spice").read_text().replace("Rw4 out__d1 out__d2 0.5", "Q4 out__d1 out__d2 0.5"),
+    (CASES / "merge_strap.spice").read_text().replace("Rw0 rfsrc rfsrc__s1 1\n", ""),
     ".subckt core a vss\nX0 a g a vss sg13_lv_nmos l=0.13u ad=1p as=1p pd=1u ps=1u\n.ends\n",
     ".subckt core a vss\nX0 a g a vss sg13_lv_nmos w=2x l=0.13u ad=1p as=1p pd=1u ps=1u\n.ends\n",
 ])
@@ -63,3 +67,66 @@ def test_missing_file_fails(tmp_path):
                              str(tmp_path / "out.spice")], capture_output=True, text=True)
     assert result.returncode == 2
     assert not (tmp_path / "out.spice").exists()
+
+
+# RESISTANCE EXTRACTION
+
+def lines(text, prefix):
+    return [line.split() for line in text.splitlines() if line.startswith(prefix)]
+
+
+def test_strap_fed_from_one_end_gets_its_correction():
+    merged, report = merge_fingers.merge((CASES / "merge_strap.spice").read_text())
+    assert (report["fingers"], report["devices"]) == (4, 2)
+    nets, params = device(merged, "X0")
+    assert nets == ["out__X0_drain", "g", "rfsrc__X0_source", "vss", "sg13_lv_nmos"]
+    assert params["ng"] == "3" and params["w"] == "6u"
+    # equal thirds along 1 + 1 + 1 ohm: (1 + 5/3 + 2) / 3 = 14/9 ohm, joined 1 ohm
+    corrections = {words[1]: (words[2], float(words[3])) for words in lines(merged, "Rmerge")}
+    assert corrections["rfsrc__X0_source"][0] == "rfsrc__s1"
+    assert corrections["rfsrc__X0_source"][1] == pytest.approx(5 / 9, rel=1e-5)
+    # two drains on d1 and one on d2, 0.5 ohm a step: 5/9 against 1/2 joined
+    assert corrections["out__X0_drain"] == ("out__d1", pytest.approx(1 / 18, rel=1e-5))
+
+
+def test_other_gate_net_stays_apart_and_wires_inside_joins_go():
+    merged, report = merge_fingers.merge((CASES / "merge_strap.spice").read_text())
+    nets, params = device(merged, "X3")
+    assert nets[:4] == ["out__d1", "h", "rfsrc__s1", "vss"] and params["ng"] == "1"
+    assert report["dropped"] == 4
+    kept = {words[0]: words[1:] for words in lines(merged, "R") + lines(merged, "C")}
+    assert kept["Rw0"] == ["rfsrc", "rfsrc__s1", "1"]
+    assert kept["Rw3"] == ["out", "out__d1", "0.5"]
+    assert kept["Rfloat0"] == ["rfsrc__s1", "0", "1e15"]
+    assert kept["Cw1"] == ["out__d1", "vss", "2f"]
+    assert not {"Rw1", "Rw2", "Rw4", "Cw0"} & set(kept)
+
+
+def test_joined_node_keeps_the_net_name():
+    # a bench may probe the net by its own name, which one drain holds here
+    text = (CASES / "merge_strap.spice").read_text().replace("out__d2", "cascode").replace("out__d1", "cascode__d1")
+    text = text.replace("Rw4 cascode__d1 cascode 0.5", "Rw4 cascode__d1 cascode__d3 0.5\nRw5 cascode__d3 cascode 0.5")
+    merged, _ = merge_fingers.merge(text.replace("Rw3 out cascode__d1 0.5", "Rw3 out cascode__d3 1"))
+    nets, _ = device(merged, "X3")
+    assert nets[0] == "cascode"
+    kept = {words[0]: words[1:3] for words in lines(merged, "Rw")}
+    assert kept["Rw4"] == ["cascode", "cascode__d3"] and kept["Rw5"] == ["cascode__d3", "cascode"]
+
+
+def test_rows_split_as_the_schematic_draws_them():
+    merged, report = merge_fingers.merge((CASES / "merge_rows.spice").read_text(),
+                                         (CASES / "merge_rows_schematic.spice").read_text())
+    assert report["devices"] == 2 and not report["notes"]
+    for name in ("X0", "X2"):
+        nets, params = device(merged, name)
+        assert params["ng"] == "2" and params["w"] == "20u"
+    # gates joined across the rows: 1.25 ohm with equal shares against 1 ohm, 0.5 ohm each row
+    corrections = {words[1]: float(words[3]) for words in lines(merged, "Rmerge")}
+    assert corrections == {"top__X0_gate": pytest.approx(0.5), "top__X2_gate": pytest.approx(0.5)}
+
+
+def test_rows_not_split_without_a_schematic():
+    merged, report = merge_fingers.merge((CASES / "merge_rows.spice").read_text())
+    assert report["devices"] == 1
+    _, params = device(merged, "X0")
+    assert params["ng"] == "4"

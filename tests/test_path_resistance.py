@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT / "layout"))
 import path_resistance  # noqa: E402
 
 LINE = re.compile(r"^(\w+) = ([-+0-9.eE]+) ohm, (over|within) its budget of ([0-9.]+) ohm "
-                  r"\(worst ([-+0-9.eE]+) ohm, through (.+)\)$")
+                  r"\(joined [-+0-9.eE]+ ohm, worst ([-+0-9.eE]+) ohm, through (.+)\)$")
 
 
 def case(name):
@@ -54,6 +54,21 @@ def test_worst_finger_in_either_order(order):
     assert result.worst == pytest.approx(7.0, rel=1e-9)
     assert result.where.label == "X1 gate"
     assert result.where.node == "rfin__a_10_20t1"
+    # equal halves: (1 + 1) / 2 + (1 + 3) / 2
+    assert result.shared == pytest.approx(3.0, rel=1e-9)
+
+
+def test_merged_device_takes_a_share_for_each_finger():
+    # three of four shares through 2 ohm, one through 6: both gates at 2.5 ohm
+    text = case("path_fingers.spice").replace("w=2u l=0.13u pre_layout=0\nX1", "w=6u l=0.13u ng=3 pre_layout=0\nX1")
+    [result] = solve(text, "m1_gate")
+    assert result.shared == pytest.approx(2.5, rel=1e-9)
+
+
+def test_ng_that_is_no_whole_number_fails():
+    text = case("path_fingers.spice").replace("w=2u l=0.13u pre_layout=0\nX1", "w=6u l=0.13u ng=2.5 pre_layout=0\nX1")
+    with pytest.raises(path_resistance.NetlistError, match="whole number"):
+        path_resistance.parse(text)
 
 
 @pytest.mark.parametrize("order", [lambda text: text, reordered], ids=["as written", "reversed"])
@@ -145,7 +160,9 @@ def test_command_prints_path_over_budget_and_exits_zero():
     [line] = result.stdout.splitlines()
     name, value, verdict, budget, worst, where = LINE.match(line).groups()
     assert (name, verdict, float(budget)) == ("bit3", "over", 0.5)
-    assert float(value) == pytest.approx(1.75 + 10 / 7 + 2.5, rel=1e-3)
+    # equal halves: tank 1 + (1 + 3) / 4, drain net (2 + 5) / 4 with nothing on the 4 ohm link,
+    # vss 1 + (2 + 6) / 4
+    assert float(value) == pytest.approx(2.0 + 1.75 + 3.0, rel=1e-3)
     assert float(worst) == pytest.approx(16.0, rel=1e-3)
     assert where == "X1 top plate, X3 drain and X3 source"
 
@@ -153,8 +170,17 @@ def test_command_prints_path_over_budget_and_exits_zero():
 def test_within_budget_is_printed_as_within():
     segment = path_resistance.Segment("cascode", None, None)
     where = path_resistance.Terminal("cascode__a_1_2t0", "X4 source", "X4")
-    line = path_resistance.line("cascode", 3.0, [path_resistance.Result(segment, 2.0, 2.5, where)])
-    assert line == "cascode = 2 ohm, within its budget of 3 ohm (worst 2.5 ohm, through X4 source)"
+    line = path_resistance.line("cascode", 3.0, [path_resistance.Result(segment, 2.0, 1.5, 2.5, where)])
+    assert line == "cascode = 2 ohm, within its budget of 3 ohm (joined 1.5 ohm, worst 2.5 ohm, through X4 source)"
+
+
+def test_listed_term_adds_to_the_path():
+    segment = path_resistance.Segment("vss", None, None)
+    where = path_resistance.Terminal("vss__a_1_2t0", "X4 diffusion", "X4")
+    line = path_resistance.line("tank_return", 0.15, [path_resistance.Result(segment, 0.1, 0.05, 0.2, where)],
+                                [("the channel", 0.03)])
+    assert line.startswith("tank_return = 0.13 ohm, within its budget of 0.15 ohm (joined 0.05 ohm")
+    assert line.endswith("through X4 diffusion, 0.03 ohm of it the channel)")
 
 
 def test_paths_absent_from_netlist_fail_by_default():
