@@ -45,7 +45,7 @@ build/extracted/lna_core_merged.spice: build/layout/lna_core.gds build/netlist/l
 
 # the committed picture doc/lna_core_layout.png
 layout-plot: build/layout/lna_core.gds
-	klayout -zz -rd gds=$< -rd png=doc/lna_core_layout.png -r layout/plot_layout.py
+	$(PYTHON) layout/plot_layout.py $< doc/lna_core_layout.png
 
 # the datasheet's small-signal plots from a whole `signoff run $(CONFIG)`, which this does not start:
 # doc/frequency_response.png and doc/gain_vs_code.png from calibration, lna_ac and lna_noise at every corner,

@@ -1,17 +1,196 @@
+import io
 import os
+import re
+import sys
+import xml.etree.ElementTree as ElementTree
 
-import pya
+import klayout.db as db
+import matplotlib
 
-# Run as: klayout -zz -rd gds=GDS -rd png=PNG -r layout/plot_layout.py
-properties = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+from matplotlib.patches import Patch, PathPatch  # noqa: E402
+from matplotlib.path import Path  # noqa: E402
+from PIL import Image  # noqa: E402
 
-view = pya.LayoutView()
-view.load_layout(gds, 0)
-view.load_layer_props(properties)
-view.set_config("background-color", "#ffffff")
-view.set_config("grid-visible", "false")
-view.set_config("text-visible", "true")
-view.max_hier()
-view.zoom_fit()
-view.save_image(png, 1200, 760)
-print(f"wrote {png}")
+# Run as: python layout/plot_layout.py GDS PNG, with a Python that has klayout and matplotlib.
+# The picture is laid out for a page about 800 px wide and saved at 1.5 times that.
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+
+# LAYERS
+# bottom to top: name in the kit's layer properties, colour, fill opacity
+LAYERS = [
+    ("Activ", "#00b000", 0.55),
+    ("GatPoly", "#bf4026", 0.7),
+    ("PolyRes", "#7b2fbf", 0.8),
+    ("Metal1", "#2a9fdf", 0.45),
+    ("Metal2", "#7a7aa8", 0.4),
+    ("Metal3", "#d80000", 0.35),
+    ("Metal4", "#5fae1c", 0.35),
+    ("Metal5", "#c2b000", 0.3),
+    ("MIM", "#1f6f56", 0.45),
+    ("TopMetal1", "#d08a3c", 0.25),
+    ("TopMetal2", "#ff8000", 0.18),
+]
+
+
+def kit_layers():
+    numbers = {}
+    for entry in ElementTree.parse(PROPERTIES).getroot().iter("properties"):
+        name, source = entry.findtext("name"), entry.findtext("source")
+        if name and name.endswith(".drawing") and source:
+            layer, datatype = source.split("@")[0].split("/")
+            numbers[name.removesuffix(".drawing")] = (int(layer), int(datatype))
+    missing = [name for name, _, _ in LAYERS if name not in numbers]
+    if missing:
+        sys.exit(f"{PROPERTIES} has no drawing layer for {', '.join(missing)}")
+    return numbers
+
+
+def script_variables(name, needed):
+    """Numeric `set name value` lines of a layout script."""
+    with open(os.path.join(HERE, name)) as script:
+        lines = re.findall(r"^\s*set (\w+) (-?[0-9.]+)\b", script.read(), re.M)
+    values = {key: float(value) for key, value in lines}
+    missing = [key for key in needed if key not in values]
+    if missing:
+        sys.exit(f"layout/{name} sets no {', '.join(missing)}")
+    return values
+
+
+def layer_path(layout, cell, layer_index):
+    region = db.Region(cell.begin_shapes_rec(layer_index))
+    region.merge()
+    vertices, codes = [], []
+    for polygon in region.each():
+        polygon = polygon.to_dtype(layout.dbu)
+        contours = [list(polygon.each_point_hull())]
+        contours += [list(polygon.each_point_hole(n)) for n in range(polygon.holes())]
+        for contour in contours:
+            vertices += [(p.x, p.y) for p in contour] + [(0, 0)]
+            codes += [Path.MOVETO] + [Path.LINETO] * (len(contour) - 1) + [Path.CLOSEPOLY]
+    return Path(vertices, codes) if vertices else None
+
+
+# READ
+if len(sys.argv) != 3:
+    sys.exit("usage: plot_layout.py GDS PNG")
+gds, png = sys.argv[1:]
+layout = db.Layout()
+layout.read(gds)
+top = layout.top_cell()
+box = top.dbbox()
+numbers = kit_layers()
+
+# PINS
+pins = {}
+for layer_index in layout.layer_indexes():
+    for shape in top.shapes(layer_index).each(db.Shapes.STexts):
+        pins[shape.text_string] = (shape.text_dtrans.disp.x, shape.text_dtrans.disp.y)
+# BLOCK LABELS
+# Positions as layout/lna_core.tcl and layout/tank_decap.tcl place the blocks; the
+# literal ones are literal there too. Each label: text, the block's point, the text's
+# offset from it in um (none: on the block).
+v = script_variables("lna_core.tcl", "ax ay pitch_x pitch_y fixed_side ccas_cx ccas_cy rout_x rx0 decap_x".split())
+decap = script_variables("tank_decap.tcl", ["width", "height"])
+cf_x = v["ax"] + 6 * v["pitch_x"] + 8.0 + v["fixed_side"] / 2
+bank_x = v["ax"] + 3 * v["pitch_x"]
+bank_y = v["ay"] + 2 * v["pitch_y"]
+decap_y = -32.4
+blocks = [
+    ("M1", (40.0, 12.0), None),
+    ("M2", (40.0, 19.0), None),
+    ("Cex", (13.0, 4.6), (8.0, -10.0)),
+    ("Ccas", (v["ccas_cx"], v["ccas_cy"]), None),
+    ("Rb", (10.0, -14.0), (11.0, -3.0)),
+    ("reset bypass", (36.0, -8.0), (24.0, -12.0)),
+    ("Rcas", (48.0, 40.0), (7.0, 12.0)),
+    ("Rout", (v["rout_x"] - 6.0, 30.0), (-7.0, -3.0)),
+    ("capacitor bank", (bank_x, bank_y), None),
+    ("CF", (cf_x, bank_y), None),
+    ("bank switches", (bank_x, 20.0), None),
+    ("feed resistors", (v["rx0"] + 19.0, 0.0), None),
+    ("tank decap", (v["decap_x"] + decap["width"] / 2, decap_y + decap["height"] / 2), None),
+]
+
+# pin label offsets in um
+pin_offsets = {
+    "rfin": (-8.0, 3.0),
+    "rfsrc": (-8.0, -3.0),
+    "vbias": (-12.0, 0.0),
+    "vdd": (-8.0, -4.0),
+    "rst": (18.0, 3.0),
+    "rfout": (2.0, 10.0),
+    "code1": (0.0, -12.0),
+    "code3": (-4.0, -20.0),
+    "code2": (6.0, -12.0),
+    "code0": (2.0, -20.0),
+    "tank": (0.0, 8.0),
+    "vddt": (0.0, 10.0),
+    "vss": (8.0, 0.0),
+}
+missing = sorted(set(pin_offsets) - set(pins))
+if missing:
+    sys.exit(f"{gds} has no pin label {', '.join(missing)}")
+unplaced = sorted(set(pins) - set(pin_offsets))
+if unplaced:
+    sys.exit(f"no label offset for pin {', '.join(unplaced)} of {gds}")
+
+# DRAW
+figure = plt.figure(figsize=(8.0, 4.1), dpi=100)
+axes = figure.add_axes((0.01, 0.105, 0.98, 0.82))
+axes.set_aspect("equal")
+axes.set_axis_off()
+axes.set_xlim(box.left - 24, box.right + 4)
+axes.set_ylim(box.bottom - 10, box.top + 12)
+
+for name, colour, opacity in LAYERS:
+    path = layer_path(layout, top, layout.layer(*numbers[name]))
+    if path is not None:
+        axes.add_patch(PathPatch(path, facecolor=colour, alpha=opacity, linewidth=0))
+        axes.add_patch(PathPatch(path, facecolor="none", edgecolor=colour, linewidth=0.25))
+axes.add_patch(plt.Rectangle((box.left, box.bottom), box.width(), box.height(),
+                             fill=False, edgecolor="#444444", linewidth=0.6, linestyle="--"))
+
+text_box = dict(boxstyle="round,pad=0.15", facecolor="white", edgecolor="#333333", linewidth=0.5, alpha=0.9)
+for text, (x, y), offset in blocks:
+    if offset is None:
+        axes.text(x, y, text, ha="center", va="center", fontsize=9, fontweight="bold", bbox=text_box)
+    else:
+        axes.annotate(text, (x, y), (x + offset[0], y + offset[1]), ha="center", va="center",
+                      fontsize=9, fontweight="bold", bbox=text_box,
+                      arrowprops=dict(arrowstyle="-", color="#222222", linewidth=0.7))
+
+pin_box = dict(boxstyle="round,pad=0.12", facecolor="#fff6cc", edgecolor="#806000", linewidth=0.5)
+for name, (dx, dy) in pin_offsets.items():
+    x, y = pins[name]
+    axes.plot([x], [y], marker="o", markersize=2.5, color="black")
+    axes.annotate(name, (x, y), (x + dx, y + dy), ha="center", va="center", fontsize=8.5,
+                  fontstyle="italic", bbox=pin_box,
+                  arrowprops=dict(arrowstyle="-", color="#806000", linewidth=0.6))
+
+# scale bar
+bar_x, bar_y = box.right - 20, box.bottom - 5
+axes.plot([bar_x, bar_x + 20], [bar_y, bar_y], color="black", linewidth=2.5, solid_capstyle="butt")
+axes.text(bar_x - 2, bar_y, "20 um", ha="right", va="center", fontsize=8)
+
+figure.text(0.015, 0.965, f"lna_core   {box.width():.1f} \u00d7 {box.height():.1f} um", ha="left", va="center",
+            fontsize=11, fontweight="bold")
+handles = [Patch(facecolor=colour, edgecolor=colour, alpha=max(opacity, 0.4), label=name)
+           for name, colour, opacity in LAYERS]
+# matplotlib fills a legend column by column; this order reads row by row
+rows = (len(handles) + 1) // 2
+handles = [handle for pair in zip(handles[:rows], handles[rows:] + [None]) for handle in pair if handle]
+figure.legend(handles=handles, loc="lower center", ncol=6, fontsize=8, frameon=False,
+              bbox_to_anchor=(0.5, 0.0), handlelength=1.4, columnspacing=1.2)
+
+# WRITE
+# 1.5 times the page's pixels, on a palette of 256 colours for a small file
+buffer = io.BytesIO()
+figure.savefig(buffer, format="png", dpi=150, facecolor="white")
+image = Image.open(buffer).convert("RGB")
+image = image.quantize(256, method=Image.Quantize.FASTOCTREE, dither=Image.Dither.NONE)
+image.save(png, optimize=True)
+print(f"wrote {png} ({image.width} x {image.height} px, {os.path.getsize(png) // 1024} kB)")
