@@ -124,30 +124,35 @@ BAD_INPUTS_CONFIG := benches/bad_inputs.toml
 bad_inputs: build
 	signoff sim $(BAD_INPUTS_CONFIG) calibration_no_tone --corner tt -j 1 --out build/bad_inputs
 
-# WIRING AGAINST THE R+C EXTRACTION
-# Outside CI. layout/rc_configs.py writes copies of $(CONFIG) into build/rc/ in which lna_core
-# is Magic's own extraction (every finger separate), with resistance and capacitance (rc.toml)
-# and with capacitance alone (c.toml), and copies of the small-signal decks that use KLU for
-# their AC sweeps and leave out the noise spectrum drawn only for the plots. make rc_truth runs
-# the whole IP's small-signal benches and the model bench on rc.toml at every corner; make
-# wiring runs lna_ac and lna_noise on c.toml, for the wiring's effect against rc_truth.
+# MAGIC'S OWN EXTRACTION AND THE MERGE CHECK
+# Outside CI. layout/rc_configs.py writes copies of $(CONFIG) into build/rc/: rc.toml and c.toml
+# simulate Magic's own extraction of the core (every finger separate) with and without its
+# resistance, rc_merged.toml the signed-off merged netlist and c_merged.toml the merge of the
+# capacitance-only extraction, all with the fast small-signal decks. Each run writes
+# build/rc/BENCH.KIND.CORNER.log with its wall time, and a run that fails leaves only a .part
+# log, so make -j4 picks up where it stopped.
+# make rc_truth: the whole IP's small-signal benches and the model bench on Magic's R+C
+#   netlist, the bounding case of the finger model (hours on one core a run).
+# make merge_check: paths with equal finger shares on both netlists, and the wiring's effect
+#   (R+C against C-only) on the merged netlists against Magic's at every corner.
 RC_CORNERS := tt ss_hot ff_cold ss_cold
-RC_BENCHES := lna_ac lna_noise lna_stability model
+rc_logs = $(foreach corner,$(RC_CORNERS),$(foreach bench,$(2),build/rc/$(bench).$(1).$(corner).log))
+MAGIC_RC := build/extracted/lna_core_rc_magic.spice
+MERGED := build/extracted/lna_core_merged.spice
 
-build/rc/rc.toml build/rc/c.toml: $(CONFIG) layout/rc_configs.py benches/lna_ac.sp benches/lna_noise.sp benches/lna_stability.sp
+build/rc/rc.toml build/rc/c.toml build/rc/rc_merged.toml build/rc/c_merged.toml &: $(CONFIG) layout/rc_configs.py benches/lna_ac.sp benches/lna_noise.sp benches/lna_stability.sp
 	$(PYTHON) layout/rc_configs.py $(CONFIG) build/rc
 
-.PHONY: rc_truth wiring
-rc_truth: build build/rc/rc.toml
-	@status=0; for corner in $(RC_CORNERS); do for bench in $(RC_BENCHES); do \
-	  signoff sim build/rc/rc.toml $$bench --corner $$corner --samples 0 -j 1 --out build/rc/$$bench.rc.$$corner \
-	    > build/rc/$$bench.rc.$$corner.log 2>&1 || status=1; \
-	  grep -E "^$$bench $$corner:|^row " build/rc/$$bench.rc.$$corner.log || status=1; \
-	done; done; exit $$status
+build/rc/%.log: build/rc/rc.toml $(MERGED) build/extracted/lna_core_c_merged.spice
+	@set -- $(subst ., ,$*); start=$$(date +%s); \
+	signoff sim build/rc/$$2.toml $$1 --corner $$3 --samples 0 -j 1 --out build/rc/$* > $@.part 2>&1; \
+	status=$$?; echo "$$1 on $$2 at $$3: $$(( $$(date +%s) - start )) s" >> $@.part; \
+	grep -E "^$$1 $$3:|^row |^$$1 on " $@.part; \
+	[ $$status = 0 ] && mv $@.part $@
 
-wiring: build build/rc/c.toml
-	@status=0; for corner in $(RC_CORNERS); do for bench in lna_ac lna_noise; do \
-	  signoff sim build/rc/c.toml $$bench --corner $$corner --samples 0 -j 1 --out build/rc/$$bench.c.$$corner \
-	    > build/rc/$$bench.c.$$corner.log 2>&1 || status=1; \
-	  grep -E "^$$bench $$corner:" build/rc/$$bench.c.$$corner.log || status=1; \
-	done; done; exit $$status
+.PHONY: rc_truth merge_check
+rc_truth: $(call rc_logs,rc,lna_ac lna_noise lna_stability model)
+
+merge_check: $(call rc_logs,rc,lna_ac lna_noise) $(call rc_logs,c,lna_ac lna_noise) \
+             $(call rc_logs,rc_merged,lna_ac lna_noise) $(call rc_logs,c_merged,lna_ac lna_noise)
+	$(PYTHON) layout/merge_check.py $(MAGIC_RC) $(MERGED) build/rc $(RC_CORNERS)

@@ -19,6 +19,8 @@ vport2 port2 0 dc 0 ac 1 portnum=2 z0=50
 .control
 set wr_singlescale
 set wr_vecnames
+* KLU: several times faster on the core's R+C extraction, same figures
+option klu
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam code = $code
   reset

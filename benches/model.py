@@ -82,7 +82,7 @@ def tone_deck(root, code, dbm):
     head, _ = text.split(".control", 1)
     head = head.replace("vsource source 0 dc 0 ac 1",
                         f"vsource source 0 dc 0 sin(0 {source_amplitude(dbm):.6g} {rf.CENTRE_HZ:.6g})")
-    return (head + f".control\noption method=gear\nalterparam code = {code}\nreset\nsave v(rfout)\n"
+    return (head + f".control\noption method=gear klu\nalterparam code = {code}\nreset\nsave v(rfout)\n"
             f"tran 10p {SETTLE_S + MEASURE_S:.3g}\nset wr_singlescale\nset wr_vecnames\n"
             "wrdata tone.txt v(rfout)\n.endc\n.end\n")
 

@@ -11,6 +11,7 @@ import numpy as np
 CENTRE_HZ = 2.44e9
 WINDOW_HZ = 60e6
 BAND_HZ = (2.40e9, 2.48e9)
+S11_POINTS_HZ = (2.40e9, 2.44e9, 2.48e9)
 BOLTZMANN = 1.380649e-23
 T0_K = 290.0
 
@@ -103,13 +104,17 @@ def lna_ac_figures(tables):
             "peak_hz": peak_frequency(freq, gain),
             "gain_db": value_at(freq, gain, CENTRE_HZ),
             "s11_db": band_worst(freq, s11),
+            "s11_points_db": [value_at(freq, s11, at) for at in S11_POINTS_HZ],
         })
     inside = tuned(codes)
     highest = max(entry["peak_hz"] for entry in codes)
     lowest = min(entry["peak_hz"] for entry in codes)
+    edges = {f"s11_{at / 1e6:.0f}_db": max(entry["s11_points_db"][k] for entry in inside)
+             for k, at in enumerate(S11_POINTS_HZ)}
     return {
         "gain_db": min(entry["gain_db"] for entry in inside),
         "s11_db": max(entry["s11_db"] for entry in inside),
+        **edges,
         "range_margin_mhz": min(highest - CENTRE_HZ, CENTRE_HZ - lowest) / 1e6,
         "tuned_codes": len(inside),
     }, codes

@@ -337,7 +337,7 @@ def correct(network, devices, ports, others, unions):
     return lines
 
 
-def merge(text, schematic=None):
+def merge(text, schematic=None, reduce=True):
     name, ports, lines, fingers, resistors = read(text)
     network = Network(resistors) if resistors else None
     wanted = schematic_devices(schematic, name) if schematic else {}
@@ -406,7 +406,66 @@ def merge(text, schematic=None):
     out[ends:ends] = corrections
     report = {"fingers": len(fingers), "devices": len(devices), "corrections": len(corrections),
               "dropped": dropped, "notes": notes}
+    if network is not None and reduce:
+        out, sizes = eliminate(out, ports)
+        report.update(sizes)
     return "\n".join(out) + "\n", report
+
+
+# WIRE NODES
+# Nodes that join only wire resistors are eliminated exactly: each net's conductance matrix is
+# reduced to the nodes that hold a capacitor, a device terminal, a pin or the net's own name,
+# and every entry of the reduced matrix becomes one resistor. The network stays the same at
+# every node that remains, and the merged netlist holds a tenth of the resistors.
+
+OPEN_SIEMENS = 1e-12
+
+
+def eliminate(lines, ports):
+    wires, kept, out = defaultdict(float), set(ports), []
+    for line in lines:
+        words = line.split()
+        if words and words[0][0] in "Rr" and len(words) == 4 and "0" not in words[1:3]:
+            first, second = sorted(words[1:3])
+            wires[first, second] += 1.0 / value(words[3])
+            continue
+        if words and words[0][0] in "CcXxRr" and not words[0].startswith("."):
+            end = next((i for i, word in enumerate(words) if "=" in word), len(words))
+            nodes = words[1:3] if words[0][0] in "CcRr" else words[1:end - 1]
+            kept.update(nodes)
+        out.append(line)
+    joins = Joins()
+    for first, second in wires:
+        joins.join((first, second))
+    pieces = defaultdict(list)
+    for node in sorted(joins.parent):
+        pieces[joins.root(node)].append(node)
+    reduced, floating = [], 0
+    for nodes in pieces.values():
+        index = {node: i for i, node in enumerate(nodes)}
+        keep = [index[node] for node in nodes if node in kept or node == net_of(node)]
+        if not keep:
+            floating += 1
+            continue
+        matrix = np.zeros((len(nodes), len(nodes)))
+        for (first, second), conductance in wires.items():
+            if first in index:
+                i, j = index[first], index[second]
+                matrix[[i, j], [i, j]] += conductance
+                matrix[i, j] -= conductance
+                matrix[j, i] -= conductance
+        inner = sorted(set(range(len(nodes))) - set(keep))
+        schur = matrix[np.ix_(keep, keep)]
+        if inner:
+            schur = schur - matrix[np.ix_(keep, inner)] @ np.linalg.solve(
+                matrix[np.ix_(inner, inner)], matrix[np.ix_(inner, keep)])
+        for a in range(len(keep)):
+            for b in range(a + 1, len(keep)):
+                if -schur[a, b] > OPEN_SIEMENS:
+                    reduced.append((nodes[keep[a]], nodes[keep[b]], -1.0 / schur[a, b]))
+    ends = max(i for i, line in enumerate(out) if line.split()[:1] and line.split()[0].lower() == ".ends")
+    out[ends:ends] = [f"Rwire{i} {first} {second} {ohm:.6g}" for i, (first, second, ohm) in enumerate(reduced)]
+    return out, {"wires": len(wires), "reduced": len(reduced), "floating": floating}
 
 
 def main(argv):
@@ -432,6 +491,10 @@ def main(argv):
         print(f"merge_fingers: {note}", file=sys.stderr)
     print(f"merge_fingers: {report['fingers']} fingers into {report['devices']} devices, "
           f"{report['corrections']} strap corrections, {report['dropped']} wires inside joined nodes dropped")
+    if "reduced" in report:
+        print(f"merge_fingers: {report['wires']} wire resistors reduced exactly to {report['reduced']} between "
+              f"the nodes that hold a capacitor, a device, a pin or a net's name; {report['floating']} "
+              f"pieces of wire that reach none of them left out")
     return 0
 
 

@@ -1,9 +1,10 @@
-"""Writes copies of the whole IP's configuration that simulate Magic's own extraction of the core.
+"""Writes copies of the whole IP's configuration for the merge check and the bounding case.
 
-rc.toml takes resistance and capacitance, c.toml capacitance alone; in both every finger stays
-separate. The small-signal decks are copied beside them with KLU for their AC and S-parameter
-sweeps (four times faster on the R+C extraction, same figures), without the 101-point noise
-spectrum that only the datasheet's plots read, and with three hours a run.
+rc.toml and c.toml simulate Magic's own extraction of the core, with resistance and capacitance
+and with capacitance alone, every finger separate; rc_merged.toml the signed-off merged netlist
+and c_merged.toml the same merge of the capacitance-only extraction. The small-signal decks are
+copied beside them without the 101-point noise spectrum that only the datasheet's plots read,
+and every run may take three hours.
 """
 import os
 import sys
@@ -26,12 +27,7 @@ def replace_once(text, old, new, where):
 
 
 def fast_deck(text, name):
-    text = replace_once(text, "set wr_vecnames\n", "set wr_vecnames\noption klu\n", name)
     if name == "lna_noise":
-        # KLU breaks .noise: the default solver for every noise run
-        text = replace_once(text, "  noise v(rfout) vsource lin 3 2.43e9 2.45e9\n",
-                            "  option sparse\n  noise v(rfout) vsource lin 3 2.43e9 2.45e9\n", name)
-        text = replace_once(text, "  ac lin 241 1.9e9 3.1e9\n", "  option klu\n  ac lin 241 1.9e9 3.1e9\n", name)
         lines = text.splitlines(keepends=True)
         start = [k for k, line in enumerate(lines) if line.startswith(SPECTRUM[0])]
         if len(start) != 1 or not lines[start[0] + 1].startswith(SPECTRUM[1]):
@@ -57,13 +53,15 @@ def main(config, folder):
         text = replace_once(text, f'deck = "benches/{name}.sp"', f'deck = "{path}"\nminutes = {MINUTES}', config)
     model = 'command = "python3 benches/model.py"\ncell = ["lna_core", "bias_gen", "peak_detector", "strongarm", "decap"]\n'
     text = replace_once(text, model + "minutes = 60\n", model + f"minutes = {MINUTES}\n", config)
-    for kind in ("rc", "c"):
-        copy = replace_once(text, MERGED, f'parasitics = "{kind}"', config)
+    netlists = {"rc": 'parasitics = "rc"', "c": 'parasitics = "c"', "rc_merged": MERGED,
+                "c_merged": 'extracted = "build/extracted/lna_core_c_merged.spice"'}
+    for kind, netlist in netlists.items():
+        copy = replace_once(text, MERGED, netlist, config)
         copy = replace_once(copy, 'include = "signoff/enktune_lna.limits.toml"',
                             'include = "signoff/enktune_lna.limits.toml"\nname = "enktune_lna_' + kind + '"', config)
         with open(os.path.join(folder, f"{kind}.toml"), "w") as handle:
             handle.write(copy)
-    print(f"wrote {folder}/rc.toml, {folder}/c.toml and the fast decks")
+    print(f"wrote {', '.join(f'{folder}/{kind}.toml' for kind in netlists)} and the fast decks")
 
 
 if __name__ == "__main__":

@@ -76,7 +76,7 @@ def lines(text, prefix):
 
 
 def test_strap_fed_from_one_end_gets_its_correction():
-    merged, report = merge_fingers.merge((CASES / "merge_strap.spice").read_text())
+    merged, report = merge_fingers.merge((CASES / "merge_strap.spice").read_text(), reduce=False)
     assert (report["fingers"], report["devices"]) == (4, 2)
     nets, params = device(merged, "X0")
     assert nets == ["out__X0_drain", "g", "rfsrc__X0_source", "vss", "sg13_lv_nmos"]
@@ -90,7 +90,7 @@ def test_strap_fed_from_one_end_gets_its_correction():
 
 
 def test_other_gate_net_stays_apart_and_wires_inside_joins_go():
-    merged, report = merge_fingers.merge((CASES / "merge_strap.spice").read_text())
+    merged, report = merge_fingers.merge((CASES / "merge_strap.spice").read_text(), reduce=False)
     nets, params = device(merged, "X3")
     assert nets[:4] == ["out__d1", "h", "rfsrc__s1", "vss"] and params["ng"] == "1"
     assert report["dropped"] == 4
@@ -106,7 +106,7 @@ def test_joined_node_keeps_the_net_name():
     # a bench may probe the net by its own name, which one drain holds here
     text = (CASES / "merge_strap.spice").read_text().replace("out__d2", "cascode").replace("out__d1", "cascode__d1")
     text = text.replace("Rw4 cascode__d1 cascode 0.5", "Rw4 cascode__d1 cascode__d3 0.5\nRw5 cascode__d3 cascode 0.5")
-    merged, _ = merge_fingers.merge(text.replace("Rw3 out cascode__d1 0.5", "Rw3 out cascode__d3 1"))
+    merged, _ = merge_fingers.merge(text.replace("Rw3 out cascode__d1 0.5", "Rw3 out cascode__d3 1"), reduce=False)
     nets, _ = device(merged, "X3")
     assert nets[0] == "cascode"
     kept = {words[0]: words[1:3] for words in lines(merged, "Rw")}
@@ -115,7 +115,7 @@ def test_joined_node_keeps_the_net_name():
 
 def test_rows_split_as_the_schematic_draws_them():
     merged, report = merge_fingers.merge((CASES / "merge_rows.spice").read_text(),
-                                         (CASES / "merge_rows_schematic.spice").read_text())
+                                         (CASES / "merge_rows_schematic.spice").read_text(), reduce=False)
     assert report["devices"] == 2 and not report["notes"]
     for name in ("X0", "X2"):
         nets, params = device(merged, name)
@@ -126,7 +126,60 @@ def test_rows_split_as_the_schematic_draws_them():
 
 
 def test_rows_not_split_without_a_schematic():
-    merged, report = merge_fingers.merge((CASES / "merge_rows.spice").read_text())
+    merged, report = merge_fingers.merge((CASES / "merge_rows.spice").read_text(), reduce=False)
     assert report["devices"] == 1
     _, params = device(merged, "X0")
     assert params["ng"] == "4"
+
+
+def test_equal_share_paths_agree_before_and_after():
+    import path_resistance
+    fingers = path_resistance.Devices("fingers", path_resistance.Transistor("sg13_lv_nmos", "g", "out", "rfsrc"))
+    segments = [path_resistance.Segment("rfsrc", fingers, path_resistance.PIN),
+                path_resistance.Segment("out", fingers, path_resistance.PIN)]
+    text = (CASES / "merge_strap.spice").read_text()
+    figures = []
+    for netlist in (text, merge_fingers.merge(text, reduce=False)[0], merge_fingers.merge(text)[0]):
+        parsed = path_resistance.parse(netlist)
+        results = path_resistance.path_resistance(parsed, path_resistance.Network(parsed.resistors), segments)
+        figures.append([result.shared for result in results])
+    # three shares on the per-finger netlist, one of three fingers after the merge, and the
+    # same once the wire-only nodes are gone
+    assert figures[1] == pytest.approx(figures[0], rel=1e-6)
+    assert figures[2] == pytest.approx(figures[0], rel=1e-6)
+
+
+# WIRE NODES
+
+def test_wire_only_nodes_go_exactly():
+    # a chain of 1 and 2 ohm, then a star of 1, 2 and 3 ohm whose centre holds nothing else
+    text = """.subckt core a b c d vss
+Rw0 a a__n1 1
+Rw1 a__n1 a__n2 2
+Rw2 a__n2 b 5
+Rw3 b b__s 1
+Rw4 c b__s 2
+Rw5 d b__s 3
+Cw0 a__n2 vss 1f
+Rfloat0 a__n1 0 1e15
+.ends
+"""
+    lines, sizes = merge_fingers.eliminate(text.splitlines(), ["a", "b", "c", "d", "vss"])
+    wires = {tuple(words[1:3]): float(words[3]) for words in (line.split() for line in lines)
+             if words and words[0].startswith("Rwire")}
+    # a__n1 holds the floating tie and a__n2 a capacitor, so the chain stays; the star becomes a
+    # delta of (1*2 + 2*3 + 3*1) / 3, / 1 and / 2 ohm
+    assert wires[("a", "a__n1")] == pytest.approx(1.0)
+    assert wires[("a__n1", "a__n2")] == pytest.approx(2.0)
+    assert wires[("a__n2", "b")] == pytest.approx(5.0)
+    assert wires[("b", "c")] == pytest.approx(11 / 3)
+    assert wires[("b", "d")] == pytest.approx(11 / 2)
+    assert wires[("c", "d")] == pytest.approx(11 / 1)
+    assert sizes == {"wires": 6, "reduced": 6, "floating": 0}
+    assert "Rfloat0 a__n1 0 1e15" in lines and "Cw0 a__n2 vss 1f" in lines
+
+
+def test_wire_only_piece_that_reaches_nothing_is_counted():
+    lines = [".subckt core a", "Rw0 a a__n1 1", "Rw1 x__n1 x__n2 1", ".ends"]
+    lines, sizes = merge_fingers.eliminate(lines, ["a"])
+    assert sizes["floating"] == 1 and not any("x__" in line for line in lines)

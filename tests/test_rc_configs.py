@@ -24,13 +24,11 @@ end
 """
 
 
-def test_noise_deck_takes_klu_for_ac_only_and_drops_the_spectrum():
+def test_noise_deck_drops_the_spectrum_alone():
     deck = rc_configs.fast_deck(NOISE, "lna_noise")
-    lines = [line.strip() for line in deck.splitlines()]
     assert "lin 101" not in deck and "spectrum" not in deck
-    assert lines.index("option klu", lines.index("foreach code 0 1")) < lines.index("ac lin 241 1.9e9 3.1e9")
-    assert lines[lines.index("noise v(rfout) vsource lin 3 2.43e9 2.45e9") - 1] == "option sparse"
-    assert lines.count("destroy all") == 1
+    assert "  noise v(rfout) vsource lin 3 2.43e9 2.45e9\n  destroy all\nend\n" in deck
+    assert rc_configs.fast_deck(NOISE, "lna_ac") == NOISE
 
 
 def test_missing_or_repeated_text_fails():

@@ -80,6 +80,7 @@ def test_lna_ac_takes_worst_tuned_code_in_both_orders():
         figures, _ = rf.lna_ac_figures(order)
         assert figures["tuned_codes"] == 2
         assert figures["s11_db"] == pytest.approx(-9.0)
+        assert [figures[f"s11_{mhz}_db"] for mhz in (2400, 2440, 2480)] == pytest.approx([-9.0] * 3)
         # gain read at 2.44 GHz, 10 MHz off the lower code's peak
         assert 16.5 < figures["gain_db"] < 17.0
 
@@ -179,3 +180,14 @@ def test_window_mean_of_whole_periods_removes_tone():
     assert rf.window_mean(time, wave, 5e-9, 5e-9 + 24 / 2.44e9) == pytest.approx(0.6, abs=1e-5)
     with pytest.raises(rf.MeasureError):
         rf.window_mean(time, wave, 25e-9, 35e-9)
+
+
+def test_s11_points_at_the_band_edges_and_centre():
+    freq = np.linspace(1.9e9, 3.1e9, 241)
+    table = ac_table(2.44e9)
+    table["s11_db"] = -10.0 - 100.0 * (freq - 2.40e9) / 1e9
+    figures, _ = rf.lna_ac_figures([table])
+    assert figures["s11_2400_db"] == pytest.approx(-10.0)
+    assert figures["s11_2440_db"] == pytest.approx(-14.0)
+    assert figures["s11_2480_db"] == pytest.approx(-18.0)
+    assert figures["s11_db"] == pytest.approx(-10.0)
