@@ -277,13 +277,17 @@ rect metal1 0.6 0.8 56.0 2.4
 cuts 1 2 0.9 0.85 55.7 2.35
 
 # M2's gate column to CCAS
-set vcas_x $gate_left
-foreach side {1 -1} {
-    set yy [expr {19 + $side * 1.22}]
-    hwire metal2 $yy $vcas_x [expr {40 + $m1_half}] 0.2
-    stack $vcas_x $yy 2 4
-}
-vwire metal4 $vcas_x 17.78 24.2
+# M2's gate buses widened like M1's and fed from a pad on the left, which
+# climbs through arrays of cuts to a TopMetal1 column under CCAS's top plate.
+# The column keeps 1.64 um of TopMetal1 from Cex's top and 0.6 um of Metal5
+# from CCAS's bottom plate.
+set column_left 19.5
+set column_right [expr {$gate_left + 0.5}]
+rect metal2 $column_left 20.12 [expr {40 + $m1_half}] 20.82
+rect metal2 $column_left 17.18 [expr {40 + $m1_half}] 17.88
+cuts 2 4 [expr {$column_left + 0.05}] 17.23 [expr {$column_right - 0.05}] 20.77
+cuts 4 5 [expr {$column_left + 0.05}] 15.05 [expr {$column_right - 0.05}] 26.65
+cuts 5 6 [expr {$column_left + 0.05}] 15.05 [expr {$column_right - 0.05}] 26.65
 
 # tank bus: M2's drains out to the tank strap, which climbs to TopMetal2
 rect metal3 [expr {40 + $m1_half}] 20.8 76.0 23.8
@@ -376,14 +380,29 @@ set ccas_cx 24.0
 set ccas_cy 46.0
 set ccas_low [expr {$ccas_cy - $ccas_side / 2.0}]
 place cap_cmim $ccas_cx $ccas_cy w $ccas_side l $ccas_side
-stack $vcas_x 24.2 4 6
-rect metal6 [expr {$vcas_x - 0.85}] 23.3 [expr {$vcas_x + 0.85}] [expr {$ccas_low + 0.4}]
+rect metal6 [expr {$column_left - 0.3}] 26.0 [expr {$column_right + 0.3}] [expr {$ccas_low + 0.6}]
 lassign [resistor 48 40 $rcas_length $res_width] rcas_top rcas_bottom
 stack 48 $rcas_bottom 2 3
 hwire metal3 $rcas_bottom 45.5 48
 stack 45.5 $rcas_bottom 3 6
 rect metal6 [expr {$ccas_cx + $ccas_side / 2.0 - 1.0}] [expr {$rcas_bottom - 0.85}] 45.5 [expr {$rcas_bottom + 0.85}]
 stack 48 $rcas_top 2 4
+
+# CCAS bottom plate to the vss plane
+# Metal5 from the plate's right edge over RCAS to the plane, around RCAS's
+# landing; TopMetal1 over it on the right of RCAS's TopMetal1 strap, crossing
+# under the tank strap where it is narrowest.
+set ccas_right [expr {$ccas_cx + $ccas_side / 2.0 + 0.6}]
+set ccas_top [expr {$ccas_cy + $ccas_side / 2.0 + 0.6}]
+set return_left 48.1
+set return_right 64.9
+rect metal5 $ccas_right 24.5 78.6 33.7
+rect metal5 $ccas_right 35.6 $return_right $ccas_top
+rect metal5 46.5 24.5 $return_right $ccas_top
+cuts 5 6 [expr {$return_left + 0.35}] 26.25 [expr {$return_right - 0.35}] [expr {$ccas_top - 1.2}]
+cuts 5 6 43.95 26.25 [expr {$return_left - 0.35}] 31.7
+cuts 5 6 [expr {$return_right + 0.35}] 26.25 77.5 31.85
+rect metal6 77.0 25.9 79.0 32.2
 
 # CCAS bottom plate down a metal2 spine to the vss rail
 set ccas_left [expr {$ccas_cx - $ccas_side / 2.0 - 0.6}]
