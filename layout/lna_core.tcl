@@ -277,17 +277,28 @@ rect metal1 0.6 0.8 56.0 2.4
 cuts 1 2 0.9 0.85 55.7 2.35
 
 # M2's gate column to CCAS
-# M2's gate buses widened like M1's and fed from a pad on the left, which
-# climbs through arrays of cuts to a TopMetal1 column under CCAS's top plate.
-# The column keeps 1.64 um of TopMetal1 from Cex's top and 0.6 um of Metal5
-# from CCAS's bottom plate.
+# M2's gate buses widened like M1's and fed from pads at both ends. The left
+# pad climbs through arrays of cuts to a TopMetal1 column under CCAS's top
+# plate; the column keeps 1.64 um of TopMetal1 from Cex's top and 0.6 um of
+# Metal5 from CCAS's bottom plate.
 set column_left 19.5
 set column_right [expr {$gate_left + 0.5}]
 rect metal2 $column_left 20.12 [expr {40 + $m1_half}] 20.82
 rect metal2 $column_left 17.18 [expr {40 + $m1_half}] 17.88
-cuts 2 4 [expr {$column_left + 0.05}] 17.23 [expr {$column_right - 0.05}] 20.77
+cuts 2 4 [expr {$column_left + 0.05}] 15.05 [expr {$column_right - 0.05}] 26.65
 cuts 4 5 [expr {$column_left + 0.05}] 15.05 [expr {$column_right - 0.05}] 26.65
 cuts 5 6 [expr {$column_left + 0.05}] 15.05 [expr {$column_right - 0.05}] 26.65
+
+# The right pad reaches the column over the device in TopMetal1. Up to Metal5
+# it stays below the tank bus, which would otherwise carry its capacitance.
+set right_pad [expr {40 + $m1_half + 0.66}]
+set right_end 62.0
+rect metal2 [expr {40 + $m1_half}] 20.12 $right_pad 20.82
+rect metal2 [expr {40 + $m1_half}] 17.18 $right_pad 17.88
+cuts 2 4 [expr {$right_pad + 0.05}] 14.95 [expr {$right_end - 0.05}] 20.45
+cuts 4 5 [expr {$right_pad + 0.05}] 14.95 [expr {$right_end - 0.05}] 20.45
+cuts 5 6 [expr {$right_pad + 0.05}] 14.95 [expr {$right_end - 0.05}] 20.4
+rect metal6 $column_right 19.0 [expr {$right_end + 0.3}] 24.15
 
 # tank bus: M2's drains out to the tank strap, which climbs to TopMetal2
 rect metal3 [expr {40 + $m1_half}] 20.8 76.0 23.8
