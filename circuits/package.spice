@@ -10,7 +10,7 @@
 *   31 fF and 33 fF at zero bias, 25 fF and 27 fF at 0.6 V reverse: 52 fF;
 *   the pad-to-core route on TopMetal1, 100 um at about 0.15 fF/um: 15 fF.
 *   Sum 92 fF, rounded up to 100 fF to VSS.
-.subckt package_rf board pad vss cblock=10p lg=9.5n qg=40 cpad=100f f0=2.44g
+.subckt package_rf board pad vss cblock=10p lg=10.2n qg=40 cpad=100f f0=2.44g
 cblock board n1 {cblock}
 lg n1 n2 {lg}
 rg n2 pad {6.2831853*f0*lg/qg}
@@ -28,7 +28,7 @@ r1 mid b {6.2831853*f0*l/q}
 * Board, package and bondwires around the IP: the same network in every bench.
 * board is the source side of the DC block (after the 50 ohm source), supply the
 * bench's supply; ground is the board's.
-.subckt package board supply RFIN RFSRC VDD VSS lg=9.5n ls=1.0n cpad=100f
+.subckt package board supply RFIN RFSRC VDD VSS lg=10.2n ls=1.0n cpad=100f
 xrf board RFIN VSS package_rf lg={lg} cpad={cpad}
 xls RFSRC 0 bondwire l={ls} q=15
 xvdd supply VDD bondwire l=1n q=15
