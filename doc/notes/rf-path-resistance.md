@@ -28,24 +28,33 @@ into nodes of high impedance, so a few ohm there cost nothing measurable.
 ## On the extraction
 
 Figures from layout/path_resistance.py on Magic's resistance-and-capacitance extraction of the
-core (the netlist of core_ac@tt in the clean-clone CI run at 6905f78). Each
-path is the effective resistance with each end's terminals taken together; the script also
-prints the worst single terminal.
+core as drawn now (`make extracted`, build/extracted/lna_core_rc_magic.spice). Each path is
+P/I² with the current shared equally among the fingers at each end, the reading that the
+merged netlist must reproduce within 2% (`make merge_check`, where every path agrees within
+0.2%); the script also prints the figure with each end's terminals joined and the worst single
+terminal.
 
 | Path | Segments | Total | Budget | Loss or cost |
 |---|---|---|---|---|
 | CF | tank pin to plate 0.030, plate to vss pin 0.071 | 0.102 ohm | 0.5 ohm | 0.04 dB |
-| bit 3 | 0.044, drain net 0.388, sources to vss pin 0.269 | 0.70 ohm | 0.5 ohm | 0.07 dB |
-| bit 2 | 0.045, 1.024, 0.429 | 1.50 ohm | 1.0 ohm | 0.04 dB |
-| bit 1 | 0.052, 2.792, 0.787 | 3.63 ohm | 2.0 ohm | 0.02 dB |
-| bit 0 | 0.066, 6.239, 1.341 | 7.65 ohm | 4.0 ohm | 0.01 dB |
-| tank return | vss pin to decap 0.017, decap to vddt pin 0.008 | 0.025 ohm | 0.15 ohm | 0.06 dB |
-| M1's sources to rfsrc | | 0.55 ohm | 0.5 ohm | noise factor +1.1% |
+| bit 3 | 0.044, drain net 0.398, sources to vss pin 0.271 | 0.71 ohm | 0.5 ohm | 0.07 dB |
+| bit 2 | 0.046, 1.049, 0.437 | 1.53 ohm | 1.0 ohm | 0.04 dB |
+| bit 1 | 0.052, 2.923, 0.813 | 3.79 ohm | 2.0 ohm | 0.02 dB |
+| bit 0 | 0.066, 6.239, 1.425 | 7.73 ohm | 4.0 ohm | 0.01 dB |
+| tank return | vss pin to decap 0.020, decap to vddt pin 0.020, decap channel 0.029 | 0.069 ohm | 0.15 ohm | 0.15 dB |
+| M1's sources to rfsrc | | 0.56 ohm | 0.5 ohm | noise factor +1.1% |
 | rfin to M1's gates | | 1.38 ohm | 0.5 ohm | noise factor +2.8% |
-| M2's drains to tank | | 1.54 ohm | 3 ohm | |
-| cascode node | | 0.67 ohm | 3 ohm | |
+| M2's gates through Ccas to the vss pin | vcas 0.570, Ccas to vss pin 0.336 | 0.91 ohm | 3 ohm | |
+| M2's drains to tank | | 1.56 ohm | 3 ohm | |
+| cascode node | | 0.68 ohm | 3 ohm | |
 
-The bank branches and the return together cost about 0.25 dB of gain, against about 0.64 dB at
+The tank decap's channel is in no netlist, because the kit's quasi-static MOS card has none;
+its non-quasi-static form gives 15 to 29 mohm for the 880 fingers (note "Tank decap"), and the
+script adds the larger figure to the tank return as a listed term. The Ccas path was missing
+from the script until the cascode gates were found undecoupled (note "Core layout: the cascode
+gates were not decoupled").
+
+The bank branches and the return together cost about 0.33 dB of gain, against about 0.64 dB at
 their budgets. The budgets we miss cost about 0.05 dB of gain and about 0.08 dB of noise figure
 in all:
 
@@ -62,7 +71,4 @@ in all:
   buses carry the rest. A strap over the device would cut it but couples rfin to the cascode
   node (note "Core layout: a gate strap over M1 coupled rfin to the cascode node").
 - The rfsrc strap is 7 um of Metal3 to Metal5 from M1's source bus to the pin at the core's
-  edge; 0.05 ohm over its budget adds 0.1% to the noise factor.
-
-The decap's own figure comes from its note ("Tank decap"); the model has no channel resistance,
-which that note estimates at 15 to 29 mohm more.
+  edge; 0.06 ohm over its budget adds 0.1% to the noise factor.
