@@ -27,10 +27,11 @@ vdrain_copy drain_copy 0 dc 0.6
 vsource_copy source_copy 0 dc 0
 xm1_copy drain_copy gate_copy source_copy 0 sg13_lv_nmos w=96u l=0.13u ng=48
 
+* The default solver throughout: with KLU the operating point of a mismatch sample at ss_cold
+* failed in the model bench's copy of this deck, where the default solver converges.
 .control
 set wr_singlescale
 set wr_vecnames
-* KLU for the AC sweeps, several times faster on the core's R+C extraction; it breaks .noise
 
 * source at 290 K
 op
@@ -67,11 +68,9 @@ destroy all
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam code = $code
   reset
-  option klu
   ac lin 241 1.9e9 3.1e9
   let gain_db = db(v(rfout))
   wrdata lna_noise_code{$code}.txt gain_db
-  option sparse
   noise v(rfout) vsource lin 3 2.43e9 2.45e9
   setplot noise1
   let input_noise = inoise_spectrum

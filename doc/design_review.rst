@@ -5,16 +5,19 @@ The plan was reviewed before any design work by reviewers who had no part in it 
 the requirements and the plan. They worked concrete cases through it by hand and reported only
 faults they could show. A second review of the plan added three cases (S1 to S3), and a review
 of the whole circuit at typical on the schematic added four (V1 to V4). The whole run after the
-bank was recentred added one (V5), and a review of the drawn core on its resistance-and-
-capacitance extraction with the plan's layout sections added five (W1 to W5). The table keeps each
+bank was recentred added one (V5), a review of the drawn core on its resistance-and-
+capacitance extraction with the plan's layout sections added five (W1 to W5), and a review of
+the core redrawn for its currents with the plan's extraction, CI-time and differential sections
+added Y1 to Y5 and Z1 to Z5. The table keeps each
 finding with its failing case, its severity, the fix, and the test or run that covers it.
 "Pending" marks a run that does not exist yet; every pending item is also a row of
 ``signoff/pending``.
 
 Runs are named by bench and corner as ``signoff`` names them, for example
-``calibration@tt``. The core (lna_core with its bank) is drawn, and every bench of
-``signoff/enktune_lna.toml`` simulates its extraction; the other blocks are schematics. Each
-figure says which.
+``calibration@tt``. The core (lna_core with its bank and its tank decap) is drawn, and both
+configurations simulate one netlist of it, Magic's R+C extraction with the fingers merged back
+(note "Extracted core: one merged R+C netlist"); the other blocks are schematics. Each figure
+says which netlist it comes from.
 
 .. list-table::
    :header-rows: 1
@@ -240,6 +243,85 @@ figure says which.
      - serious
      - The whole IP's small-signal benches and the model bench run on Magic's R+C netlist outside
        CI (``make rc_truth``), and lna_ac and lna_noise on Magic's capacitance-only netlist with
-       separate fingers (``make wiring``), which gives the wiring's effect at every corner.
-     - Figures in the README beside the CI figures; the policy of the plan's "Extraction"
-       section decides the whole IP's netlist (README).
+       separate fingers (then ``make wiring``, now part of ``make merge_check``), which gives
+       the wiring's effect at every corner.
+     - Superseded by Y1: both configurations sign off the merged R+C netlist, and
+       ``make merge_check`` and ``make rc_truth`` run Magic's own netlists beside it.
+   * - Y1
+     - The signed-off netlists were not the truth: the core on Magic's per-finger R+C netlist,
+       whose single fingers give M1 a third more gate capacitance than the kit's ng device (146
+       against 109 fF) and whose 1,170 PSP instances made CI take 45 to 65 minutes, and the
+       whole IP on the merged capacitance-only netlist, which leaves out 7 to 25 MHz of bank
+       peak and 0.17 to 0.26 dB of noise figure.
+     - serious
+     - layout/merge_fingers.py writes one netlist from Magic's R+C extraction: fingers merged to
+       ng devices, each device's terminals on a net joined with a correction for its strap, the
+       tank decap split as its schematic draws it, wire-only nodes eliminated exactly. Both
+       configurations name it (note "Extracted core: one merged R+C netlist").
+     - tests/test_merge_fingers.py; ``make merge_check`` at every corner (paths within 2%, the
+       wiring's effect within 0.05 dB and 2 MHz); ``make rc_truth`` on Magic's per-finger
+       netlist at every corner. Figures in the README.
+   * - Y2
+     - Ccas's bottom plate reached the vss pin through single cuts and a 0.4 um Metal2 line 76 um
+       long (71 ohm), with 23 ohm more from its top to M2's gates, in series with its own
+       34 ohm: the cascode gates were not decoupled, and the path was not listed.
+     - serious
+     - Ccas returned to the vss plane through a Metal5 and TopMetal1 sheet with TopVia1 arrays,
+       M2's gate buses fed from both ends through cut arrays; the path ``ccas`` in
+       layout/path_resistance.py with a budget of 3 ohm (note "Core layout: the cascode gates
+       were not decoupled").
+     - The path reads 0.91 ohm. core_ac@tt and core_stability@tt before and after, on Magic's
+       per-finger netlist: S11 -8.48 to -10.57 dB, μ 1.100 to 1.137, gain 17.47 to 17.18 dB;
+       on the merged netlist: -9.80 to -11.00 dB, 1.097 to 1.119, 18.11 to 17.85 dB.
+   * - Y3
+     - .ci/run failed in 20 s where python3 is Debian's own, which refuses pip.
+     - serious
+     - .ci/run installs python3-numpy, python3-pytest and python3-matplotlib from Debian's
+       packages where pip fails, and the klayout module into a virtual environment under
+       build/ where it may not install it into the system.
+     - .ci/run on a clean clone with Debian's python3 first on PATH (README).
+   * - Y4
+     - CI ran both configurations side by side, each on every core, so every wall time doubled
+       and two benches' time-outs were raised to fit.
+     - serious
+     - ``signoff run -j`` gives the whole IP seven cores and the core one; the merged netlist
+       makes the core's runs 30 s each; each bench's ``minutes`` is near twice its time alone.
+     - .ci/run prints the build's and each configuration's wall time; figures in the README.
+   * - Y5
+     - The input match was centred high: S11 worst at the 2.40 GHz band edge.
+     - minor
+     - Lg, the application circuit's value, 10.2 nH (was 9.5) on the merged netlist (note
+       "Input match centred on the merged netlist").
+     - lna_ac and core_ac print S11 at 2.40, 2.44 and 2.48 GHz at every corner.
+   * - Z1
+     - The merge's path check could not fail: joining the terminals on both netlists reads the
+       same by construction, while each finger's current no longer runs along its strap.
+     - serious
+     - A series resistor at each joined terminal for the difference between equal finger shares
+       (P/I² on the per-finger netlist) and the joined reading; paths read with equal finger
+       shares, a merged device taking one share for each of its fingers.
+     - tests/test_merge_fingers.py (a strap fed from one end, 14/9 against 1 ohm; the decap's
+       rows, whose gates share their poly); ``make merge_check`` at every corner.
+   * - Z2
+     - The CI budget did not hold with the four blocks drawn and left out the build.
+     - serious
+     - The plan's budget with the build under 3 minutes of wall time.
+     - .ci/run's wall times per configuration and for the build (README).
+   * - Z3
+     - Differential version: switch nodes held at VDD/2 leave the MSB branch a Q of 1 or 2 at
+       ss_cold.
+     - fatal
+     - Each switch node returned through rppd to the inverse of its code bit.
+     - Pending: the differential version is not started (``signoff/pending``).
+   * - Z4
+     - Differential version: about 1 nH a side leaves 15.0 to 15.5 dB after allowances.
+     - serious
+     - About 0.8 nH a side and a differential gain target of 18 dB at tt.
+     - Pending: the differential version is not started (``signoff/pending``).
+   * - Z5
+     - The tank decap's channel resistance is in no netlist.
+     - minor
+     - Listed as a term of the tank return in layout/path_resistance.py (29 mohm, the larger
+       figure of the card's non-quasi-static form).
+     - tests/test_path_resistance.py; the tank return reads 0.069 ohm with it (note "RF current
+       paths of the core and their resistance").
