@@ -7,6 +7,7 @@ copied beside them without the 101-point noise spectrum that only the datasheet'
 and every run may take three hours.
 """
 import os
+import re
 import sys
 
 MERGED = 'extracted = "build/extracted/lna_core_merged.spice"'
@@ -44,15 +45,14 @@ def main(config, folder):
     os.makedirs(folder, exist_ok=True)
     with open(config) as handle:
         text = handle.read()
+    text = re.sub(r"^minutes = [0-9.]+$", f"minutes = {MINUTES}", text, flags=re.MULTILINE)
     for name in DECKS:
         with open(os.path.join("benches", f"{name}.sp")) as handle:
             deck = fast_deck(handle.read(), name)
         path = os.path.join(folder, f"{name}.sp")
         with open(path, "w") as handle:
             handle.write(deck)
-        text = replace_once(text, f'deck = "benches/{name}.sp"', f'deck = "{path}"\nminutes = {MINUTES}', config)
-    model = 'command = "python3 benches/model.py"\ncell = ["lna_core", "bias_gen", "peak_detector", "strongarm", "decap"]\n'
-    text = replace_once(text, model + "minutes = 60\n", model + f"minutes = {MINUTES}\n", config)
+        text = replace_once(text, f'deck = "benches/{name}.sp"', f'deck = "{path}"', config)
     netlists = {"rc": 'parasitics = "rc"', "c": 'parasitics = "c"', "rc_merged": MERGED,
                 "c_merged": 'extracted = "build/extracted/lna_core_c_merged.spice"'}
     for kind, netlist in netlists.items():
