@@ -78,6 +78,10 @@ def reset_deck(root, vdd):
     """Supply ramp and reset with the clock running and no tone, at steps of up to 1 ns."""
     return f"""calibration, reset phase: supply ramp, bias start-up and clock with RST_N low
 {circuit(root, vdd)}
+* Gear for the ramp: with the trapezoidal rule the step collapsed during the bias start-up at
+* ss_cold on one ordering of the R+C netlist's nodes
+.option method=gear
+
 vsupply supply 0 pwl(0 0 {RAMP_S} {vdd})
 vreset reset_drive 0 0
 vclock clock_drive 0 pulse(0 {vdd} {CLOCK_START_S} 100p 100p 4.9n 10n)
