@@ -80,9 +80,10 @@ says which netlist it comes from.
      - While RST_N is low a transmission gate (MRB, MRBP) in series with 5 kohm (RBS) is placed
        across the 10 kohm Rb; 10 pF DC block; separate detector bias branch; gain and power from
        200 ns after done. The 5 kohm in series keeps a tone during reset from pumping the gate.
-     - Row ``gate_drift`` (calibration, M1's mean gate voltage, budget 1 mV): at most 0.97 mV,
-       at ss_cold, in the CI run at 6905f78 on the redrawn core (0.94 mV in signoff's release run
-       at 6b44db1) (``calibration``, every corner). A bare
+     - Row ``gate_drift`` (calibration, M1's mean gate voltage, budget 1 mV): at most 0.88 mV,
+       at ss_cold, in the calibration runs at 2b32796 on the merged R+C netlist (0.97 mV on
+       the merged capacitance-only netlist in the CI run at 6905f78) (``calibration``, every
+       corner). A bare
        transmission gate had left 4.24 mV at ss_cold.
    * - R7
      - Gain margin at ss_hot is about 1 dB once the loop resistance is counted.

@@ -10,7 +10,7 @@ detector and latch down, so every part meets its gain and noise figure without f
 
 ```
           board and package (bench side)                 enktune_lna
- 50 ohm -- 10 pF -- Lg 9.5 nH (Q 40) --+-- RFIN -- M1/M2 cascode -- tank -- Rout 8.7 ohm -- RFOUT -- mixer, 500 fF
+ 50 ohm -- 10 pF -- Lg 10.2 nH (Q 40) -+-- RFIN -- M1/M2 cascode -- tank -- Rout 8.7 ohm -- RFOUT -- mixer, 500 fF
                       pad + ESD 100 fF |    | RFSRC               |   Ltank 2 nH (Q 10) to VDDT
                                        |    Ls 1.0 nH (Q 15)      |   tune_bank, 4 bits; tank_decap 109 pF VDDT to VSS
                                             vbias <-- bias_gen    +-- peak_detector -- hold A/B -- strongarm -- CMP
@@ -20,109 +20,121 @@ detector and latch down, so every part meets its gain and noise figure without f
 
 ## Results
 
-The core (lna_core with its bank and its tank decap) is drawn for its RF currents and signed off
-on Magic's resistance-and-capacitance extraction by signoff/lna_core.toml. The whole IP's rows
-(signoff/enktune_lna.toml) simulate Magic's capacitance-only extraction of the core with the
-fingers of each transistor merged back into one multi-finger device (see the engineering note on
-the extracted core's fingers); the bias generator, detector, latch and decoupling block are
+The core (lna_core with its bank and its tank decap) is drawn for its RF currents. Both
+configurations sign it off on one netlist: Magic's resistance-and-capacitance extraction with
+each multi-finger transistor merged back into one device with ng fingers, as the kit's models
+take it, each device's strap corrected for the merge and every wire kept (note "Extracted core:
+one merged R+C netlist"). The bias generator, detector, latch and decoupling block are
 schematics. Transistor rows run at the four corners tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C),
-ff_cold (1.32 V, -40 C) and ss_cold (1.08 V, -40 C). The CI figures come from `.ci/run` on a
-clean clone with an empty HOME at 6905f78 on 2026-12-25 (enktune_lna SIGNOFF PASS, lna_core
-SIGNOFF OPEN with its S11 row open); the R+C figures from `make rc_truth` (Magic's R+C netlist of the core, every finger
-separate, in the whole IP) at the same layout.
+ff_cold (1.32 V, -40 C) and ss_cold (1.08 V, -40 C). The signed-off figures come from
+the clean-clone run of `.ci/run` at b4da4ff on 2026-12-25 (enktune_lna SIGNOFF FAIL only because the
+calibration's reset phase stopped at ss_cold, lna_core SIGNOFF PASS), and the calibration rows from
+`signoff sim` runs at 2b32796, where that phase runs on Gear (note "Whole-circuit transient on the
+R+C netlist"). Magic's own per-finger R+C netlist is the bounding case of the finger model
+(`make rc_truth`, outside CI): every limit of the specification must hold there too.
 
-| Row | Limit | CI, merged C-only: worst (corner) | CI: range over corners | Magic R+C (rc_truth): tt, ss_hot, ff_cold | Run |
+| Row | Limit | Signed off: worst (corner) | Range over corners | Magic per-finger R+C: tt, ss_hot, ff_cold, ss_cold | Run |
 |---|---|---|---|---|---|
-| gain at 2.44 GHz, worst code whose peak is within 60 MHz | ≥ 15 dB | 16.85 dB (ss_cold) | 16.85 to 18.93 dB | 17.11, 16.63, 17.61 dB | lna_ac |
-| noise figure at 2.44 GHz, source at 290 K | ≤ 4.0 dB | 1.40 dB (ss_hot) | 0.93 to 1.40 dB | 1.46, 1.78, 1.15 dB | lna_noise |
-| noise figure, typical (stretch) | ≤ 3.0 dB | 1.16 dB (tt) | | 1.46 dB | lna_noise@tt |
-| S11, 2.40 to 2.48 GHz | ≤ -7 dB | -10.39 dB (ss_cold) | -11.34 to -10.39 dB | -8.90, -8.41, -9.20 dB | lna_ac |
-| μ, 0.5 to 10 GHz, all 16 codes | ≥ 1.05 | 1.081 (ff_cold) | 1.081 to 1.120 | 1.110, 1.126, 1.094 | lna_stability |
-| tuning range past 2.44 GHz | ≥ 0 MHz | 44.8 MHz (ff_cold) | 44.8 to 124.5 MHz | 104.0, 48.3, 79.6 MHz | lna_ac |
-| calibrated peak from 2.44 GHz, start code 0 | ≤ 60 MHz | 27.1 MHz (ss_hot) | 6.3 to 27.1 MHz | not run | calibration |
+| gain at 2.44 GHz, worst code whose peak is within 60 MHz | ≥ 15 dB | 16.35 dB (ss_cold) | 16.35 to 18.17 dB | 16.65, 15.94, 16.88 dB (ss_cold not ended) | lna_ac |
+| noise figure at 2.44 GHz, source at 290 K | ≤ 4.0 dB | 1.52 dB (ss_hot) | 1.00 to 1.52 dB | 1.39, 1.71, 1.10 dB (ss_cold not ended) | lna_noise |
+| noise figure, typical (stretch) | ≤ 3.0 dB | 1.26 dB (tt) | | 1.39 dB | lna_noise@tt |
+| S11, 2.40 to 2.48 GHz | ≤ -7 dB | -11.27 dB (ss_cold) | -13.47 to -11.27 dB | -8.80, -8.05, -9.13 dB (ss_cold not ended) | lna_ac |
+| μ, 0.5 to 10 GHz, all 16 codes | ≥ 1.05 | 1.103 (ff_cold) | 1.103 to 1.139 | 1.143, 1.159 (ff_cold, ss_cold not ended) | lna_stability |
+| tuning range past 2.44 GHz | ≥ 0 MHz | 56.4 MHz (ff_cold) | 56.4 to 134.4 MHz | 109.5, 51.7, 81.1 MHz (ss_cold not ended) | lna_ac |
+| calibrated peak from 2.44 GHz, start code 0 | ≤ 60 MHz | 15.9 MHz (ss_cold) | 8.4 to 15.9 MHz | not run | calibration |
 | clocks from reset release to done | ≤ 40 | 35 (ff_cold) | 31 to 35 | not run | calibration |
-| gain of the -25 dBm tone after calibration | ≥ 15 dB | 17.36 dB (ss_cold) | 17.36 to 19.33 dB | not run | calibration |
-| power after calibration | ≤ 6 mW | 4.00 mW (tt) | | not run | calibration@tt |
+| gain of the -25 dBm tone after calibration | ≥ 15 dB | 16.59 dB (ss_cold) | 16.59 to 18.60 dB | not run | calibration |
+| power after calibration | ≤ 6 mW | 3.93 mW (tt) | | not run | calibration@tt |
 | bias start-up, fast and 100 µs ramps | ≤ 2 µs | 0.71 µs (ss_cold) | 0 to 0.71 µs | (no core) | bias_startup |
 | latch offset σ, 30 samples | ≤ 3 mV | 1.22 mV (tt) | | (no core) | comparator_offset@tt |
 | logic testbench failures | 0 | 0 | | | logic_bench |
 | unknown outputs after reset | 0 | 0 | | | logic_reset |
 | logic flow: routing violations, setup and hold slack | 0, ≥ 0, ≥ 0 | 0, 1.768 ns, 0.124 ns | | | logic_flow |
-| model gain against the transistors at the calibrated code | ≤ 1 dB | 0.07 dB (tt) | 0.04 to 0.07 dB | not ended | model |
-| calibrated peak, model, 16 start codes, 6 mismatch samples a corner | ≤ 60 MHz | 29.6 MHz (tt, sample 1) | 5.1 to 29.6 MHz | not ended | model |
-| clocks to done, model, 16 start codes, 6 samples a corner | ≤ 40 | 39 (ss_hot, sample 1) | 35 to 39 | not ended | model |
-| IIP3 at the calibrated code (stretch) | ≥ -10 dBm | -7.1 dBm (ss_hot) | -7.1 to -4.3 dBm | not ended | model |
+| model gain against the transistors at the calibrated code | ≤ 1 dB | 0.04 dB (ss_hot) | 0.02 to 0.04 dB | not ended | model |
+| calibrated peak, model, 16 start codes, 6 mismatch samples a corner | ≤ 60 MHz | 19.1 MHz (ff_cold, sample 1) | 8.2 to 19.1 MHz | not ended | model |
+| clocks to done, model, 16 start codes, 6 samples a corner | ≤ 40 | 39 (ss_hot, ss_cold) | 35 to 39 | not ended | model |
+| IIP3 at the calibrated code (stretch) | ≥ -10 dBm | -6.7 dBm (ss_hot) | -6.7 to -3.8 dBm | not ended | model |
 
-The R+C column is the whole IP with Magic's own R+C netlist of the core in place (every finger
-separate), from `make rc_truth` at 195df0a, whose core layout is the one above. At ss_cold its
-lna_ac passed signoff's 30 minutes beside the CI run and has no figure, and the model bench passed
-the same limit at tt, ss_hot and ff_cold and was stopped unfinished at ss_cold (signoff/pending);
-make rc_truth now gives each run three hours. Rows marked "(no core)" come from benches that hold
-no lna_core.
-The whole-circuit transient is not run there.
+The per-finger column comes from `make rc_truth` at 2b32796's layout, each small-signal run
+taking 20 to 45 minutes at the lowest priority beside other work; the runs marked "not ended"
+had not finished when this was written (signoff/pending). Rows marked "(no core)" come from benches that hold no lna_core, and the
+whole-circuit transient is not run on the per-finger netlist.
 
 The model rows come from models/enktune_lna.sv, a real-number model whose parameters the bench
 `model` fits from its own transistor runs at each corner and sample, with rtl/tune_fsm.sv in the
 loop; the document "Real-number model" gives its equations and every run.
 
-The project's own rows, from the same CI run:
+The project's own rows, from the same run:
 
 | Row | Limit | Worst (corner) | Range | Run |
 |---|---|---|---|---|
 | search error at a latch offset of ±8 mV, 16 start codes, peak anywhere in the bank | ≤ 60 MHz | 56.4 MHz (ff_cold) | 48.3 to 56.4 MHz | search_offset |
-| model calibration with the latch offset forced to ±8 mV, 16 start codes | ≤ 60 MHz | 38.7 MHz (ff_cold) | 27.1 to 38.7 MHz | model |
+| model calibration with the latch offset forced to ±8 mV, 16 start codes | ≤ 60 MHz | 44.9 MHz (ff_cold) | 28.6 to 44.9 MHz | model |
 | held-value spread over nine visits at one tank amplitude | ≤ 4 mV | 3.63 mV (ss_hot) | 2.59 to 3.63 mV | detector_visits |
 | held difference for a 1% tank step at the top | ≥ 1.5 mV | 1.56 mV (tt) | 1.56 to 1.93 mV | detector_visits |
 | latch offset σ, 30 samples, every corner | ≤ 2 mV | 1.25 mV (ss_hot) | 1.04 to 1.25 mV | comparator_offset |
-| calibrated peak with mismatch, 4 samples | ≤ 60 MHz | 11.3 MHz (tt) | 10.5 to 11.3 MHz | calibration@tt |
-| M1's gate drift over the search | ≤ 1 mV | 0.97 mV (ss_cold) | 0.10 to 0.97 mV | calibration |
-| largest bank-switch Vds | ≤ 1.5 V | 0.81 V (ff_cold) | 0.71 to 0.81 V | calibration |
-| vbias at reset release from its final value | ≤ 4 mV | 2.11 mV (ss_hot) | 0.26 to 2.11 mV | calibration |
+| calibrated peak with mismatch, 4 samples | ≤ 60 MHz | 16.4 MHz (tt) | 2.2 to 16.4 MHz | calibration@tt |
+| M1's gate drift over the search | ≤ 1 mV | 0.88 mV (ss_cold) | 0.10 to 0.88 mV | calibration |
+| largest bank-switch Vds | ≤ 1.5 V | 0.80 V (ff_cold) | 0.70 to 0.80 V | calibration |
+| vbias at reset release from its final value | ≤ 4 mV | 2.97 mV (ss_hot) | 0.88 to 2.97 mV | calibration |
 | wrong detector and latch decisions, both orders | 0 | 0 | | detector_latch |
 | largest change of a held cap across a strobe | ≤ 0.5 mV | 0.013 mV (tt) | 0.004 to 0.013 mV | detector_latch |
 | held value against the tone's phase at isolation | ≤ 0.5 mV | 0.133 mV (ff_cold) | 0.017 to 0.133 mV | detector_phase |
 
-The core alone on its R+C extraction (signoff/lna_core.toml, same CI run), by the whole IP's
+The core alone (signoff/lna_core.toml, same run, the merged R+C netlist), by the whole IP's
 definitions, with the package, the tank inductor, the 5 ohm tank feed, the 500 fF load and the
-IP's bias generator around it:
+IP's bias generator around it. DRC is clean, LVS matches (20 devices, 13 ports) and the merged
+netlist holds Magic's capacitance (pex).
 
 | Row | Limit | tt | ss_hot | ff_cold | ss_cold | Bench |
 |---|---|---|---|---|---|---|
-| core_gain: gain, worst code whose peak is within 60 MHz | ≥ 16 dB | 17.47 dB | 17.00 dB | 17.87 dB | 16.02 dB | core_ac |
-| core_noise_figure: noise figure at 2.44 GHz | ≤ 2.5 dB | 1.44 dB | 1.74 dB | 1.14 dB | 1.32 dB | core_noise |
-| core_s11: S11, 2.40 to 2.48 GHz (open) | ≤ -9 dB | -8.48 dB | -8.04 dB | -8.82 dB | -7.27 dB | core_ac |
-| core_stability: μ, 0.5 to 10 GHz, all 16 codes | ≥ 1.05 | 1.100 | 1.116 | 1.085 | 1.114 | core_stability |
+| core_gain: gain, worst code whose peak is within 60 MHz | ≥ 16 dB | 18.12 dB | 17.45 dB | 18.40 dB | 16.60 dB | core_ac |
+| core_noise_figure: noise figure at 2.44 GHz | ≤ 2.5 dB | 1.24 dB | 1.50 dB | 0.99 dB | 1.11 dB | core_noise |
+| core_s11: S11, 2.40 to 2.48 GHz | ≤ -9 dB | -12.89 dB | -11.85 dB | -13.16 dB | -10.90 dB | core_ac |
+| core_stability: μ, 0.5 to 10 GHz, all 16 codes | ≥ 1.05 | 1.119 | 1.136 | 1.103 | 1.134 | core_stability |
 
-The core's S11 row is the project's own and is open in signoff/pending: on the netlist with every
-finger separate, M1's gate capacitance reads a third higher and the input's real part about 25
-ohm (note "Core S11 on the R+C extraction with every finger separate"). Each RF path's resistance
-on that extraction stands against its budget in the note "RF current paths of the core and their
-resistance": CF 0.10 ohm, the tank loop's return through the decap 0.025 ohm, bit 3 0.70 ohm
-(budget 0.5), M1's sources 0.55 ohm and its gate 1.38 ohm (budgets 0.5), together less than a
-tenth of a dB of gain beyond the budgets.
+On Magic's per-finger netlist the core's own rows are looser (core_ac@ss_cold: 15.59 dB against
+the project's 16 dB and -8.71 dB against -9 dB, before Lg was centred); the specification's
+limits hold there for the whole IP (table above). Each RF path's resistance on the extraction
+stands against its budget in the note "RF current paths of the core and their resistance": CF
+0.10 ohm, the tank loop's return 0.069 ohm with the decap's channel, the cascode gates' ground
+through Ccas 0.91 ohm (budget 3, 94 ohm before it was redrawn), bit 3 0.71 ohm (budget 0.5),
+M1's sources 0.56 ohm and its gate 1.38 ohm (budgets 0.5), the misses together less than a
+tenth of a dB of gain.
+
+The merge against Magic's own netlists (`make merge_check`, every corner): each RF path's
+resistance with equal finger shares agrees within 0.2% on the two netlists (CF 0.1015 ohm on both,
+the Ccas path 0.9065 against 0.9062 ohm, the tank return 0.0404 against 0.0403 ohm before the
+decap's channel). The wiring's effect on the whole IP, R+C against capacitance only, is -0.67,
+-0.63 and -0.67 dB of gain at tt, ss_hot and ff_cold on Magic's netlists against -0.66, -0.63
+and -0.64 dB on the merged ones, +0.08, +0.10 and +0.07 dB of noise figure against +0.07, +0.09
+and +0.06 dB, and every code's peak moves alike within 1.4 MHz: each inside the bounds of
+0.05 dB, 0.05 dB and 2 MHz. At ss_cold the runs on Magic's netlists had not
+ended (signoff/pending).
 
 Planted faults, each a patch that signoff applies to a copy: the bias start-up device
 disconnected (caught by row startup), a search that never reverses (logic_bench), the bank units'
-track landings left out (LVS of lna_core), and the tank decap's TopVia2 array drawn as one cut
-(row core_gain of lna_core on the R+C extraction) run in every CI run. The bank's fixed MIM drawn
+track landings left out (LVS of lna_core; `signoff extract` refuses that layout, so its build
+draws the GDS alone), and the tank decap's TopVia2 array drawn as one cut (row core_gain of
+lna_core, its build remaking the merged netlist) run in every CI run. The bank's fixed MIM drawn
 30% large runs only in `signoff run --release`, because signoff reruns the model rows alone under
-it; it was caught at 6b44db1 and has not been rerun on the redrawn core (signoff/pending).
+it: in the release run at 04ce69f, made at the lowest priority beside other
+runs, under the 30% slip the model ended 66.7 to 67.4 MHz from 2.44 GHz at ss_hot in all six
+samples that finished (limit 60 MHz), but signoff gave neither entry a verdict, because model
+runs passed their time-out at that priority (signoff/pending).
 
-In the same CI run the whole-circuit transient on the extracted core took 14.8 to 16.2 minutes a
-corner on one thread (calibration, transient_s) while the core's R+C sign-off shared the eight
-cores, and 7.3 to 8.0 minutes for each of the four mismatch samples at tt, which ran after the
-core's sign-off had ended; the plan's 10 minutes holds only on the less loaded machine
-(signoff/pending). signoff prints the whole IP's rows
-as met "on the schematic"; the lna_core in each bench's netlist is still the extraction, as the
-first line of each run's cells.spice says, and the other blocks are schematics.
+In the clean-clone run the whole-circuit transient took 10.0 to 13.0 minutes a run on one thread
+(calibration, transient_s) while eight runs shared the machine, against 7.0 minutes for
+calibration@tt alone (note "Whole-circuit transient on the R+C netlist"). signoff prints the whole IP's rows as met "on the schematic"; the lna_core in each
+bench's netlist is the merged R+C extraction, as the first line of each run's cells.spice says,
+and the other blocks are schematics.
 
 ![calibration at tt](doc/calibration_tt.png)
 
-The plot (generated by `benches/plot_calibration.py` from `calibration@tt` of the CI run at
-1b5c1f1, whose every figure of signoff/enktune_lna.toml equals the run above)
-shows the search from start code 0. The coarse walk steps 0, 4, 8, 12 and 15, and the sweep then
-measures codes 4, 8, 5, 9, 6, 10, 7, 11 and 8, each against the one before. Code 7 is kept,
-10.9 MHz from 2.44 GHz, after 33 clocks.
+The plot (generated by `benches/plot_calibration.py` from `calibration@tt` of the run at
+da09975) shows the search from start code 0. The coarse walk steps 0, 4, 8, 12 and 15, and the
+sweep then measures codes 4, 8, 5, 9, 6, 10, 7, 11 and 8, each against the one before. Code 6 is
+kept, 15.6 MHz from 2.44 GHz, after 33 clocks.
 
 ## Using it
 
@@ -130,26 +142,34 @@ Two commands:
 
 - `make` runs the main job: the whole circuit at the typical corner (netlists, RTL, the core's
   layout and its extraction, then the calibration bench through `signoff sim`).
-- `.ci/run` installs what is missing, builds everything from source, runs its own measurement of
-  the kit's rules LU.b and the wide-metal spacing on the drawn core (`make kit_rules`), then the
-  project's tests (`make test`) beside `signoff run` on every configuration in `signoff/`, and
-  prints each log, the wall time of each, and `signoff/pending`. On a clean clone with an empty
-  HOME it took 45 minutes 24 seconds on 8 cores at 6905f78 (enktune_lna 2485 s, lna_core 2685 s
-  and tests 102 s, side by side); at 1b5c1f1 it failed after 46 minutes 22 seconds because three
-  of the core's R+C runs passed signoff's 30 minutes, which they may now take 90 for. Before the core was redrawn it took 24 minutes 30 seconds
-  (at 7d85e79): the core's own sign-off now simulates 12 runs of 16 codes on its R+C extraction
-  (1,200 devices, 20,000 wire resistors) beside the whole IP's, so CI no longer meets its
-  30-minute aim (signoff/pending).
+- `.ci/run` installs what is missing (Python packages from Debian's packages where the system's
+  python3 refuses pip), builds everything from source, runs its own measurement of the kit's
+  rules LU.b and the wide-metal spacing on the drawn core (`make kit_rules`), then the project's
+  tests (`make test`) beside `signoff run` on every configuration in `signoff/`, the whole IP
+  with seven cores and the core with one, and prints each log, the wall time of the build and of
+  each, and `signoff/pending`. On a clean clone with an empty HOME it
+  took 44 minutes 57 seconds on 8 cores at b4da4ff: the build 127 s, then enktune_lna 2569 s,
+  lna_core 523 s and the tests 95 s side by side. That misses the 30-minute aim (signoff/pending):
+  the model bench's 28 runs took 134 CPU minutes there and the eight whole-circuit transients
+  79. In that run the calibration's reset phase stopped at ss_cold (fixed at 2b32796; the
+  clean-clone run at 2b32796 had not ended when this was written). A clean clone run with /usr/bin first on PATH took Debian's
+  python3, installed python3-pytest and python3-matplotlib from Debian's packages where pip
+  refused, built everything and signed the core off; its RTL tests failed only because /usr/bin
+  also holds an older iverilog than the one on the machine's PATH, and with Debian's python3
+  alone put first the 180 tests pass.
 
 `make plots` draws doc/frequency_response.png, doc/gain_vs_code.png and doc/model_calibration.png
 from the folders of the last whole `signoff run`. Outside CI, `make bad_inputs` runs the whole
 circuit at tt with no tone (document "Bad inputs").
 
 Outside CI, `make rc_truth` runs the whole IP's small-signal benches and the model bench on
-Magic's R+C netlist of the core at every corner, and `make wiring` lna_ac and lna_noise on its
-capacitance-only netlist with separate fingers, for the wiring's effect (both from copies of the
-configuration in build/rc/ written by layout/rc_configs.py). `python3 layout/path_resistance.py
-NETLIST` prints each RF path's resistance on an R+C netlist of the core against its budget.
+Magic's own per-finger R+C netlist of the core at every corner, the bounding case of the finger
+model, and `make merge_check` compares the merged netlist with Magic's: each RF path's
+resistance with equal finger shares, and the wiring's effect (R+C against capacitance only) on
+both at every corner. Both run from copies of the configuration in build/rc/ written by
+layout/rc_configs.py, leave a log with its wall time for each run, and pick up where they
+stopped (`make -j4`). `python3 layout/path_resistance.py NETLIST` prints each RF path's
+resistance on an R+C netlist of the core against its budget.
 
 Outside CI, `make crossings` runs each block's shortest bench at the crossing corners of
 benches/crossings.toml (slow and cold at high supply, fast and hot at low supply, passives against
@@ -173,7 +193,7 @@ bias has settled before the search starts.
 | circuits/ | xschem leaf blocks and the hand-written SPICE above them (enktune_lna.spice, tank_inductor.spice, package.spice, tune_fsm_cosim.spice) |
 | rtl/ | tune_fsm.sv, the search |
 | models/ | enktune_lna.sv, the real-number model, and its testbench around the search RTL |
-| layout/ | lna_core.tcl, the core's layout script, and tank_decap.tcl, which it sources; the GDS post-step, the finger merge of the extraction, the path resistances of the R+C extraction (path_resistance.py), the R+C configuration copies (rc_configs.py), the kit-rule measurement and the picture script |
+| layout/ | lna_core.tcl, the core's layout script, and tank_decap.tcl, which it sources; the GDS post-step, the merge of the R+C extraction (merge_fingers.py) and its check against Magic's netlists (merge_check.py), the path resistances of an R+C netlist (path_resistance.py), the configuration copies for those runs (rc_configs.py), the kit-rule measurement and the picture script |
 | benches/ | ngspice decks, the calibration and review command benches, the logic benches and their measurement code |
 | flow/ | the stock OpenROAD flow settings for tune_fsm |
 | signoff/ | enktune_lna.toml, the locked enktune_lna.limits.toml, lna_core.toml (the drawn core) and pending |

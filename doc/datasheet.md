@@ -2,8 +2,8 @@
 
 enktune-lna amplifies a 2.44 GHz signal from a 50 ohm source into a mixer input of about 500 fF.
 At start-up it tunes its output tank to the incoming tone by itself. Every figure below names
-the run that made it. The core is drawn, and the performance table comes from its extraction
-with the bias generator, detector, latch and decoupling block as schematics.
+the run that made it. The core is drawn, and the performance table comes from its merged R+C
+extraction with the bias generator, detector, latch and decoupling block as schematics.
 
 ## Pins
 
@@ -67,9 +67,9 @@ from all 16 start codes and with the tank peak anywhere in the bank. Its worst e
 56 MHz over the four corners (detector and latch schematic).
 
 The real-number model (bench `model`) runs the same search on the bank's own code spacing and the
-detector's measured transfer. With each sample's own latch offset it ends 5.1 to 29.6 MHz from
-2.44 GHz at worst over all start codes, corners and six mismatch samples a corner (CI run at
-6905f78). With the offset forced to ±8 mV it ends 27.1 to 38.7 MHz off over the four corners
+detector's measured transfer. With each sample's own latch offset it ends 8.2 to 19.1 MHz from
+2.44 GHz at worst over all start codes, corners and six mismatch samples a corner (CI run at b4da4ff).
+With the offset forced to ±8 mV it ends 28.6 to 44.9 MHz off over the four corners
 (doc/model_calibration.png); the bank's fixed capacitor (0.91 pF) puts 2.44 GHz about four codes
 inside either end of the bank at ss_hot and ff_cold, so that an offset which drives the search
 towards an end of the bank still ends near 2.44 GHz.
@@ -82,35 +82,35 @@ range ends on the nearest end code, or one code inside it with a 4σ latch offse
 
 ![calibration error of the model against latch offset](model_calibration.png)
 
-Model (`make plots`, benches/plot_model.py): the nominal model run of each corner from the CI
-run at 1b5c1f1 (block runs on the extracted core), rerun with the latch offset set from
+Model (`make plots`, benches/plot_model.py): the nominal model run of each corner from the
+whole run at da09975 (block runs on the merged R+C netlist of the core), rerun with the latch offset set from
 -12 to +12 mV; solid, the worst final error over the 16 start codes; dotted, from start code 0;
 shaded, ±8 mV (4σ of 2 mV).
 
 ## Performance
 
-`.ci/run` on a clean clone at 6905f78 on 2026-12-25 (signoff/enktune_lna.toml), Magic's
-capacitance-only extraction of the core with the fingers merged; "typical" is tt (1.2 V, 27 C),
-"worst" the worst of tt, ss_hot, ff_cold and ss_cold. The README gives the same rows on Magic's
-R+C netlist of the core beside them.
+From the clean-clone CI run at b4da4ff (signoff/enktune_lna.toml), with the calibration rows from
+`signoff sim` runs at 2b32796, on the merged R+C netlist of the core; "typical" is tt
+(1.2 V, 27 C), "worst" the worst of tt, ss_hot, ff_cold and ss_cold. The README gives the same
+rows on Magic's per-finger netlist beside them, the bounding case of the finger model.
 
 | Parameter | Typical | Worst | Limit | Run |
 |---|---|---|---|---|
-| voltage gain into 500 fF at 2.44 GHz after calibration | 18.9 dB | 17.4 dB (ss_cold) | ≥ 15 dB | calibration |
-| small-signal gain, worst tuned code | 18.4 dB | 16.9 dB (ss_cold) | ≥ 15 dB | lna_ac |
-| noise figure at 2.44 GHz | 1.16 dB | 1.40 dB (ss_hot) | ≤ 4.0 dB | lna_noise |
+| voltage gain into 500 fF at 2.44 GHz after calibration | 18.1 dB | 16.6 dB (ss_cold) | ≥ 15 dB | calibration |
+| small-signal gain, worst tuned code | 17.9 dB | 16.4 dB (ss_cold) | ≥ 15 dB | lna_ac |
+| noise figure at 2.44 GHz | 1.26 dB | 1.52 dB (ss_hot) | ≤ 4.0 dB | lna_noise |
 | hand values beside it: Rs,opt and Fmin of M1 | 172 ohm, 0.37 dB | | | lna_noise |
-| S11, 2.40 to 2.48 GHz | -11.3 dB | -10.4 dB (ss_cold) | ≤ -7 dB | lna_ac |
-| least μ, 0.5 to 10 GHz, every code | 1.098 | 1.081 (ff_cold) | ≥ 1.05 | lna_stability |
-| tuning range past 2.44 GHz | 124 MHz | 45 MHz (ff_cold) | ≥ 0 MHz | lna_ac |
-| gain peak of the calibrated code from 2.44 GHz | 10.9 MHz | 27.1 MHz (ss_hot) | ≤ 60 MHz | calibration |
-| the same with mismatch, 4 samples | 10.5 to 11.3 MHz | | ≤ 60 MHz | calibration@tt |
+| S11, 2.40 to 2.48 GHz | -13.3 dB | -11.3 dB (ss_cold) | ≤ -7 dB | lna_ac |
+| least μ, 0.5 to 10 GHz, every code | 1.121 | 1.103 (ff_cold) | ≥ 1.05 | lna_stability |
+| tuning range past 2.44 GHz | 134 MHz | 56 MHz (ff_cold) | ≥ 0 MHz | lna_ac |
+| gain peak of the calibrated code from 2.44 GHz | 15.6 MHz | 15.9 MHz (ss_cold) | ≤ 60 MHz | calibration |
+| the same with mismatch, 4 samples | 2.2 to 16.4 MHz | | ≤ 60 MHz | calibration@tt |
 | clocks from reset release to done | 33 | 35 (ff_cold) | ≤ 40 | calibration |
-| supply power after calibration | 4.00 mW | | ≤ 6 mW at tt | calibration |
+| supply power after calibration | 3.93 mW | | ≤ 6 mW at tt | calibration |
 | bias start-up after VDD reaches 90% | 0.48 µs | 0.71 µs (ss_cold) | ≤ 2 µs | bias_startup |
 | latch offset σ (30 samples) | 1.22 mV | 1.25 mV (ss_hot) | ≤ 3 mV | comparator_offset |
-| IIP3 at the calibrated code (model fit to a transistor power sweep) | -6.1 dBm | -7.1 dBm (ss_hot) | ≥ -10 dBm (stretch) | model |
-| model gain against a transistor transient at the calibrated code | 0.07 dB | 0.07 dB (tt) | ≤ 1 dB | model |
+| IIP3 at the calibrated code (model fit to a transistor power sweep) | -5.5 dBm | -6.7 dBm (ss_hot) | ≥ -10 dBm (stretch) | model |
+| model gain against a transistor transient at the calibrated code | 0.04 dB | 0.04 dB (ss_hot) | ≤ 1 dB | model |
 
 The noise figures are about 0.3 dB lower than in earlier releases because the source resistor
 now sits at 290 K (note "Noise benches: the source resistor was at 317 K").
@@ -125,7 +125,7 @@ for power and the series-resonant network sets the source impedance that M1 sees
 Gain into the 500 fF mixer load, noise figure (50 ohm source at 290 K) and S11 from 2.2 to
 2.7 GHz at the code that the start-up calibration chose at each corner, with 2.40 to 2.48 GHz
 shaded. The curves come from `lna_ac` and `lna_noise`, and the codes from `calibration`, of the
-CI run at 1b5c1f1, whose figures equal those of the table above, on the extracted core.
+whole run at da09975 on the merged R+C netlist of the core.
 
 ![gain of every code](gain_vs_code.png)
 
@@ -159,68 +159,65 @@ current (note "RF current paths of the core and their resistance"):
 - The tank decap (109 pF, note "Tank decap") lies beside CF: ten rows of thin-oxide nMOS fingers
   with a MIM over each row, a TopMetal2 vddt plane with the vddt pin beside the tank pin, so the
   tank loop from the tank pin through the bank, vss and the decap to vddt is one layout.
+- Ccas (1.9 pF) holds M2's gates at RF ground. Its bottom plate returns to the vss plane through
+  a Metal5 and TopMetal1 sheet with arrays of TopVia1, and M2's gate buses are fed from both ends
+  through cut arrays, so the path from M2's gates through Ccas to the vss pin reads 0.91 ohm
+  (note "Core layout: the cascode gates were not decoupled").
 - Every via over an area is drawn as patches 0.3 um or more apart, because Magic reads an array
   at minimum spacing back from GDS as one contact at its centre.
 
-doc/lna_core_layout.png is drawn from the GDS by layout/plot_layout.py (`make layout-plot`).
+doc/lna_core_layout.png is drawn from the GDS by layout/plot_layout.py (`make layout-plot`), with
+the blocks, the pins, a scale bar and a legend of the layers shown.
 
 ![core layout](lna_core_layout.png)
 
-Figures of the drawn core, from `signoff run signoff/lna_core.toml` in the CI run at 6905f78:
+Figures of the drawn core, from `signoff run signoff/lna_core.toml` in the clean-clone CI run at b4da4ff:
 
 | Item | Value |
 |---|---|
 | DRC, kit KLayout deck | no violation (antenna and density rules not run) |
-| LVS | all devices and 13 ports match |
-| size | 296 um by 117 um |
+| LVS | all 20 devices and 13 ports match |
+| size | 296 um by 118 um |
 
-signoff/lna_core.toml judges the core alone on Magic's resistance-and-capacitance extraction
-(every finger separate), with the package, the tank inductor, the 5 ohm tank supply feed, the
-500 fF load and the IP's own bias generator around it (benches core_ac, core_noise and
-core_stability on one fixture, benches/core_fixture.inc), at every corner, by the whole IP's
-definitions:
+Both configurations simulate one netlist of the core, build/extracted/lna_core_merged.spice:
+Magic's R+C extraction with the fingers of each transistor merged back into one device with ng
+fingers, as the kit's models, PCells and LVS deck describe a multi-finger transistor, each
+device's strap corrected for the merge, the tank decap split into its schematic's ten rows, and
+the nodes that join only wire resistors eliminated exactly (note "Extracted core: one merged R+C
+netlist"). signoff/lna_core.toml judges the core alone on it, with the package, the tank
+inductor, the 5 ohm tank supply feed, the 500 fF load and the IP's own bias generator around it
+(benches core_ac, core_noise and core_stability on one fixture, benches/core_fixture.inc), at
+every corner, by the whole IP's definitions:
 
 | Row | Limit | tt | ss_hot | ff_cold | ss_cold | Bench |
 |---|---|---|---|---|---|---|
-| core_gain: gain, worst code whose peak is within 60 MHz | ≥ 16 dB | 17.47 dB | 17.00 dB | 17.87 dB | 16.02 dB | core_ac |
-| core_noise_figure: noise figure at 2.44 GHz | ≤ 2.5 dB | 1.44 dB | 1.74 dB | 1.14 dB | 1.32 dB | core_noise |
-| core_s11: S11, 2.40 to 2.48 GHz (open, signoff/pending) | ≤ -9 dB | -8.48 dB | -8.04 dB | -8.82 dB | -7.27 dB | core_ac |
-| core_stability: μ, 0.5 to 10 GHz, all 16 codes | ≥ 1.05 | 1.100 | 1.116 | 1.085 | 1.114 | core_stability |
+| core_gain: gain, worst code whose peak is within 60 MHz | ≥ 16 dB | 18.12 dB | 17.45 dB | 18.40 dB | 16.60 dB | core_ac |
+| core_noise_figure: noise figure at 2.44 GHz | ≤ 2.5 dB | 1.24 dB | 1.50 dB | 0.99 dB | 1.11 dB | core_noise |
+| core_s11: S11, 2.40 to 2.48 GHz | ≤ -9 dB | -12.89 dB | -11.85 dB | -13.16 dB | -10.90 dB | core_ac |
+| core_stability: μ, 0.5 to 10 GHz, all 16 codes | ≥ 1.05 | 1.119 | 1.136 | 1.103 | 1.134 | core_stability |
 
 The planted slip decap_single_cut (the decap's TopVia2 array drawn as one cut) is caught by
-core_gain, and bank_switch_via (the units' track landings left out) by LVS.
+core_gain on the remade merged netlist, and bank_switch_via (the units' track landings left
+out) by LVS.
 
 The project's own measurement of two kit rules on the same GDS (`make kit_rules`,
-layout/kit_rules.py, in the same CI run) finds no LU.b violation (the farthest N+ point lies
-18.38 um from a substrate tie, in the tank decap) and no wide-metal spacing violation (the
-tightest covered space sits exactly at its rule, 0.24 um on Metal4 and Metal5).
+layout/kit_rules.py, in the same run) finds no LU.b violation (the farthest N+ point lies
+18.38 um from a substrate tie, in the tank decap) and no wide-metal spacing violation.
 
-The whole IP's benches (signoff/enktune_lna.toml) simulate Magic's capacitance-only extraction
-with the fingers merged back into multi-finger devices (engineering note on the extracted core's
-fingers), as the kit's own LVS and models describe a multi-finger device. Against Magic's own
-netlists, in which every finger is a device of its own, at every corner (`make wiring` and
-`make rc_truth`, the CI run for the merged netlist):
+Against Magic's own netlists, in which every finger is a device of its own (`make merge_check`
+and `make rc_truth` at 2b32796's layout, every run at the lowest priority beside other work):
 
-| Figure | Corner | Merged C-only (CI) | Magic C-only | Magic R+C | R+C against Magic C-only |
+| Figure | Corner | Merged C-only | Merged R+C (signed off) | Magic C-only | Magic R+C |
 |---|---|---|---|---|---|
-| gain, worst tuned code | tt | 18.39 dB | 17.52 dB | 17.11 dB | -0.40 dB |
-| | ss_hot | 17.71 dB | 17.04 dB | 16.63 dB | -0.41 dB |
-| | ff_cold | 18.93 dB | 17.94 dB | 17.61 dB | -0.33 dB |
-| | ss_cold | 16.85 dB | 16.03 dB | not ended | |
-| noise figure, worst tuned code | tt | 1.16 dB | 1.25 dB | 1.46 dB | +0.21 dB |
-| | ss_hot | 1.40 dB | 1.53 dB | 1.78 dB | +0.26 dB |
-| | ff_cold | 0.93 dB | 0.98 dB | 1.15 dB | +0.17 dB |
-| | ss_cold | 1.05 dB | 1.16 dB | not run | |
-| S11, 2.40 to 2.48 GHz | tt | -11.29 dB | -10.91 dB | -8.90 dB | |
-| | ss_hot | -11.34 dB | -10.26 dB | -8.41 dB | |
-| | ff_cold | -10.79 dB | -11.49 dB | -9.20 dB | |
-| | ss_cold | -10.39 dB | -9.17 dB | not ended | |
-| bank peaks, every code | tt, ss_hot, ff_cold | | | | 7 to 25 MHz lower |
+| gain, worst tuned code | tt | 18.56 dB | 17.90 dB | 17.32 dB | 16.65 dB |
+| | ss_hot | 17.86 dB | 17.23 dB | 16.57 dB | 15.94 dB |
+| | ff_cold | 18.81 dB | 18.17 dB | 17.54 dB | 16.88 dB |
+| noise figure, worst tuned code | tt | 1.18 dB | 1.26 dB | 1.31 dB | 1.39 dB |
+| | ss_hot | 1.43 dB | 1.52 dB | 1.62 dB | 1.71 dB |
+| | ff_cold | 0.94 dB | 1.00 dB | 1.03 dB | 1.10 dB |
 
-The wiring's resistance costs 0.33 to 0.41 dB of gain, inside the plan's 0.5 dB, but moves the
-bank's peaks 7 to 25 MHz and adds 0.17 to 0.26 dB of noise figure, past its 10 MHz and 0.2 dB,
-so by the plan the whole IP should move to a merged netlist that keeps the RF nets' resistance.
-That netlist is not built yet, and the whole IP's rows stay on the merged capacitance-only
-netlist (signoff/pending). Every specification row that these benches give holds on Magic's R+C
-netlist at the corners that ended (README). Magic's netlists come from `make wiring` and
-`make rc_truth` at 195df0a, with the core's layout of the CI run.
+The wiring's resistance costs 0.63 to 0.67 dB of gain and adds 0.06 to 0.10 dB of noise figure,
+alike on both pairs within 0.03 dB, and moves every bank peak alike within 1.4 MHz. The separate
+fingers' larger gate and drain capacitance costs about 1.3 dB of gain on top; every specification
+limit still holds on Magic's R+C netlist at the corners that have ended (README). The ss_cold runs and the model bench on Magic's netlists had not ended when this was
+written (signoff/pending).

@@ -121,13 +121,15 @@ longer reaches 2.44 GHz and the search ends on code 0. Before the fixed MIM was 
 pF the same 30% slip of a 0.94 pF MIM left code 0 only 54 MHz short and model_calibration_peak
 did not catch it (note "Bank: the fixed MIM's slip left the calibration inside its limit").
 
-Under a fault signoff reruns the row alone at two jobs: 24 model runs for
-model_calibration_peak (1820 s, about half an hour, in the release run) and 4 for
-model_forced_offset (324 s), beside the other entries. CI's 30 minutes leave no room for either, so both [[fault]] entries
-run with `signoff run --release` only; signoff/pending says so.
+Under a fault signoff reruns the row alone: 24 model runs for model_calibration_peak and 4 for
+model_forced_offset, beside the other entries. CI's 30 minutes leave no room for either, so both
+[[fault]] entries run with `signoff run --release` only; signoff/pending says so. In the release run at 04ce69f, made at the lowest priority beside other runs, the model
+under the 30% slip ended 66.7 to 67.4 MHz from 2.44 GHz at ss_hot in all six samples that
+finished, against 60 MHz, but signoff gave neither entry a verdict, because model runs passed
+their time-out at that priority.
 
 ## Runs on the redrawn core
 
 The runs recorded below were made on the core as it was drawn before it was redrawn for its RF
-currents (release run at 6b44db1). On the redrawn core the model's rows come from the CI run at
-6905f78 and stand in the README; the runs below were not repeated on it.
+currents (release run at 6b44db1). On the redrawn core and its merged R+C netlist the model's
+rows come from the clean-clone CI run at b4da4ff and stand in the README; the runs below were not repeated on it.

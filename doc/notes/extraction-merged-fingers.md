@@ -56,3 +56,13 @@ every code's peak. Its figures are in the README.
 
 The whole-circuit transient on this netlist takes about as long as on the capacitance-only one
 did (note "Whole-circuit transient on the R+C netlist").
+
+## What went wrong first
+
+The first merge took each device's terminals by Magic's order of drain and source, which Magic
+writes either way round, so it counted only half of M1's sources, and it worked each decap row's
+correction out alone while the merge joins the rows' gates into one node, since their poly is
+shared. The tank return then read 0.0587 ohm merged against 0.0694 ohm on Magic's netlist (16%
+apart). Terminals are now taken by net, the corrections are worked out for each schematic
+transistor over the joins as the merged netlist has them, and a merged device takes one share
+for each of its fingers; every path then agrees within 0.2%.

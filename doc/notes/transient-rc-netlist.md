@@ -31,3 +31,22 @@ Every one is loaded at every Newton iteration, and the mesh fills the matrix.
 
 calibration@tt then gave the same figures as the first run (33 clocks, code 6, 23.49 MHz from
 2.44 GHz, 18.43 dB, M1's gate drift 0.153 mV) in 7.3 minutes, 7.0 of them transient.
+
+## Reset phase stopped at ss_cold
+
+In the clean-clone CI run at b4da4ff the calibration's reset phase stopped at ss_cold with
+"timestep too small" at 0.73 µs, during the bias start-up on the supply ramp, although the same
+deck had run through on the netlist built in the work tree. Magic numbers the R+C netlist's nodes
+differently from one extraction to the next, so the merged netlist, equal in its network, comes
+out in another order, and KLU with the trapezoidal rule then took another path through the stiff
+start-up. On that run's own netlist the reset deck stops again as it was, and runs through with
+`method=gear` (KLU kept). The reset phase only prepares the state from which the search starts,
+so it now runs on Gear; the search keeps the trapezoidal rule.
+
+## KLU and the noise bench's operating point
+
+With KLU in lna_noise, the model bench's copy of that deck failed one mismatch sample at ss_cold
+(sample 5): after the spectrum sweep of one code, the next code's operating point needed source
+stepping, which KLU did not finish, and the transient fallback stopped. The default solver
+converges there, and lna_noise is back on it; lna_ac, lna_stability and the model's tone runs
+keep KLU.
