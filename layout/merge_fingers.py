@@ -8,7 +8,7 @@ junction areas and perimeters of each diffusion net, so the kit's finger model a
 On a resistance extraction each finger has its own terminal nodes along the straps. The
 terminals that one device has on one net are joined into one node, which keeps the net's own
 name where one of them has it (a bench may probe it), and every other wire resistor and
-capacitor is kept. Joining lets each finger's current skip the strap that it runs along, so the
+capacitor is kept; nodes that then join only wire resistors are eliminated exactly. Joining lets each finger's current skip the strap that it runs along, so the
 device reaches the joined node through a resistor for the difference: the resistance with the
 current shared equally among the fingers' terminals, less the resistance with them joined, both
 to the net's pin (or, inside the core, to the other devices' terminals on the net). Bulk
@@ -24,8 +24,7 @@ from collections import OrderedDict, defaultdict
 
 import numpy as np
 
-from path_resistance import Network, PathError, Terminal, logical_lines, net_of
-from path_resistance import NetlistError as _PathNetlistError
+from path_resistance import NetlistError, Network, PathError, Terminal, logical_lines, net_of
 from path_resistance import value as _value
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
@@ -33,15 +32,8 @@ SIZES = ("w", "l", "ad", "as", "pd", "ps")
 SMALLEST_OHM = 1e-6
 
 
-class NetlistError(Exception):
-    pass
-
-
 def value(text, number=0):
-    try:
-        return _value(text, number)
-    except _PathNetlistError as error:
-        raise NetlistError(str(error)) from None
+    return _value(text, number)
 
 
 def microns(text):
@@ -100,7 +92,7 @@ def read(text):
             if len(words) != 4:
                 raise NetlistError(f"line {number}: a capacitor takes two nodes and a value: {line}")
             value(words[3], number)
-        elif card[0] not in "x." :
+        elif card[0] not in "x.":
             raise NetlistError(f"line {number}: cannot read: {line}")
         lines.append(line)
     if ports is None:

@@ -83,8 +83,8 @@ The project's own rows, from the same run:
 
 The core alone (signoff/lna_core.toml, same run, the merged R+C netlist), by the whole IP's
 definitions, with the package, the tank inductor, the 5 ohm tank feed, the 500 fF load and the
-IP's bias generator around it. DRC is clean, LVS matches (20 devices, 13 ports) and the merged
-netlist holds Magic's capacitance (pex).
+IP's bias generator around it. DRC is clean, LVS matches (58 devices, 13 ports) and the merged
+netlist holds 4,449 fF of wiring capacitance and 1,826 resistors (pex).
 
 | Row | Limit | tt | ss_hot | ff_cold | ss_cold | Bench |
 |---|---|---|---|---|---|---|

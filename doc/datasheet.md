@@ -176,7 +176,8 @@ Figures of the drawn core, from `signoff run signoff/lna_core.toml` in the clean
 | Item | Value |
 |---|---|
 | DRC, kit KLayout deck | no violation (antenna and density rules not run) |
-| LVS | all 20 devices and 13 ports match |
+| LVS | all 58 devices and 13 ports match |
+| wiring of the merged netlist (pex) | 4,449 fF, 1,826 resistors |
 | size | 296 um by 118 um |
 
 Both configurations simulate one netlist of the core, build/extracted/lna_core_merged.spice:
