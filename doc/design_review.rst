@@ -81,7 +81,7 @@ says which netlist it comes from.
        across the 10 kohm Rb; 10 pF DC block; separate detector bias branch; gain and power from
        200 ns after done. The 5 kohm in series keeps a tone during reset from pumping the gate.
      - Row ``gate_drift`` (calibration, M1's mean gate voltage, budget 1 mV): at most 0.88 mV,
-       at ss_cold, in the calibration runs at 2b32796 on the merged R+C netlist (0.97 mV on
+       at ss_cold, in the clean-clone CI run at 2b32796 on the merged R+C netlist (0.97 mV on
        the merged capacitance-only netlist in the CI run at 6905f78) (``calibration``, every
        corner). A bare
        transmission gate had left 4.24 mV at ss_cold.

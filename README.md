@@ -27,10 +27,8 @@ take it, each device's strap corrected for the merge and every wire kept (note "
 one merged R+C netlist"). The bias generator, detector, latch and decoupling block are
 schematics. Transistor rows run at the four corners tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C),
 ff_cold (1.32 V, -40 C) and ss_cold (1.08 V, -40 C). The signed-off figures come from
-the clean-clone run of `.ci/run` at b4da4ff on 2026-12-25 (enktune_lna SIGNOFF FAIL only because the
-calibration's reset phase stopped at ss_cold, lna_core SIGNOFF PASS), and the calibration rows from
-`signoff sim` runs at 2b32796, where that phase runs on Gear (note "Whole-circuit transient on the
-R+C netlist"). Magic's own per-finger R+C netlist is the bounding case of the finger model
+the clean-clone run of `.ci/run` at 2b32796 on 2026-12-25 (enktune_lna and lna_core SIGNOFF PASS).
+Magic's own per-finger R+C netlist is the bounding case of the finger model
 (`make rc_truth`, outside CI): every limit of the specification must hold there too.
 
 | Row | Limit | Signed off: worst (corner) | Range over corners | Magic per-finger R+C: tt, ss_hot, ff_cold, ss_cold | Run |
@@ -123,7 +121,7 @@ runs, under the 30% slip the model ended 66.7 to 67.4 MHz from 2.44 GHz at ss_ho
 samples that finished (limit 60 MHz), but signoff gave neither entry a verdict, because model
 runs passed their time-out at that priority (signoff/pending).
 
-In the clean-clone run the whole-circuit transient took 10.0 to 13.0 minutes a run on one thread
+In the clean-clone run the whole-circuit transient took 8.1 to 11.9 minutes a run on one thread
 (calibration, transient_s) while eight runs shared the machine, against 7.0 minutes for
 calibration@tt alone (note "Whole-circuit transient on the R+C netlist"). signoff prints the whole IP's rows as met "on the schematic"; the lna_core in each
 bench's netlist is the merged R+C extraction, as the first line of each run's cells.spice says,
@@ -148,11 +146,11 @@ Two commands:
   tests (`make test`) beside `signoff run` on every configuration in `signoff/`, the whole IP
   with seven cores and the core with one, and prints each log, the wall time of the build and of
   each, and `signoff/pending`. On a clean clone with an empty HOME it
-  took 44 minutes 57 seconds on 8 cores at b4da4ff: the build 127 s, then enktune_lna 2569 s,
-  lna_core 523 s and the tests 95 s side by side. That misses the 30-minute aim (signoff/pending):
-  the model bench's 28 runs took 134 CPU minutes there and the eight whole-circuit transients
-  79. In that run the calibration's reset phase stopped at ss_cold (fixed at 2b32796; the
-  clean-clone run at 2b32796 had not ended when this was written). A clean clone run with /usr/bin first on PATH took Debian's
+  took 35 minutes 50 seconds on 8 cores at 2b32796: the build 116 s, then enktune_lna 2032 s,
+  lna_core 554 s and the tests 69 s side by side. That misses the 30-minute aim (signoff/pending):
+  in the run before it, at b4da4ff, the model bench's 28 runs took 134 CPU minutes and the eight
+  whole-circuit transients 79. That run failed only because the calibration's reset phase
+  stopped at ss_cold, which 2b32796 mends (note "Whole-circuit transient on the R+C netlist"). A clean clone run with /usr/bin first on PATH took Debian's
   python3, installed python3-pytest and python3-matplotlib from Debian's packages where pip
   refused, built everything and signed the core off; its RTL tests failed only because /usr/bin
   also holds an older iverilog than the one on the machine's PATH, and with Debian's python3

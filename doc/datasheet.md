@@ -68,7 +68,7 @@ from all 16 start codes and with the tank peak anywhere in the bank. Its worst e
 
 The real-number model (bench `model`) runs the same search on the bank's own code spacing and the
 detector's measured transfer. With each sample's own latch offset it ends 8.2 to 19.1 MHz from
-2.44 GHz at worst over all start codes, corners and six mismatch samples a corner (CI run at b4da4ff).
+2.44 GHz at worst over all start codes, corners and six mismatch samples a corner (CI run at 2b32796).
 With the offset forced to ±8 mV it ends 28.6 to 44.9 MHz off over the four corners
 (doc/model_calibration.png); the bank's fixed capacitor (0.91 pF) puts 2.44 GHz about four codes
 inside either end of the bank at ss_hot and ff_cold, so that an offset which drives the search
@@ -89,8 +89,8 @@ shaded, ±8 mV (4σ of 2 mV).
 
 ## Performance
 
-From the clean-clone CI run at b4da4ff (signoff/enktune_lna.toml), with the calibration rows from
-`signoff sim` runs at 2b32796, on the merged R+C netlist of the core; "typical" is tt
+From the clean-clone CI run at 2b32796 (signoff/enktune_lna.toml), on the merged R+C netlist of
+the core; "typical" is tt
 (1.2 V, 27 C), "worst" the worst of tt, ss_hot, ff_cold and ss_cold. The README gives the same
 rows on Magic's per-finger netlist beside them, the bounding case of the finger model.
 
@@ -171,7 +171,7 @@ the blocks, the pins, a scale bar and a legend of the layers shown.
 
 ![core layout](lna_core_layout.png)
 
-Figures of the drawn core, from `signoff run signoff/lna_core.toml` in the clean-clone CI run at b4da4ff:
+Figures of the drawn core, from `signoff run signoff/lna_core.toml` in the clean-clone CI run at 2b32796:
 
 | Item | Value |
 |---|---|

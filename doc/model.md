@@ -132,4 +132,4 @@ their time-out at that priority.
 
 The runs recorded below were made on the core as it was drawn before it was redrawn for its RF
 currents (release run at 6b44db1). On the redrawn core and its merged R+C netlist the model's
-rows come from the clean-clone CI run at b4da4ff and stand in the README; the runs below were not repeated on it.
+rows come from the clean-clone CI run at 2b32796 and stand in the README; the runs below were not repeated on it.
