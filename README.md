@@ -37,7 +37,7 @@ Magic's own per-finger R+C netlist is the bounding case of the finger model
 | noise figure at 2.44 GHz, source at 290 K | ≤ 4.0 dB | 1.52 dB (ss_hot) | 1.00 to 1.52 dB | 1.39, 1.71, 1.10 dB (ss_cold not ended) | lna_noise |
 | noise figure, typical (stretch) | ≤ 3.0 dB | 1.26 dB (tt) | | 1.39 dB | lna_noise@tt |
 | S11, 2.40 to 2.48 GHz | ≤ -7 dB | -11.27 dB (ss_cold) | -13.47 to -11.27 dB | -8.80, -8.05, -9.13 dB (ss_cold not ended) | lna_ac |
-| μ, 0.5 to 10 GHz, all 16 codes | ≥ 1.05 | 1.103 (ff_cold) | 1.103 to 1.139 | 1.143, 1.159 (ff_cold, ss_cold not ended) | lna_stability |
+| μ, 0.5 to 10 GHz, all 16 codes | ≥ 1.05 | 1.103 (ff_cold) | 1.103 to 1.139 | 1.143, 1.159, 1.125, 1.158 | lna_stability |
 | tuning range past 2.44 GHz | ≥ 0 MHz | 56.4 MHz (ff_cold) | 56.4 to 134.4 MHz | 109.5, 51.7, 81.1 MHz (ss_cold not ended) | lna_ac |
 | calibrated peak from 2.44 GHz, start code 0 | ≤ 60 MHz | 15.9 MHz (ss_cold) | 8.4 to 15.9 MHz | not run | calibration |
 | clocks from reset release to done | ≤ 40 | 35 (ff_cold) | 31 to 35 | not run | calibration |
@@ -48,14 +48,18 @@ Magic's own per-finger R+C netlist is the bounding case of the finger model
 | logic testbench failures | 0 | 0 | | | logic_bench |
 | unknown outputs after reset | 0 | 0 | | | logic_reset |
 | logic flow: routing violations, setup and hold slack | 0, ≥ 0, ≥ 0 | 0, 1.768 ns, 0.124 ns | | | logic_flow |
-| model gain against the transistors at the calibrated code | ≤ 1 dB | 0.04 dB (ss_hot) | 0.02 to 0.04 dB | not ended | model |
+| model gain against the transistors at the calibrated code | ≤ 1 dB | 0.04 dB (ss_hot) | 0.02 to 0.04 dB | ff_cold 0.011 dB, ss_cold 0.009 dB (tt, ss_hot not ended) | model |
 | calibrated peak, model, 16 start codes, 6 mismatch samples a corner | ≤ 60 MHz | 19.1 MHz (ff_cold, sample 1) | 8.2 to 19.1 MHz | not ended | model |
 | clocks to done, model, 16 start codes, 6 samples a corner | ≤ 40 | 39 (ss_hot, ss_cold) | 35 to 39 | not ended | model |
-| IIP3 at the calibrated code (stretch) | ≥ -10 dBm | -6.7 dBm (ss_hot) | -6.7 to -3.8 dBm | not ended | model |
+| IIP3 at the calibrated code (stretch) | ≥ -10 dBm | -6.7 dBm (ss_hot) | -6.7 to -3.8 dBm | ff_cold -2.75 dBm, ss_cold -3.43 dBm (tt, ss_hot not ended) | model |
 
 The per-finger column comes from `make rc_truth` at 2b32796's layout, each small-signal run
 taking 20 to 45 minutes at the lowest priority beside other work; the runs marked "not ended"
-had not finished when this was written (signoff/pending). Rows marked "(no core)" come from benches that hold no lna_core, and the
+had not finished when this was written (signoff/pending). The model's forced ±8 mV row reads
+58.4 MHz at ff_cold and 58.6 MHz at ss_cold there, inside its 60 MHz by little. At ss_cold
+Magic's capacitance-only per-finger netlist gives 15.46 dB and -7.11 dB (lna_ac), and the
+wiring costs 0.63 to 0.67 dB of gain at the other corners, so the per-finger R+C run at ss_cold
+may fall below the specification's 15 dB; it had not ended. Rows marked "(no core)" come from benches that hold no lna_core, and the
 whole-circuit transient is not run on the per-finger netlist.
 
 The model rows come from models/enktune_lna.sv, a real-number model whose parameters the bench
