@@ -44,7 +44,6 @@ def microns(text):
 
 class Finger:
     def __init__(self, number, words):
-        self.number = number
         self.name, self.drain, self.gate, self.source, self.bulk, self.model = words[:6]
         self.params = OrderedDict()
         for word in words[6:]:
