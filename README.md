@@ -33,12 +33,12 @@ Magic's own per-finger R+C netlist is the bounding case of the finger model
 
 | Row | Limit | Signed off: worst (corner) | Range over corners | Magic per-finger R+C: tt, ss_hot, ff_cold, ss_cold | Run |
 |---|---|---|---|---|---|
-| gain at 2.44 GHz, worst code whose peak is within 60 MHz | ≥ 15 dB | 16.35 dB (ss_cold) | 16.35 to 18.17 dB | 16.65, 15.94, 16.88 dB (ss_cold not ended) | lna_ac |
-| noise figure at 2.44 GHz, source at 290 K | ≤ 4.0 dB | 1.52 dB (ss_hot) | 1.00 to 1.52 dB | 1.39, 1.71, 1.10 dB (ss_cold not ended) | lna_noise |
+| gain at 2.44 GHz, worst code whose peak is within 60 MHz | ≥ 15 dB | 16.35 dB (ss_cold) | 16.35 to 18.17 dB | 16.65, 15.94, 16.88, **14.84 dB** (missed at ss_cold) | lna_ac |
+| noise figure at 2.44 GHz, source at 290 K | ≤ 4.0 dB | 1.52 dB (ss_hot) | 1.00 to 1.52 dB | 1.39, 1.71, 1.10 dB (ss_cold: no operating point) | lna_noise |
 | noise figure, typical (stretch) | ≤ 3.0 dB | 1.26 dB (tt) | | 1.39 dB | lna_noise@tt |
-| S11, 2.40 to 2.48 GHz | ≤ -7 dB | -11.27 dB (ss_cold) | -13.47 to -11.27 dB | -8.80, -8.05, -9.13 dB (ss_cold not ended) | lna_ac |
+| S11, 2.40 to 2.48 GHz | ≤ -7 dB | -11.27 dB (ss_cold) | -13.47 to -11.27 dB | -8.80, -8.05, -9.13, -7.31 dB | lna_ac |
 | μ, 0.5 to 10 GHz, all 16 codes | ≥ 1.05 | 1.103 (ff_cold) | 1.103 to 1.139 | 1.143, 1.159, 1.125, 1.158 | lna_stability |
-| tuning range past 2.44 GHz | ≥ 0 MHz | 56.4 MHz (ff_cold) | 56.4 to 134.4 MHz | 109.5, 51.7, 81.1 MHz (ss_cold not ended) | lna_ac |
+| tuning range past 2.44 GHz | ≥ 0 MHz | 56.4 MHz (ff_cold) | 56.4 to 134.4 MHz | 109.5, 51.7, 81.1, 55.6 MHz | lna_ac |
 | calibrated peak from 2.44 GHz, start code 0 | ≤ 60 MHz | 15.9 MHz (ss_cold) | 8.4 to 15.9 MHz | not run | calibration |
 | clocks from reset release to done | ≤ 40 | 35 (ff_cold) | 31 to 35 | not run | calibration |
 | gain of the -25 dBm tone after calibration | ≥ 15 dB | 16.59 dB (ss_cold) | 16.59 to 18.60 dB | not run | calibration |
@@ -53,13 +53,13 @@ Magic's own per-finger R+C netlist is the bounding case of the finger model
 | clocks to done, model, 16 start codes, 6 samples a corner | ≤ 40 | 39 (ss_hot, ss_cold) | 35 to 39 | not ended | model |
 | IIP3 at the calibrated code (stretch) | ≥ -10 dBm | -6.7 dBm (ss_hot) | -6.7 to -3.8 dBm | ff_cold -2.75 dBm, ss_cold -3.43 dBm (tt, ss_hot not ended) | model |
 
-The per-finger column comes from `make rc_truth` at 2b32796's layout, each small-signal run
-taking 20 to 45 minutes at the lowest priority beside other work; the runs marked "not ended"
-had not finished when this was written (signoff/pending). The model's forced ±8 mV row reads
-58.4 MHz at ff_cold and 58.6 MHz at ss_cold there, inside its 60 MHz by little. At ss_cold
-Magic's capacitance-only per-finger netlist gives 15.46 dB and -7.11 dB (lna_ac), and the
-wiring costs 0.63 to 0.67 dB of gain at the other corners, so the per-finger R+C run at ss_cold
-may fall below the specification's 15 dB; it had not ended. Rows marked "(no core)" come from benches that hold no lna_core, and the
+The per-finger column comes from `make rc_truth` at 2b32796's layout, each run taking 20 to 75
+minutes at the lowest priority beside other work. On that netlist the gain at ss_cold misses the
+specification: 14.84 dB against 15 dB (lna_ac; S11 -7.31 dB), where the signed-off merged
+netlist gives 16.35 dB (signoff/pending). Its noise run at ss_cold found no operating point
+(the deck copies of that run still took KLU), and the model bench at tt and ss_hot passed its
+own 30-minute limit for one deck at that priority. The model's forced ±8 mV row reads 58.4 MHz
+at ff_cold and 58.6 MHz at ss_cold there, inside its 60 MHz by little. Rows marked "(no core)" come from benches that hold no lna_core, and the
 whole-circuit transient is not run on the per-finger netlist.
 
 The model rows come from models/enktune_lna.sv, a real-number model whose parameters the bench
@@ -111,8 +111,9 @@ decap's channel). The wiring's effect on the whole IP, R+C against capacitance o
 -0.63 and -0.67 dB of gain at tt, ss_hot and ff_cold on Magic's netlists against -0.66, -0.63
 and -0.64 dB on the merged ones, +0.08, +0.10 and +0.07 dB of noise figure against +0.07, +0.09
 and +0.06 dB, and every code's peak moves alike within 1.4 MHz: each inside the bounds of
-0.05 dB, 0.05 dB and 2 MHz. At ss_cold the runs on Magic's netlists had not
-ended (signoff/pending).
+0.05 dB, 0.05 dB and 2 MHz. At ss_cold the gain's effect is -0.62 dB on Magic's
+netlists against -0.63 dB merged; the noise runs there found no operating point on Magic's
+netlists, so the noise figure and the peaks at ss_cold are not compared (signoff/pending).
 
 Planted faults, each a patch that signoff applies to a copy: the bias start-up device
 disconnected (caught by row startup), a search that never reverses (logic_bench), the bank units'

@@ -219,6 +219,6 @@ and `make rc_truth` at 2b32796's layout, every run at the lowest priority beside
 
 The wiring's resistance costs 0.63 to 0.67 dB of gain and adds 0.06 to 0.10 dB of noise figure,
 alike on both pairs within 0.03 dB, and moves every bank peak alike within 1.4 MHz. The separate
-fingers' larger gate and drain capacitance costs about 1.3 dB of gain on top; every specification
-limit still holds on Magic's R+C netlist at the corners that have ended (README). The ss_cold runs and the model bench on Magic's netlists had not ended when this was
-written (signoff/pending).
+fingers' larger gate and drain capacitance costs about 1.3 dB of gain on top; on Magic's R+C
+netlist the gain at ss_cold misses the specification (14.84 dB against 15 dB), while every other
+figure that ended holds (README, signoff/pending).
