@@ -218,7 +218,8 @@ and `make rc_truth` at 2b32796's layout, every run at the lowest priority beside
 | | ff_cold | 0.94 dB | 1.00 dB | 1.03 dB | 1.10 dB |
 
 The wiring's resistance costs 0.63 to 0.67 dB of gain and adds 0.06 to 0.10 dB of noise figure,
-alike on both pairs within 0.03 dB, and moves every bank peak alike within 1.4 MHz. The separate
-fingers' larger gate and drain capacitance costs about 1.3 dB of gain on top; on Magic's R+C
+alike on both pairs within 0.03 dB, and moves every bank peak alike within 1.4 MHz. Simulating
+each finger as a device of its own costs 1.2 to 1.5 dB of gain on top (Magic's netlists against
+the merged ones, ss_cold the most); on Magic's R+C
 netlist the gain at ss_cold misses the specification (14.84 dB against 15 dB), while every other
 figure that ended holds (README, signoff/pending).
