@@ -243,8 +243,9 @@ class Device:
             for key, own in (("ad", "as"), ("as", "ad"), ("pd", "ps"), ("ps", "pd")):
                 self.sums[key] += value(finger.params[own if flipped else key])
         self.pins = {}
+        self.classes = self.current_terminals()
 
-    def classes(self):
+    def current_terminals(self):
         # the terminals that carry current: one class for each net, every finger's terminal on it
         nets = [("gate", net_of(self.fingers[0].gate))]
         if self.drain_net == self.source_net:
@@ -260,7 +261,7 @@ class Device:
         return found
 
     def line(self, names):
-        nodes = {kind: nodes[0] for kind, _, nodes in self.classes()}
+        nodes = {kind: nodes[0] for kind, _, nodes in self.classes}
         pin = lambda kind: self.pins.get(kind, names.get(nodes[kind], nodes[kind]))
         drain, source = (pin("diffusion"),) * 2 if "diffusion" in nodes else (pin("drain"), pin("source"))
         bulk = self.fingers[0].bulk
@@ -304,7 +305,7 @@ def correct(network, devices, ports, others, unions):
     # from one schematic transistor to the reference stays what the fingers give
     sets = OrderedDict()
     for device in devices:
-        for kind, net, nodes in device.classes():
+        for kind, net, nodes in device.classes:
             sets.setdefault((device.fingers[0].key(), net), []).append((device, kind, nodes))
     lines = []
     for (_, net), members in sets.items():
@@ -314,7 +315,7 @@ def correct(network, devices, ports, others, unions):
         else:
             reference = sorted(others.get(net, set()) | {
                 node for device in devices if all(device is not member for member, _, _ in members)
-                for _, other_net, nodes in device.classes() if other_net == net for node in nodes})
+                for _, other_net, nodes in device.classes if other_net == net for node in nodes})
         if not reference:
             raise NetlistError(f"{members[0][0].name}: nothing else lies on {net}")
         if len(set(own)) < 2:
@@ -353,7 +354,7 @@ def merge(text, schematic=None, reduce=True):
     # JOINED NODES
     joins = Joins()
     for device in devices:
-        for _, _, nodes in device.classes():
+        for _, _, nodes in device.classes:
             joins.join(nodes)
         joins.join(finger.bulk for finger in device.fingers)
     order = [node for finger in fingers for node in (finger.drain, finger.gate, finger.source, finger.bulk)]
@@ -393,14 +394,18 @@ def merge(text, schematic=None, reduce=True):
         elif words and words[0][0] in "Xx":
             line = " ".join(names.get(word, word) for word in words)
         out.append(line)
-    ends = max(i for i, line in enumerate(out) if line.split()[:1] and line.split()[0].lower() == ".ends")
-    out[ends:ends] = corrections
+    before_ends(out, corrections)
     report = {"fingers": len(fingers), "devices": len(devices), "corrections": len(corrections),
               "dropped": dropped, "notes": notes}
     if network is not None and reduce:
         out, sizes = eliminate(out, ports)
         report.update(sizes)
     return "\n".join(out) + "\n", report
+
+
+def before_ends(lines, new):
+    ends = max(i for i, line in enumerate(lines) if line.split()[:1] and line.split()[0].lower() == ".ends")
+    lines[ends:ends] = new
 
 
 # WIRE NODES
@@ -420,7 +425,7 @@ def eliminate(lines, ports):
             first, second = sorted(words[1:3])
             wires[first, second] += 1.0 / value(words[3])
             continue
-        if words and words[0][0] in "CcXxRr" and not words[0].startswith("."):
+        if words and words[0][0] in "CcXxRr":
             end = next((i for i, word in enumerate(words) if "=" in word), len(words))
             nodes = words[1:3] if words[0][0] in "CcRr" else words[1:end - 1]
             kept.update(nodes)
@@ -431,20 +436,22 @@ def eliminate(lines, ports):
     pieces = defaultdict(list)
     for node in sorted(joins.parent):
         pieces[joins.root(node)].append(node)
+    piece_wires = defaultdict(list)
+    for (first, second), conductance in wires.items():
+        piece_wires[joins.root(first)].append((first, second, conductance))
     reduced, floating = [], 0
-    for nodes in pieces.values():
+    for root, nodes in pieces.items():
         index = {node: i for i, node in enumerate(nodes)}
         keep = [index[node] for node in nodes if node in kept or node == net_of(node)]
         if not keep:
             floating += 1
             continue
         matrix = np.zeros((len(nodes), len(nodes)))
-        for (first, second), conductance in wires.items():
-            if first in index:
-                i, j = index[first], index[second]
-                matrix[[i, j], [i, j]] += conductance
-                matrix[i, j] -= conductance
-                matrix[j, i] -= conductance
+        for first, second, conductance in piece_wires[root]:
+            i, j = index[first], index[second]
+            matrix[[i, j], [i, j]] += conductance
+            matrix[i, j] -= conductance
+            matrix[j, i] -= conductance
         inner = sorted(set(range(len(nodes))) - set(keep))
         schur = matrix[np.ix_(keep, keep)]
         if inner:
@@ -454,8 +461,7 @@ def eliminate(lines, ports):
             for b in range(a + 1, len(keep)):
                 if -schur[a, b] > OPEN_SIEMENS:
                     reduced.append((nodes[keep[a]], nodes[keep[b]], -1.0 / schur[a, b]))
-    ends = max(i for i, line in enumerate(out) if line.split()[:1] and line.split()[0].lower() == ".ends")
-    out[ends:ends] = [f"Rwire{i} {first} {second} {ohm:.6g}" for i, (first, second, ohm) in enumerate(reduced)]
+    before_ends(out, [f"Rwire{i} {first} {second} {ohm:.6g}" for i, (first, second, ohm) in enumerate(reduced)])
     return out, {"wires": len(wires), "reduced": len(reduced), "floating": floating}
 
 
