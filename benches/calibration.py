@@ -19,7 +19,11 @@ SEARCH_LEAD_S = 100e-9
 # to 1 ns, and its last node voltages start the search run at steps of at most 10 ps.
 RESET_PHASE_S = 0.9 * RAMP_S + RESET_AFTER_90_S - SEARCH_LEAD_S
 TONE_LEAD_S = 50e-9
-CLOCK_START_S = RAMP_S + 100e-9
+# The bench clock starts 300 ns before the reset phase ends, 400 ns before release. Each clock
+# edge cuts the reset phase's step: at tt alone that phase took 146 s with the clock from 1.1 us,
+# 35 s with it from 2.5 us and 9 s with no clock. vbias at release is compared with its final
+# value, so a disturbance that the clock's start leaves on the bias shows in reset_bias_error_mv.
+CLOCK_START_S = RESET_PHASE_S - 300e-9
 SEARCH_CLOCK_S = 0.5e-9  # the RTL sets its outputs at its first clock edge, so the search run clocks at once
 SEARCH_S = 400e-9
 SETTLE_AFTER_DONE_S = 200e-9
@@ -75,7 +79,7 @@ xlogic clk_logic rst_n 0 0 0 0 0 0 0 0 0 cmp code3 code2 code1 code0 det_en
 
 
 def reset_deck(root, vdd):
-    """Supply ramp and reset with the clock running and no tone, at steps of up to 1 ns."""
+    """Supply ramp and reset with no tone, the clock running for the last 300 ns, at steps of up to 1 ns."""
     return f"""calibration, reset phase: supply ramp, bias start-up and clock with RST_N low
 {circuit(root, vdd)}
 * Gear for the ramp: with the trapezoidal rule the step collapsed during the bias start-up at

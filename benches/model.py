@@ -23,6 +23,9 @@ MODEL_SEED = 7
 # the transient's first point (node ibias). 1 Tohm from every node to ground gives both a solution;
 # with a 200 fF hold cap it is a time constant of 0.2 s.
 SHUNT = ".option rshunt=1e12\n"
+# lna_noise's density from 2.2 to 2.7 GHz feeds the datasheet's plots alone; the model reads each
+# code's density at 2.44 GHz, so its copy of the deck skips that sweep
+NO_SPECTRUM = ".control\nset no_spectrum\n.endc\n"
 SETTLE_S = 12e-9
 MEASURE_S = 6e-9
 
@@ -200,7 +203,7 @@ def main():
     spiceinit(folder, root)
     try:
         # block runs at this corner and sample
-        run_ngspice(folder, "lna_noise.sp", deck(root, "lna_noise.sp", SHUNT), [])
+        run_ngspice(folder, "lna_noise.sp", deck(root, "lna_noise.sp", SHUNT + NO_SPECTRUM), [])
         codes = bank(folder)
         k3, sweep_gain = compression(root, folder)
         held, spread = detector(root, folder)

@@ -3,8 +3,8 @@
 rc.toml and c.toml simulate Magic's own extraction of the core, with resistance and capacitance
 and with capacitance alone, every finger separate; rc_merged.toml the signed-off merged netlist
 and c_merged.toml the same merge of the capacitance-only extraction. The small-signal decks are
-copied beside them without the 101-point noise spectrum that only the datasheet's plots read,
-and every run may take three hours.
+copied beside them, lna_noise with its switch no_spectrum set so that it skips the 101-point noise
+spectrum that only the datasheet's plots read, and every run may take three hours.
 """
 import os
 import re
@@ -14,7 +14,9 @@ MERGED = 'extracted = "build/extracted/lna_core_merged.spice"'
 DECKS = ("lna_ac", "lna_noise", "lna_stability")
 # every finger separate and 20,000 wire resistors: the model bench passed 30 minutes at a corner
 MINUTES = 180
-SPECTRUM = ("* for the datasheet's plots alone", "  noise v(rfout) vsource lin 101 2.2e9 2.7e9")
+# lna_noise skips its spectrum where the variable no_spectrum is set, as the model bench's copy does
+SPECTRUM_SWITCH = "if $?no_spectrum"
+NO_SPECTRUM = ".control\nset no_spectrum\n.endc\n"
 
 
 class ConfigError(Exception):
@@ -29,15 +31,10 @@ def replace_once(text, old, new, where):
 
 def fast_deck(text, name):
     if name == "lna_noise":
-        lines = text.splitlines(keepends=True)
-        start = [k for k, line in enumerate(lines) if line.startswith(SPECTRUM[0])]
-        if len(start) != 1 or not lines[start[0] + 1].startswith(SPECTRUM[1]):
-            raise ConfigError("lna_noise holds no single spectrum block")
-        end = start[0] + 1
-        while not lines[end].strip() == "destroy all":
-            end += 1
-        del lines[start[0]:end + 1]
-        text = "".join(lines)
+        if text.count(SPECTRUM_SWITCH) != 1:
+            raise ConfigError(f"lna_noise holds {text.count(SPECTRUM_SWITCH)} copies of '{SPECTRUM_SWITCH}', not one")
+        title, body = text.split("\n", 1)
+        text = f"{title}\n{NO_SPECTRUM}{body}"
     return text
 
 

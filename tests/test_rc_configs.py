@@ -15,19 +15,21 @@ foreach code 0 1
   noise v(rfout) vsource lin 3 2.43e9 2.45e9
   destroy all
 * for the datasheet's plots alone (benches/plot_rf.py): the same density
-  noise v(rfout) vsource lin 101 2.2e9 2.7e9
-  setplot noise1
-  wrdata lna_noise_spectrum_code{$code}.txt input_noise
-  destroy all
+  if $?no_spectrum
+  else
+    noise v(rfout) vsource lin 101 2.2e9 2.7e9
+    setplot noise1
+    wrdata lna_noise_spectrum_code{$code}.txt input_noise
+    destroy all
+  end
 end
 .endc
 """
 
 
-def test_noise_deck_drops_the_spectrum_alone():
+def test_noise_deck_sets_the_spectrum_switch_alone():
     deck = rc_configs.fast_deck(NOISE, "lna_noise")
-    assert "lin 101" not in deck and "spectrum" not in deck
-    assert "  noise v(rfout) vsource lin 3 2.43e9 2.45e9\n  destroy all\nend\n" in deck
+    assert deck == "lna_noise: title\n.control\nset no_spectrum\n.endc\n" + NOISE.split("\n", 1)[1]
     assert rc_configs.fast_deck(NOISE, "lna_ac") == NOISE
 
 
@@ -37,4 +39,6 @@ def test_missing_or_repeated_text_fails():
     with pytest.raises(rc_configs.ConfigError):
         rc_configs.replace_once("x x", "x", "y", "case")
     with pytest.raises(rc_configs.ConfigError):
-        rc_configs.fast_deck(NOISE.replace("  noise v(rfout) vsource lin 101 2.2e9 2.7e9\n", ""), "lna_noise")
+        rc_configs.fast_deck(NOISE.replace("  if $?no_spectrum\n", ""), "lna_noise")
+    with pytest.raises(rc_configs.ConfigError):
+        rc_configs.fast_deck(NOISE + NOISE, "lna_noise")
