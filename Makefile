@@ -23,34 +23,43 @@ build/netlist/%.spice: circuits/%.sch $(wildcard circuits/*.sym) $(wildcard circ
 	@grep -q '^\.subckt $*\b' $@ || { echo "no subckt $* in $@"; rm -f $@; exit 1; }
 	@! grep -n 'IS MISSING' $@ || { rm -f $@; exit 1; }
 
-# Magic writes rppd without EXTBlock, which add_extblock.py adds
-layout: build/layout/lna_core.gds
+# DRAWN BLOCKS
+# Each drawn block has its layout script layout/BLOCK.tcl and its configuration signoff/BLOCK.toml.
+DRAWN := lna_core
 
-build/layout/lna_core.gds: layout/lna_core.tcl layout/tank_decap.tcl layout/add_extblock.py
+# Magic writes rppd without EXTBlock, which add_extblock.py adds
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl layout/add_extblock.py
 	@mkdir -p $(@D)
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_core.tcl </dev/null
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null
 	$(KLAYOUT_PYTHON) layout/add_extblock.py $@
 
+build/layout/lna_core.gds: layout/tank_decap.tcl
+
 # EXTRACTION
-# Magic's R+C extraction keeps every finger a device of its own. merge_fingers.py writes the
-# signed-off netlist of both configurations from it: the fingers merged back to ng devices,
-# each device's terminals on a net joined with a correction for its strap, every other wire
-# kept. signoff extract runs on a copy of lna_core.toml that does not name that netlist, and
-# the capacitance-only copies serve only the merge check.
-extracted: build/extracted/lna_core_merged.spice
+# Magic's R+C extraction keeps every finger a device of its own. merge_fingers.py writes each
+# drawn block's signed-off netlist from it: the fingers merged back to ng devices, each device's
+# terminals on a net joined with a correction for its strap, every other wire kept. signoff
+# extract runs on a copy of the block's configuration that does not name that netlist, and the
+# capacitance-only copies serve only the merge check.
+extracted: $(DRAWN:%=build/extracted/%_merged.spice)
 
-build/extracted/lna_core_%_magic.spice: build/layout/lna_core.gds build/netlist/lna_core.spice signoff/lna_core.toml
-	@mkdir -p $(@D)
-	sed -e '/^extracted = /d' -e 's/^parasitics = .*/parasitics = "$*"/' signoff/lna_core.toml > build/extracted/magic_$*.toml
-	@grep -q '^parasitics = "$*"' build/extracted/magic_$*.toml
-	signoff extract build/extracted/magic_$*.toml lna_core
-	mv build/extracted/lna_core.spice $@
+define DRAWN_BLOCK
+build/extracted/$(1)_%_magic.spice: build/layout/$(1).gds build/netlist/$(1).spice signoff/$(1).toml
+	@mkdir -p $$(@D)
+	sed -e '/^extracted = /d' -e 's/^parasitics = .*/parasitics = "$$*"/' signoff/$(1).toml > build/extracted/$(1)_magic_$$*.toml
+	@grep -q '^parasitics = "$$*"' build/extracted/$(1)_magic_$$*.toml
+	signoff extract build/extracted/$(1)_magic_$$*.toml $(1)
+	mv build/extracted/$(1).spice $$@
 
-build/extracted/lna_core_merged.spice: build/extracted/lna_core_rc_magic.spice build/netlist/lna_core.spice layout/merge_fingers.py layout/path_resistance.py
-	$(PYTHON) layout/merge_fingers.py $< $@ --schematic build/netlist/lna_core.spice
+build/extracted/$(1)_merged.spice: build/extracted/$(1)_rc_magic.spice build/netlist/$(1).spice layout/merge_fingers.py layout/path_resistance.py
+	$(PYTHON) layout/merge_fingers.py $$< $$@ --schematic build/netlist/$(1).spice
 
-build/extracted/lna_core_c_merged.spice: build/extracted/lna_core_c_magic.spice build/netlist/lna_core.spice layout/merge_fingers.py
-	$(PYTHON) layout/merge_fingers.py $< $@ --schematic build/netlist/lna_core.spice
+build/extracted/$(1)_c_merged.spice: build/extracted/$(1)_c_magic.spice build/netlist/$(1).spice layout/merge_fingers.py
+	$(PYTHON) layout/merge_fingers.py $$< $$@ --schematic build/netlist/$(1).spice
+endef
+$(foreach block,$(DRAWN),$(eval $(call DRAWN_BLOCK,$(block))))
 
 # the committed picture doc/lna_core_layout.png
 layout-plot: build/layout/lna_core.gds
@@ -86,8 +95,10 @@ review: build
 
 # LU.b and wide-metal spacing of the drawn core, measured apart from the kit's DRC deck
 .PHONY: kit_rules
-kit_rules: build/layout/lna_core.gds
-	$${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module} layout/kit_rules.py $< lna_core
+kit_rules: $(DRAWN:%=build/layout/%.gds)
+	@for block in $(DRAWN); do \
+	  $${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module} layout/kit_rules.py build/layout/$$block.gds $$block || exit 1; \
+	done
 
 # CROSSINGS
 # Each block's shortest bench at the crossings of the supply, temperature and process ranges,
