@@ -63,15 +63,15 @@ $(foreach block,$(DRAWN),$(eval $(call DRAWN_BLOCK,$(block))))
 
 # the committed picture doc/lna_core_layout.png
 layout-plot: build/layout/lna_core.gds
-	$(PYTHON) layout/plot_layout.py $< doc/lna_core_layout.png
+	$(PYTHON) doc/plot_layout.py $< doc/lna_core_layout.png
 
 # the datasheet's small-signal plots from a whole `signoff run $(CONFIG)`, which this does not start:
 # doc/frequency_response.png and doc/gain_vs_code.png from calibration, lna_ac and lna_noise at every corner,
 # and doc/model_calibration.png from the model runs' parameters, rerun over latch offsets
 PLOT_RUNS ?= build/signoff/enktune_lna/spec
 plots:
-	$(PYTHON) benches/plot_rf.py $(PLOT_RUNS) doc
-	$(PYTHON) benches/plot_model.py $(PLOT_RUNS)/model doc/model_calibration.png
+	$(PYTHON) doc/plot_rf.py $(PLOT_RUNS) doc
+	$(PYTHON) doc/plot_model.py $(PLOT_RUNS)/model doc/model_calibration.png
 
 rtl: build/rtl/tune_fsm.vvp
 

@@ -76,7 +76,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let input_noise = inoise_spectrum
   wrdata lna_noise_density_code{$code}.txt input_noise
   destroy all
-* for the datasheet's plots alone (benches/plot_rf.py): the same density from 2.2 to 2.7 GHz; the
+* for the datasheet's plots alone (doc/plot_rf.py): the same density from 2.2 to 2.7 GHz; the
 * model bench, which reads the density at 2.44 GHz alone, sets no_spectrum
   if $?no_spectrum
   else

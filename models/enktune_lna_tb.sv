@@ -30,7 +30,7 @@ module enktune_lna_tb;
   always #(PERIOD / 2) clk = !clk;
 
   tune_fsm search_logic (
-    .clk(logic_clk), .rst_n(rst_n), .start_code(start_code), .\force (1'b0), .force_code(4'd0),
+    .clk(logic_clk), .rst_n(rst_n), .start_code(start_code), .force_en(1'b0), .force_code(4'd0),
     .cmp(cmp), .code(code), .det_en(det_en), .track_a(track_a), .track_b(track_b),
     .reset_a(reset_a), .reset_b(reset_b), .strobe_en(strobe_en), .done(done), .clock_en(clock_en)
   );

@@ -5,7 +5,7 @@ module tune_fsm (
   input  logic       clk,
   input  logic       rst_n,
   input  logic [3:0] start_code,
-  input  logic       \force ,
+  input  logic       force_en,
   input  logic [3:0] force_code,
   input  logic       cmp,
   output logic [3:0] code,
@@ -19,8 +19,17 @@ module tune_fsm (
   output logic       clock_en
 );
 
-  localparam logic [1:0] START = 2'd0, SEARCH = 2'd1, FINISH = 2'd2, IDLE = 2'd3;
-  localparam logic [1:0] COARSE = 2'd0, COARSE_BACK = 2'd1, SWEEP = 2'd2;
+  typedef enum logic [1:0] {START, SEARCH, FINISH, IDLE} state_t;
+  typedef enum logic [1:0] {COARSE, COARSE_BACK, SWEEP} walk_t;
+
+  // A visit in flight: the code applied, and how its comparison with the code
+  // before it counts once the latch decides
+  typedef struct packed {
+    logic [3:0] code;
+    logic       counted;     // the comparison with its predecessor counts
+    logic       first;       // that comparison is the walk's first
+    logic       upward;      // the code lies above its predecessor
+  } visit_t;
 
   // RESET SYNCHRONISER
   logic [1:0] sync;
@@ -33,12 +42,12 @@ module tune_fsm (
   assign rst_sync_n = sync[1];
 
   // STATE
-  logic [1:0] state;
+  state_t     state;
   logic       half;          // next rising edge is the second of the step
   logic       cap;           // hold cap of the current step (1 = B)
   logic       primed;        // both hold caps have been filled once
   logic       rise;          // last decision, as "newer peak larger"
-  logic [1:0] walk;
+  walk_t      walk;
   logic       walk_open;     // the walk may still step
   logic       down;
   logic       first_step;    // the walk's next step is its first
@@ -46,10 +55,8 @@ module tune_fsm (
   logic [3:0] index;         // sweep position
   logic [3:0] above;         // sweep pairs that put the peak above their midpoint
   logic       clock_on;
-  logic [3:0] code_next, code_older;
-  logic       counted_newer, counted_older;   // the code's comparison with its predecessor counts
-  logic       first_newer, first_older;       // that comparison is the walk's first
-  logic       upward_newer, upward_older;     // the code lies above its predecessor
+  visit_t     newer;         // applied at the last falling edge or the next
+  visit_t     older;         // the visit before it, whose decision arrives next
 
   // Track and reset outputs change on both clock edges. Each is the XOR of a
   // rising-edge and a falling-edge flop, so only one input moves per edge.
@@ -88,7 +95,7 @@ module tune_fsm (
   // midpoint, where neighbouring codes alone would not.
   localparam int SWEEP_LENGTH = 9;
 
-  logic [1:0] plan_walk;
+  walk_t      plan_walk;
   logic       plan_open, plan_down, plan_first, plan_finish, plan_drop, plan_counted, plan_first_step;
   logic       plan_upward;
   logic [3:0] plan_head, plan_top, plan_centre, plan_index, plan_above, plan_code;
@@ -104,6 +111,7 @@ module tune_fsm (
       4'd5:    return 2;
       4'd6:    return -1;
       4'd7:    return 3;
+      4'd8:    return 0;
       default: return 0;
     endcase
   endfunction
@@ -147,18 +155,18 @@ module tune_fsm (
     reverse         = 1'b0;
 
     // decision on the code two steps back
-    if (counted_older) begin
+    if (older.counted) begin
       if (walk == SWEEP) begin
-        plan_above = above + 4'(upward_older ? rise : !rise);
+        plan_above = above + 4'(older.upward ? rise : !rise);
       end else if (rise) begin
-        plan_top = code_older;
+        plan_top = older.code;
       end else begin
         plan_open = 1'b0;
         plan_drop = 1'b1;
-        reverse   = first_older && walk == COARSE;
+        reverse   = older.first && walk == COARSE;
       end
     end
-    pending = counted_newer && !plan_drop;
+    pending = newer.counted && !plan_drop;
 
     // a walk at its bound closes
     if (walk == SWEEP) begin
@@ -229,14 +237,8 @@ module tune_fsm (
       centre        <= '0;
       index         <= '0;
       above         <= '0;
-      code_next     <= '0;
-      code_older    <= '0;
-      counted_newer <= 1'b0;
-      counted_older <= 1'b0;
-      first_newer   <= 1'b0;
-      first_older   <= 1'b0;
-      upward_newer  <= 1'b0;
-      upward_older  <= 1'b0;
+      newer         <= '0;
+      older         <= '0;
       strobe_en     <= 1'b0;
       det_en        <= 1'b1;
       done          <= 1'b0;
@@ -248,23 +250,23 @@ module tune_fsm (
     end else begin
       half <= !half;
 
-      if (\force && (state == START || state == SEARCH)) begin
-        state     <= FINISH;
-        code_next <= force_code;
-        det_en    <= 1'b0;
-        strobe_en <= 1'b0;
+      if (force_en && (state == START || state == SEARCH)) begin
+        state      <= FINISH;
+        newer.code <= force_code;
+        det_en     <= 1'b0;
+        strobe_en  <= 1'b0;
       end else if (first_edge) begin
         // step 0 measures the start code on cap A, reset for half a clock first
-        state     <= SEARCH;
-        reset_a_p <= !reset_a_n;
-        walk      <= COARSE;
-        walk_open <= 1'b1;
-        down      <= start_code > 4'd11;
+        state      <= SEARCH;
+        reset_a_p  <= !reset_a_n;
+        walk       <= COARSE;
+        walk_open  <= 1'b1;
+        down       <= start_code > 4'd11;
         first_step <= 1'b1;
-        origin    <= start_code;
-        head      <= start_code;
-        top       <= start_code;
-        code_next <= start_code;
+        origin     <= start_code;
+        head       <= start_code;
+        top        <= start_code;
+        newer.code <= start_code;
       end else if (step_edge) begin
         // isolate the tracking cap and plan the next code
         track_a_p     <= track_a_n;
@@ -280,14 +282,14 @@ module tune_fsm (
         centre        <= plan_centre;
         index         <= plan_index;
         above         <= plan_above;
-        code_older    <= code_next;
-        counted_older <= plan_drop ? 1'b0 : counted_newer;
-        first_older   <= first_newer;
-        counted_newer <= plan_counted;
-        first_newer   <= plan_first_step;
-        upward_older  <= upward_newer;
-        upward_newer  <= plan_upward;
-        code_next     <= plan_code;
+        older.code    <= newer.code;
+        older.counted <= newer.counted && !plan_drop;
+        older.first   <= newer.first;
+        older.upward  <= newer.upward;
+        newer.code    <= plan_code;
+        newer.counted <= plan_counted;
+        newer.first   <= plan_first_step;
+        newer.upward  <= plan_upward;
         if (plan_finish) state <= FINISH;
         else             strobe_en <= primed;
       end else if (half_edge) begin
@@ -322,7 +324,7 @@ module tune_fsm (
       reset_a_n <= 1'b0;
       reset_b_n <= 1'b0;
     end else begin
-      code_q  <= code_next;
+      code_q  <= newer.code;
       started <= state != START;
       if (state == SEARCH && !half) begin
         if (cap) begin

@@ -4,6 +4,7 @@ import sys
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "doc"))
 import plot_model  # noqa: E402
 from rfmeasure import MeasureError  # noqa: E402
 

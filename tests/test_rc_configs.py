@@ -14,7 +14,7 @@ foreach code 0 1
   ac lin 241 1.9e9 3.1e9
   noise v(rfout) vsource lin 3 2.43e9 2.45e9
   destroy all
-* for the datasheet's plots alone (benches/plot_rf.py): the same density
+* for the datasheet's plots alone (doc/plot_rf.py): the same density
   if $?no_spectrum
   else
     noise v(rfout) vsource lin 101 2.2e9 2.7e9

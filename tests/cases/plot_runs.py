@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Tiny run folders for the tests of benches/plot_rf.py, in either layout that it reads.
+"""Tiny run folders for the tests of doc/plot_rf.py, in either layout that it reads.
 
 usage: plot_runs.py FOLDER nested|single [CORNER=CODE ...]
 

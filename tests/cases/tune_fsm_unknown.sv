@@ -5,7 +5,7 @@ module tune_fsm (
   input  logic       clk,
   input  logic       rst_n,
   input  logic [3:0] start_code,
-  input  logic       \force ,
+  input  logic       force_en,
   input  logic [3:0] force_code,
   input  logic       cmp,
   output wire  [3:0] code,

@@ -41,7 +41,7 @@ module tune_fsm_tb;
   always #(PERIOD / 2) clk = !clk;
 
   tune_fsm dut (
-    .clk(logic_clk), .rst_n(rst_n), .start_code(start_code), .\force (force_pin),
+    .clk(logic_clk), .rst_n(rst_n), .start_code(start_code), .force_en(force_pin),
     .force_code(force_code), .cmp(cmp), .code(code), .det_en(det_en), .track_a(track_a),
     .track_b(track_b), .reset_a(reset_a), .reset_b(reset_b), .strobe_en(strobe_en),
     .done(done), .clock_en(clock_en)

@@ -13,10 +13,10 @@ from matplotlib.patches import Patch, PathPatch  # noqa: E402
 from matplotlib.path import Path  # noqa: E402
 from PIL import Image  # noqa: E402
 
-# Run as: python layout/plot_layout.py GDS PNG, with a Python that has klayout and matplotlib.
+# Run as: python doc/plot_layout.py GDS PNG, with a Python that has klayout and matplotlib.
 # The picture is laid out for a page about 800 px wide and saved at 1.5 times that.
 
-HERE = os.path.dirname(os.path.abspath(__file__))
+LAYOUT = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "layout")
 PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 
 # LAYERS
@@ -51,7 +51,7 @@ def kit_layers():
 
 def script_variables(name, needed):
     """Numeric `set name value` lines of a layout script."""
-    with open(os.path.join(HERE, name)) as script:
+    with open(os.path.join(LAYOUT, name)) as script:
         lines = re.findall(r"^\s*set (\w+) (-?[0-9.]+)\b", script.read(), re.M)
     values = {key: float(value) for key, value in lines}
     missing = [key for key in needed if key not in values]

@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
 import rfmeasure as rf  # noqa: E402
 
 CORNERS = ["tt", "ss_hot", "ff_cold", "ss_cold"]

@@ -19,13 +19,13 @@ extraction with the bias generator, detector, latch and decoupling block as sche
 | CLOCK_EN, CODE3 to CODE0, DET_EN, TRACK_A, TRACK_B, RESET_A, RESET_B, STROBE_EN | input | from the search logic (tune_fsm), each through a kit buffer |
 | CMP | output | latch decision to the search logic |
 
-The search logic (rtl/tune_fsm.sv) adds START_CODE[3:0], FORCE and FORCE_CODE[3:0]. FORCE is
+The search logic (rtl/tune_fsm.sv) adds START_CODE[3:0], FORCE_EN and FORCE_CODE[3:0]. FORCE_EN is
 read on the rising clock edges of the START and SEARCH states only, from the first edge after the
 reset synchroniser lets go until the search ends, and it has no effect once done is high. On the
-first of those edges with FORCE high the logic takes FORCE_CODE, drops det_en and strobe_en and
+first of those edges with FORCE_EN high the logic takes FORCE_CODE, drops det_en and strobe_en and
 goes to its finish step. The code follows FORCE_CODE on the next falling edge, and on the next
 rising edge done rises, both hold caps are isolated and reset and the logic clock is gated, as at
-the end of a search. With FORCE high through reset release no search runs, and done rises on the
+the end of a search. With FORCE_EN high through reset release no search runs, and done rises on the
 fourth rising edge after RST_N rises (two in the synchroniser, one in START and one in the
 finish step).
 
@@ -82,7 +82,7 @@ range ends on the nearest end code, or one code inside it with a 4σ latch offse
 
 ![calibration error of the model against latch offset](model_calibration.png)
 
-Model (`make plots`, benches/plot_model.py): the nominal model run of each corner from the
+Model (`make plots`, doc/plot_model.py): the nominal model run of each corner from the
 whole run at da09975 (block runs on the merged R+C netlist of the core), rerun with the latch offset set from
 -12 to +12 mV; solid, the worst final error over the 16 start codes; dotted, from start code 0;
 shaded, ±8 mV (4σ of 2 mV).
@@ -166,7 +166,7 @@ current (note "RF current paths of the core and their resistance"):
 - Every via over an area is drawn as patches 0.3 um or more apart, because Magic reads an array
   at minimum spacing back from GDS as one contact at its centre.
 
-doc/lna_core_layout.png is drawn from the GDS by layout/plot_layout.py (`make layout-plot`), with
+doc/lna_core_layout.png is drawn from the GDS by doc/plot_layout.py (`make layout-plot`), with
 the blocks, the pins, a scale bar and a legend of the layers shown.
 
 ![core layout](lna_core_layout.png)
