@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import rfmeasure as rf  # noqa: E402
-from spicerun import run_ngspice, spiceinit  # noqa: E402
+from spicerun import run_ngspice, spiceinit, with_params  # noqa: E402
 
 TONE_HZ = rf.CENTRE_HZ
 SOURCE_PEAK_V = math.sqrt(8 * 50 * 1e-3 * 10 ** (-25 / 10))
@@ -48,86 +48,44 @@ def bank_drains(netlist):
     raise rf.MeasureError(f"no bank drain nets in {netlist}")
 
 
-def includes(root):
-    names = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]]
-    names += [os.path.join(root, "circuits", name) for name in
-              ("package.spice", "tank_inductor.spice", "enktune_lna.spice", "tune_fsm_cosim.spice")]
-    return "\n".join(f".include {name}" for name in names)
+def deck(root, name, params):
+    """A plain calibration deck with this run's models and cells, and its parameters."""
+    with open(os.path.join(root, "benches", name)) as handle:
+        title, body = handle.read().split("\n", 1)
+    text = (f"{title}\n.include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
+            f"{body}")
+    return with_params(text, params)
 
 
-def circuit(root, vdd):
-    return f"""{includes(root)}
-
-* KLU: 2.5 times faster than the default solver on the core's R+C extraction
-.option klu
-
-* RF SOURCE, PACKAGE AND MIXER LOAD
-rsource source board 50
-xpackage board supply rfin rfsrc vdd vss package
-cmixer rfout 0 500f
-rreset reset_drive rst_n 100
-rclock clock_drive clk 50
-
-* DEVICE AND LOGIC
-* Start code 0, force off. The RTL is the run folder's lower-case link.
-.param tune_fsm_vvp="tune_fsm.vvp"
-xdut rfin rfsrc rfout vdd vss rst_n clk clk_logic clock_en
-+ code3 code2 code1 code0 det_en track_a track_b reset_a reset_b strobe_en cmp enktune_lna
-xlogic clk_logic rst_n 0 0 0 0 0 0 0 0 0 cmp code3 code2 code1 code0 det_en
-+ track_a track_b reset_a reset_b strobe_en done clock_en vdd vss tune_fsm_cosim
-"""
+def reset_params():
+    return {"ramp": RAMP_S, "clock_start": CLOCK_START_S, "reset_phase": RESET_PHASE_S}
 
 
-def reset_deck(root, vdd):
-    """Supply ramp and reset with no tone, the clock running for the last 300 ns, at steps of up to 1 ns."""
-    return f"""calibration, reset phase: supply ramp, bias start-up and clock with RST_N low
-{circuit(root, vdd)}
-* Gear for the ramp: with the trapezoidal rule the step collapsed during the bias start-up at
-* ss_cold on one ordering of the R+C netlist's nodes
-.option method=gear
-
-vsupply supply 0 pwl(0 0 {RAMP_S} {vdd})
-vreset reset_drive 0 0
-vclock clock_drive 0 pulse(0 {vdd} {CLOCK_START_S} 100p 100p 4.9n 10n)
-vsource source 0 0
-
-.tran 1n {RESET_PHASE_S} {RESET_PHASE_S - 10e-9} 1n
-
-.control
-set filetype=ascii
-run
-write calibration_reset.raw
-.endc
-.end
-"""
+def search_params(source_peak_v=SOURCE_PEAK_V):
+    """The search's source and times; source_peak_v 0 is the bad-input run with no tone at all."""
+    return {"source_peak": source_peak_v, "source_hz": TONE_HZ, "source_delay": SEARCH_LEAD_S - TONE_LEAD_S,
+            "search_lead": SEARCH_LEAD_S, "search_clock": SEARCH_CLOCK_S, "step": STEP_S,
+            "stop": SEARCH_LEAD_S + SEARCH_S + SETTLE_AFTER_DONE_S + 2 * WINDOW_S}
 
 
-def search_deck(root, vdd, initial, saved, source_peak_v=SOURCE_PEAK_V):
-    """The search from the reset phase's last state, at steps of at most 10 ps; source_peak_v 0 is the
-    bad-input run with no tone at all."""
-    stop = SEARCH_LEAD_S + SEARCH_S + SETTLE_AFTER_DONE_S + 2 * WINDOW_S
-    conditions = "\n".join(f".ic v({node})={value:.9g}" for node, value in initial.items())
-    return f"""calibration, search: tone, clock and reset release, logic in co-simulation
-{circuit(root, vdd)}
-vsupply supply 0 {vdd}
-vreset reset_drive 0 pwl(0 0 {SEARCH_LEAD_S} 0 {SEARCH_LEAD_S + 100e-12} {vdd})
-vclock clock_drive 0 pulse(0 {vdd} {SEARCH_CLOCK_S} 100p 100p 4.9n 10n)
-vsource source 0 sin(0 {source_peak_v} {TONE_HZ} {SEARCH_LEAD_S - TONE_LEAD_S} 0 0)
+def write_search_inputs(folder, initial, saved):
+    """calibration.ic from the reset phase's last state, and calibration_save.inc."""
+    with open(os.path.join(folder, "calibration.ic"), "w") as handle:
+        handle.write("".join(f".ic v({node})={value:.9g}\n" for node, value in initial.items()))
+    with open(os.path.join(folder, "calibration_save.inc"), "w") as handle:
+        handle.write(f".save {' '.join(saved)}\n")
 
-* STATE AT THE END OF THE RESET PHASE
-{conditions}
 
-.save {" ".join(saved)}
-.tran {STEP_S} {stop}
-
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata calibration_tran.txt {" ".join(saved)}
-.endc
-.end
-"""
+def saved_table(path, saved):
+    """The search's table by the names it was saved under: wrdata's 'all' writes v(x) as x and
+    i(v) as v#branch."""
+    table = rf.read_table(path)
+    columns = {}
+    for name in saved:
+        written = name[2:-1] + "#branch" if name.startswith("i(") else name[2:-1]
+        columns[name] = rf.column(table, written, path)
+    columns["time"] = rf.column(table, "time", path)
+    return columns
 
 
 # Nodes left free in the search's operating point: the ends of every inductor, so the
@@ -166,32 +124,6 @@ def final_state(path):
     if not state:
         raise rf.MeasureError(f"{path} holds no node voltage")
     return state
-
-
-def ac_deck(root, code):
-    return f"""calibration: AC at the final code {code}, detector off
-{includes(root)}
-.include {os.path.join(root, "benches", "forced_code.inc")}
-
-vsupply supply 0 {{vdd}}
-vsource source 0 dc 0 ac 1
-rsource source board 50
-xpackage board supply rfin rfsrc vdd vss package
-xdut rfin rfsrc rfout vdd vss rst_n clk clk_logic clock_en
-+ code3 code2 code1 code0 det_en track_a track_b reset_a reset_b strobe_en cmp enktune_lna
-cmixer rfout 0 500f
-
-.control
-set wr_singlescale
-set wr_vecnames
-alterparam code = {code}
-reset
-ac lin 241 1.9e9 3.1e9
-let gain_db = db(v(rfout))
-wrdata calibration_ac.txt gain_db
-.endc
-.end
-"""
 
 
 def code_at(table, at_time, vdd):
@@ -305,20 +237,22 @@ def main(argv=None):
 
     try:
         begin = time.monotonic()
-        run_ngspice(folder, "calibration_reset.sp", reset_deck(root, vdd), ["calibration_reset.raw"])
-        initial = final_state(os.path.join(folder, "calibration_reset.raw"))
+        run_ngspice(folder, "calibration_reset.sp", deck(root, "calibration_reset.sp", reset_params()),
+                    ["calibration_reset.raw"])
         drains = bank_drains(os.environ["SIGNOFF_NETLIST"])
+        write_search_inputs(folder, final_state(os.path.join(folder, "calibration_reset.raw")), SAVED + drains)
         source_peak_v = 0.0 if options.no_tone else SOURCE_PEAK_V
-        run_ngspice(folder, "calibration_tran.sp", search_deck(root, vdd, initial, SAVED + drains, source_peak_v),
+        run_ngspice(folder, "calibration_search.sp", deck(root, "calibration_search.sp", search_params(source_peak_v)),
                     ["calibration_tran.txt"])
-        table = rf.read_table(os.path.join(folder, "calibration_tran.txt"))
+        table = saved_table(os.path.join(folder, "calibration_tran.txt"), SAVED + drains)
         seconds = time.monotonic() - begin
         if options.no_tone:
             return no_tone_main(root, folder, table, vdd, seconds)
         figures, release, done = transient_figures(table, vdd, drains)
         strobe_log(table, vdd, release, done)
 
-        run_ngspice(folder, "calibration_ac.sp", ac_deck(root, figures["final_code"]), ["calibration_ac.txt"])
+        run_ngspice(folder, "calibration_ac.sp", deck(root, "calibration_ac.sp", {"code": figures["final_code"]}),
+                    ["calibration_ac.txt"])
         ac = rf.read_table(os.path.join(folder, "calibration_ac.txt"))
         peak = rf.peak_frequency(rf.column(ac, "frequency"), rf.column(ac, "gain_db"))
     except rf.MeasureError as error:
@@ -337,7 +271,8 @@ def no_tone_main(root, folder, table, vdd, seconds):
     figures, release, end = no_tone_figures(table, vdd)
     strobe_log(table, vdd, release, end)
     if figures["done"] and not figures["code_unknown_bits"]:
-        run_ngspice(folder, "calibration_ac.sp", ac_deck(root, figures["final_code"]), ["calibration_ac.txt"])
+        run_ngspice(folder, "calibration_ac.sp", deck(root, "calibration_ac.sp", {"code": figures["final_code"]}),
+                    ["calibration_ac.txt"])
         ac = rf.read_table(os.path.join(folder, "calibration_ac.txt"))
         figures["final_peak_ghz"] = rf.peak_frequency(rf.column(ac, "frequency"), rf.column(ac, "gain_db")) / 1e9
     figures["transient_s"] = seconds

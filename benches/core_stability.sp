@@ -11,9 +11,8 @@ vport2 port2 0 dc 0 ac 1 portnum=2 z0=50
 
 .control
 set num_threads=1
-* KLU: four times faster on the R+C extraction, same figures. A 50 MHz grid gave the same
-* least mu at tt as lna_stability's 25 MHz one (1.1002) in half the time.
-option klu
+* A 50 MHz grid gave the same least mu at tt as lna_stability's 25 MHz one (1.1002) in half
+* the time.
 set wr_singlescale
 set wr_vecnames
 alterparam source_ohm = 1e15

@@ -3,6 +3,10 @@ detector_phase: held level against tone amplitude and RF phase at isolation, pea
 * TANK
 * Parallel RLC tuned to 2.44 GHz with the core's loaded Q of 8, driven by a current tone
 .param amp=0.3 tshift=0 trackend=20n
+* The model bench steps at 10 ps and runs the transfer alone (transfer_only 1).
+.param step=5p transfer_only=0
+.csparam tran_step={step}
+.csparam transfer_only={transfer_only}
 .param ltank=2n ctank={1/(ltank*(6.2831853*2.44e9)**2)} rtank=245
 vsupply vdd 0 {vdd}
 ltank vdd tank {ltank}
@@ -39,34 +43,39 @@ save v(hold_a) v(hold_b) v(tank)
 * ZERO SIGNAL
 alterparam amp = 0
 reset
-tran 5p 30n
+tran $&tran_step 30n
 meas tran held_zero find v(hold_a) at=29n
 set held_zero = $&held_zero
 
 * TRANSFER
 alterparam amp = 0.05
 reset
-tran 5p 30n
+tran $&tran_step 30n
 meas tran held_050 find v(hold_a) at=29n
 set held_050 = $&held_050
 alterparam amp = 0.15
 reset
-tran 5p 30n
+tran $&tran_step 30n
 meas tran held_150 find v(hold_a) at=29n
 set held_150 = $&held_150
 alterparam amp = 0.3
 reset
-tran 5p 30n
+tran $&tran_step 30n
 meas tran held_300 find v(hold_a) at=29n
 set held_300 = $&held_300
 meas tran tank_pp pp v(tank) from=18n to=20n
 set tank_pp = $&tank_pp
 
+if transfer_only
+  let tank_amplitude_v = $tank_pp / 2
+  print tank_amplitude_v
+else
+
 * RF PHASE AT ISOLATION
 * A quarter period of 2.44 GHz is 102.46 ps.
 alterparam tshift = 102.46p
 reset
-tran 5p 30n
+tran $&tran_step 30n
 meas tran held_shifted find v(hold_a) at=29n
 set held_shifted = $&held_shifted
 
@@ -75,7 +84,7 @@ set held_shifted = $&held_shifted
 alterparam tshift = 0
 alterparam trackend = 40n
 reset
-tran 5p 45n
+tran $&tran_step 45n
 meas tran held_long find v(hold_a) at=44n
 set held_long = $&held_long
 
@@ -87,5 +96,6 @@ let held_swing_mv = 1e3 * ($held_300 - $held_zero)
 let phase_error_mv = 1e3 * abs($held_300 - $held_shifted)
 let settled_fraction = ($held_300 - $held_zero) / ($held_long - $held_zero)
 print held_zero_v tank_amplitude_v held_swing_050_mv held_swing_150_mv held_swing_mv phase_error_mv settled_fraction
+end
 .endc
 .end

@@ -5,6 +5,9 @@ detector_visits: held value over repeated visits at one tank amplitude, and its 
 * the -25 dBm tone gives at 16.5 dB of gain. The amplitude changes with the code 5 ns after each
 * isolation, as in the search, through a sequence of levels relative to the top.
 .param top=0.24
+* The model bench steps at 10 ps.
+.param step=5p
+.csparam tran_step={step}
 .param ltank=2n ctank={1/(ltank*(6.2831853*2.44e9)**2)} rtank=245
 vsupply vdd 0 {vdd}
 ltank vdd tank {ltank}
@@ -47,7 +50,7 @@ xload q_load q vdd 0 sg13g2_buf_1
 .control
 option method=gear reltol=1e-4
 save v(hold_a) v(hold_b) v(level)
-tran 5p 430n
+tran $&tran_step 430n
 
 * HELD VALUES
 * Each visit's cap is read just before both strobes that compare it, as new and as old.

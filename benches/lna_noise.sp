@@ -1,22 +1,14 @@
 lna_noise: noise figure at 2.44 GHz of every code, 50 ohm source at 290 K, with the hand values beside it
 
-.include circuits/package.spice
-.include circuits/tank_inductor.spice
-.include circuits/enktune_lna.spice
+.include benches/lna_fixture.inc
 .include benches/forced_code.inc
 
 * BENCH
 * The source resistor stays at 290 K at every corner: its noise is the reference. It is set
 * through dtemp from the corner's temperature, because ngspice gives a resistor's own temp
 * the noise of temp plus TNOM in kelvin (317 K for temp=16.85).
-.param source_dtemp=0
+.param source_ac=1
 vsupply supply 0 {vdd}
-vsource source 0 dc 0 ac 1
-rsource source board 50 dtemp={source_dtemp}
-xpackage board supply rfin rfsrc vdd vss package
-xdut rfin rfsrc rfout vdd vss rst_n clk clk_logic clock_en
-+ code3 code2 code1 code0 det_en track_a track_b reset_a reset_b strobe_en cmp enktune_lna
-cmixer rfout 0 500f
 
 * M1 COPY FOR THE HAND VALUES
 * A lone copy of M1 at the operating point of the real one gives gm and Cgs. Rs,opt and Fmin

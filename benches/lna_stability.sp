@@ -1,26 +1,20 @@
 lna_stability: S-parameters of every code from 0.5 to 10 GHz, 50 ohm ports, mixer load inside
 
-.include circuits/package.spice
-.include circuits/tank_inductor.spice
-.include circuits/enktune_lna.spice
+.include benches/lna_fixture.inc
 .include benches/forced_code.inc
 
 * BENCH
+* Port 1 takes the board in place of the fixture's source, which is lifted to 1e15 ohm.
 * Port 2 is AC coupled because RFOUT sits at the tank supply.
+.param source_ohm=1e15
 vsupply supply 0 {vdd}
 vport1 board 0 dc 0 ac 1 portnum=1 z0=50
-xpackage board supply rfin rfsrc vdd vss package
-xdut rfin rfsrc rfout vdd vss rst_n clk clk_logic clock_en
-+ code3 code2 code1 code0 det_en track_a track_b reset_a reset_b strobe_en cmp enktune_lna
-cmixer rfout 0 500f
 cport2 rfout port2 1u
 vport2 port2 0 dc 0 ac 1 portnum=2 z0=50
 
 .control
 set wr_singlescale
 set wr_vecnames
-* KLU: several times faster on the core's R+C extraction, same figures
-option klu
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam code = $code
   reset

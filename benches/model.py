@@ -9,7 +9,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import rfmeasure as rf  # noqa: E402
 from rfmeasure import MeasureError  # noqa: E402
 from search_offset import figures  # noqa: E402
-from spicerun import run_ngspice, spiceinit  # noqa: E402
+from spicerun import run_ngspice, spiceinit, with_params  # noqa: E402
 
 FORCED_OFFSET_MV = 8.0  # 4 sigma of a 2 mV latch offset sigma
 TONE_DBM = -25.0
@@ -79,24 +79,12 @@ def bank(folder):
     return codes
 
 
-def tone_deck(root, code, dbm):
-    """lna_ac's circuit with a sine source at 2.44 GHz in place of the AC source."""
-    text = deck(root, "lna_ac.sp", SHUNT)
-    head, _ = text.split(".control", 1)
-    head = head.replace("vsource source 0 dc 0 ac 1",
-                        f"vsource source 0 dc 0 sin(0 {source_amplitude(dbm):.6g} {rf.CENTRE_HZ:.6g})")
-    return (head + f".control\noption method=gear klu\nalterparam code = {code}\nreset\nsave v(rfout)\n"
-            f"tran 10p {SETTLE_S + MEASURE_S:.3g}\nset wr_singlescale\nset wr_vecnames\n"
-            "wrdata tone.txt v(rfout)\n.endc\n.end\n")
-
-
 def tone_gain(root, folder, code, dbm):
     """Fundamental of RFOUT over the source EMF, from a transient at one power."""
     name = f"tone_code{code}_{abs(dbm):.0f}dbm.sp"
-    text = tone_deck(root, code, dbm)
-    if "sin(0" not in text:
-        raise MeasureError("lna_ac.sp no longer holds the AC source this bench replaces")
-    run_ngspice(folder, name, text, ["tone.txt"])
+    params = {"code": code, "source_peak": f"{source_amplitude(dbm):.6g}", "source_hz": f"{rf.CENTRE_HZ:.6g}",
+              "step": MODEL_STEP, "stop": f"{SETTLE_S + MEASURE_S:.3g}"}
+    run_ngspice(folder, name, with_params(deck(root, "lna_tone.sp", SHUNT), params), ["tone.txt"])
     table = rf.read_table(os.path.join(folder, "tone.txt"))
     time = rf.column(table, "time")
     out = rf.tone_amplitude(time, rf.column(table, "v(rfout)"), rf.CENTRE_HZ, SETTLE_S, SETTLE_S + MEASURE_S)
@@ -117,39 +105,26 @@ def compression(root, folder):
 
 # DETECTOR AND LATCH
 
-# The detector benches step at most 5 ps. The model's copies step at most 10 ps, which at tt took
+# The detector benches step at most 5 ps. The model's runs step at most 10 ps, which at tt took
 # detector_visits from 135 to 74 s and detector_transfer from 33 to 19 s; the held spread moved
 # from 2.592 to 2.560 mV and the held level at 0.3 V from 881.5 to 881.1 mV.
-MODEL_STEP = "tran 10p "
-
-
-def coarse_step(text, name):
-    lines = text.split("\n")
-    changed = [i for i, line in enumerate(lines) if line.startswith("tran 5p ")]
-    if not changed:
-        raise MeasureError(f"{name} has no 'tran 5p' line to run at the model's step")
-    for i in changed:
-        lines[i] = MODEL_STEP + lines[i][len("tran 5p "):]
-    return "\n".join(lines)
+MODEL_STEP = "10p"
 
 
 def detector(root, folder):
-    # detector_phase up to its transfer runs; its phase and settling runs are not needed here
-    text = coarse_step(deck(root, "detector_phase.sp", SHUNT), "detector_phase.sp")
-    marker = "* RF PHASE AT ISOLATION"
-    if marker not in text:
-        raise MeasureError(f"detector_phase.sp has no section '{marker}'")
-    run_ngspice(folder, "detector_transfer.sp", text.split(marker)[0] + "let tank_amplitude = $tank_pp / 2\nprint tank_amplitude\n.endc\n.end\n", [])
+    # detector_phase's transfer runs alone; its phase and settling runs are not needed here
+    run_ngspice(folder, "detector_transfer.sp",
+                with_params(deck(root, "detector_phase.sp", SHUNT), {"step": MODEL_STEP, "transfer_only": 1}), [])
     phase = logged_figures(folder, "detector_transfer.sp", ["held_zero", "held_050", "held_150", "held_300",
-                                                            "tank_amplitude"])
+                                                            "tank_amplitude_v"])
     # the tank's own amplitude at the largest drive scales every drive level
-    scale = phase["tank_amplitude"] / DETECTOR_AMPLITUDES[-1]
+    scale = phase["tank_amplitude_v"] / DETECTOR_AMPLITUDES[-1]
     amplitudes = np.array(DETECTOR_AMPLITUDES) * scale
     levels = np.array([phase[name] for name in ("held_zero", "held_050", "held_150", "held_300")])
     coefficients = np.linalg.solve(np.vander(amplitudes, 4, increasing=True), levels)
 
     run_ngspice(folder, "detector_visits.sp",
-                coarse_step(deck(root, "detector_visits.sp", SHUNT), "detector_visits.sp"), [])
+                with_params(deck(root, "detector_visits.sp", SHUNT), {"step": MODEL_STEP}), [])
     visits = logged_figures(folder, "detector_visits.sp", ["held_spread_mv"])
     return coefficients, visits["held_spread_mv"] * 1e-3
 

@@ -3,13 +3,12 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import rfmeasure as rf  # noqa: E402
-from spicerun import run_ngspice, spiceinit  # noqa: E402
+from spicerun import run_ngspice, spiceinit, with_params  # noqa: E402
 
 # The core's tank decap is taken out and the decap block gives way to 10 pF of the kit's MIM
 # from VDD to VSS, the chip's ordinary decoupling, so the tank current returns through it, the
 # 5 ohm feed and the bondwires.
-DECAP_LINE = "xdecap VDD VSS decap"
-ORDINARY = "xdecap VDD VSS cap_cmim w=81.65e-6 l=81.65e-6 m=1"
+ORDINARY = ".subckt decap vdd vss\nxordinary vdd vss cap_cmim w=81.65e-6 l=81.65e-6 m=1\n.ends\n"
 
 
 def without_tank_decap(text):
@@ -30,28 +29,23 @@ def without_tank_decap(text):
     return "\n".join(kept) + "\n"
 
 
-def deck(root, folder):
-    with open(os.path.join(root, "circuits", "enktune_lna.spice")) as handle:
-        top = handle.read()
-    if top.count(DECAP_LINE) != 1:
-        raise rf.MeasureError(f"enktune_lna.spice holds no single line '{DECAP_LINE}'")
-    with open(os.path.join(folder, "enktune_lna_ordinary.spice"), "w") as handle:
-        handle.write(top.replace(DECAP_LINE, ORDINARY))
+def with_ordinary_decap(text):
+    """The cells netlist with the decap block defined as the ordinary MIM; the bench's cells
+    must not hold the decap block itself."""
+    if any(line.lower().split()[:2] == [".subckt", "decap"] for line in text.splitlines()):
+        raise rf.MeasureError("the cells netlist holds the decap block, which this run replaces")
+    return text + ORDINARY
 
-    with open(os.path.join(root, "benches", "lna_ac.sp")) as handle:
-        title, body = handle.read().split("\n", 1)
-    for old, new in ((".include circuits/enktune_lna.spice", ".include enktune_lna_ordinary.spice"),
-                     ("ac lin 241 1.9e9 3.1e9", "ac lin 361 1.9e9 3.7e9"),
-                     ("lna_ac_code", "ordinary_code")):
-        if old not in body:
-            raise rf.MeasureError(f"lna_ac.sp holds no '{old}'")
-        body = body.replace(old, new)
+
+def deck(root, folder):
     with open(os.environ["SIGNOFF_NETLIST"]) as handle:
-        cells = without_tank_decap(handle.read())
+        cells = with_ordinary_decap(without_tank_decap(handle.read()))
     with open(os.path.join(folder, "cells_ordinary.spice"), "w") as handle:
         handle.write(cells)
+    with open(os.path.join(root, "benches", "lna_ac.sp")) as handle:
+        title, body = handle.read().split("\n", 1)
     includes = f".include {os.environ['SIGNOFF_HEADER']}\n.include cells_ordinary.spice\n"
-    return f"{title} (ordinary decoupling only)\n{includes}{body}"
+    return with_params(f"{title} (ordinary decoupling only)\n{includes}{body}", {"ac_points": 361, "ac_stop": 3.7e9})
 
 
 def main():
@@ -59,8 +53,8 @@ def main():
     folder = os.environ["SIGNOFF_DIR"]
     spiceinit(folder, root)
     try:
-        run_ngspice(folder, "ordinary.sp", deck(root, folder), [f"ordinary_code{code}.txt" for code in range(16)])
-        tables = [rf.read_table(path) for path in rf.code_tables(folder, "ordinary")]
+        run_ngspice(folder, "ordinary.sp", deck(root, folder), [f"lna_ac_code{code}.txt" for code in range(16)])
+        tables = [rf.read_table(path) for path in rf.code_tables(folder, "lna_ac")]
         peaks = [rf.peak_frequency(rf.column(t, "frequency"), rf.column(t, "gain_db")) for t in tables]
         gains = [rf.value_at(rf.column(t, "frequency"), rf.column(t, "gain_db"), rf.CENTRE_HZ) for t in tables]
     except rf.MeasureError as error:

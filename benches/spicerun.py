@@ -13,6 +13,16 @@ def spiceinit(folder, root):
         handle.write("\n".join(lines) + "\n")
 
 
+def with_params(text, params):
+    """A deck with .param lines for its parameters just before its .end; ngspice keeps the last
+    value a parameter is given, so these override the deck's own."""
+    body = text.rstrip()
+    if not body.lower().endswith("\n.end"):
+        raise MeasureError("the deck does not end with .end")
+    lines = "".join(f".param {name}={value}\n" for name, value in params.items())
+    return f"{body[:-len('.end')]}{lines}.end\n"
+
+
 def run_ngspice(folder, name, text, outputs, seconds=1800):
     """Runs one deck; fails unless ngspice exits cleanly, in time, and writes each output afresh."""
     path = os.path.join(folder, name)

@@ -7,6 +7,7 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import model  # noqa: E402
 from rfmeasure import MeasureError  # noqa: E402
+from spicerun import with_params  # noqa: E402
 
 
 def response_db(freq, centre, peak, q):
@@ -37,12 +38,11 @@ def test_parameter_file_holds_what_the_model_reads(tmp_path):
     assert all(len(line.split()) == 3 for line in lines)
 
 
-def test_coarse_step_changes_only_the_transient_lines():
-    text = "title\n.param a=1\ntran 5p 30n\nmeas tran x find v(a) at=29n\ntran 5p 430n\n"
-    result = model.coarse_step(text, "deck.sp")
-    assert result == "title\n.param a=1\ntran 10p 30n\nmeas tran x find v(a) at=29n\ntran 10p 430n\n"
+def test_parameters_go_before_the_end_and_override():
+    text = with_params("title\n.param step=5p\ntran $&tran_step 30n\n.end\n", {"step": "10p", "code": 7})
+    assert text == "title\n.param step=5p\ntran $&tran_step 30n\n.param step=10p\n.param code=7\n.end\n"
 
 
-def test_coarse_step_fails_without_a_transient_line():
+def test_parameters_need_a_deck_that_ends():
     with pytest.raises(MeasureError):
-        model.coarse_step("title\ntran 1p 30n\n* tran 5p 30n\n", "deck.sp")
+        with_params("title\n.control\ntran 5p 30n\n.endc\n", {"step": "10p"})

@@ -27,3 +27,20 @@ def test_tank_decap_devices_dropped_and_others_kept():
 def test_netlist_without_tank_decap_fails():
     with pytest.raises(rf.MeasureError):
         ordinary_decoupling.without_tank_decap("X3 tank xbank_drain3 cap_cmim l=6u w=6u\n")
+
+
+
+DECAP = """.subckt decap vdd vss
+XCV1 vdd vss cap_cmim w=70e-6 l=70e-6 m=1
+.ends
+"""
+
+
+def test_decap_defined_as_the_ordinary_mim():
+    lines = ordinary_decoupling.with_ordinary_decap(CELLS).splitlines()
+    assert lines[-3:] == [".subckt decap vdd vss", "xordinary vdd vss cap_cmim w=81.65e-6 l=81.65e-6 m=1", ".ends"]
+
+
+def test_cells_that_hold_the_decap_block_fail():
+    with pytest.raises(rf.MeasureError):
+        ordinary_decoupling.with_ordinary_decap(CELLS + DECAP)
