@@ -19,6 +19,7 @@ SEARCH_LEAD_S = 100e-9
 # to 1 ns, and its last node voltages start the search run at steps of at most 10 ps.
 RESET_PHASE_S = 0.9 * RAMP_S + RESET_AFTER_90_S - SEARCH_LEAD_S
 TONE_LEAD_S = 50e-9
+TONE_RISE_S = 5e-9  # the tone's envelope rises over this, and is whole 45 ns before release
 # The bench clock starts 300 ns before the reset phase ends, 400 ns before release. Each clock
 # edge cuts the reset phase's step: at tt alone that phase took 146 s with the clock from 1.1 us,
 # 35 s with it from 2.5 us and 9 s with no clock. vbias at release is compared with its final
@@ -64,6 +65,7 @@ def reset_params():
 def search_params(source_peak_v=SOURCE_PEAK_V):
     """The search's source and times; source_peak_v 0 is the bad-input run with no tone at all."""
     return {"source_peak": source_peak_v, "source_hz": TONE_HZ, "source_delay": SEARCH_LEAD_S - TONE_LEAD_S,
+            "source_rise": TONE_RISE_S,
             "search_lead": SEARCH_LEAD_S, "search_clock": SEARCH_CLOCK_S, "step": STEP_S,
             "stop": SEARCH_LEAD_S + SEARCH_S + SETTLE_AFTER_DONE_S + 2 * WINDOW_S}
 
@@ -91,7 +93,7 @@ def saved_table(path, saved):
 # Nodes left free in the search's operating point: the ends of every inductor, so the
 # inductor currents come from that operating point and not from clamps, and the nodes that
 # the logic's bridges drive.
-FREE_NODES = {"supply", "board", "source", "vdd", "vss", "rfin", "rfsrc", "xdut.tank", "xdut.vddt",
+FREE_NODES = {"supply", "board", "source", "tone", "vdd", "vss", "rfin", "rfsrc", "xdut.tank", "xdut.vddt",
               "code3", "code2", "code1", "code0", "det_en", "track_a", "track_b", "reset_a", "reset_b",
               "strobe_en", "done", "clock_en"}
 FREE_PREFIXES = ("xpackage.", "xdut.xinductor.")

@@ -7,9 +7,10 @@ calibration_search: tone, clock and reset release from the reset phase's last st
 .option klu
 
 * BENCH
-* calibration.py passes the tone (source_peak, 0 for the run with no tone, and source_delay),
-* the times search_lead, search_clock, step and stop by .param, and writes the reset phase's
-* last node voltages to calibration.ic and the vectors to save to calibration_save.inc.
+* calibration.py passes the tone (source_peak, 0 for the run with no tone, source_delay and
+* source_rise), the times search_lead, search_clock, step and stop by .param, and writes the
+* reset phase's last node voltages to calibration.ic and the vectors to save to
+* calibration_save.inc.
 rreset reset_drive rst_n 100
 rclock clock_drive clk 50
 vsupply supply 0 {vdd}
