@@ -123,17 +123,3 @@ C {lab_pin.sym} 3680 -200 0 0 {name=l62 lab=det_en}
 C {lab_pin.sym} 3720 -170 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 3720 -200 0 1 {name=l64 lab=vss}
 T {minimum inverter} 3850 -210 0 0 0.2 0.2 {}
-T {WIRE LOADS} -400 0 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} -400 100 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} -400 70 0 0 {name=l65 lab=vbias}
-C {lab_pin.sym} -400 130 0 0 {name=l66 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -250 100 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} -250 70 0 0 {name=l67 lab=ibias_det}
-C {lab_pin.sym} -250 130 0 0 {name=l68 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -100 100 0 0 {name=CW3 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} -100 70 0 0 {name=l69 lab=vp}
-C {lab_pin.sym} -100 130 0 0 {name=l70 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 50 100 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 50 70 0 0 {name=l71 lab=vn}
-C {lab_pin.sym} 50 130 0 0 {name=l72 lab=vss}
-T {vbias and ibias_det run about 100 um to the core and the detector; vp spans the four mirror devices} -400 160 0 0 0.2 0.2 {}

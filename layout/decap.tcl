@@ -1,0 +1,82 @@
+set out build/layout/decap.gds
+
+# SIZES
+set side 70.0               ;# CV1..CV8, 7.4 pF each at typical
+set pitch 74.0
+set columns 4
+set rows 2
+set bus 12.0                ;# vss below the array, vdd above it
+
+# HELPERS
+cellname create decap
+load decap
+
+proc rect {layer x1 y1 x2 y2} {
+    box [expr {min($x1,$x2)}]um [expr {min($y1,$y2)}]um [expr {max($x1,$x2)}]um [expr {max($y1,$y2)}]um
+    paint $layer
+}
+
+# Cuts over an area drawn as patches apart: Magic reads an array at minimum
+# spacing back from GDS as one contact at its centre.
+proc patches {via x1 y1 x2 y2 size gap} {
+    set nx [expr {max(1, int(floor(($x2 - $x1 + $gap) / ($size + $gap))))}]
+    set ny [expr {max(1, int(floor(($y2 - $y1 + $gap) / ($size + $gap))))}]
+    set px [expr {($x2 - $x1 - ($nx - 1) * $gap) / $nx}]
+    set py [expr {($y2 - $y1 - ($ny - 1) * $gap) / $ny}]
+    for {set i 0} {$i < $nx} {incr i} {
+        for {set j 0} {$j < $ny} {incr j} {
+            set xa [expr {$x1 + $i * ($px + $gap)}]
+            set ya [expr {$y1 + $j * ($py + $gap)}]
+            rect $via $xa $ya [expr {$xa + $px}] [expr {$ya + $py}]
+        }
+    }
+}
+
+proc place {device x y args} {
+    set cell [magic::gencell_makecell sg13g2::$device {*}$args]
+    box 0 0 0 0
+    return [getcell $cell child 0 0 parent ${x}um ${y}um]
+}
+
+proc pin {name layer x y} {
+    box ${x}um ${y}um ${x}um ${y}um
+    label $name FreeSans 0.4 0 0 0 c $layer
+    port make
+}
+
+# ARRAY
+# Each unit's bottom plate joins one Metal5 sheet on vss and its top plate one
+# TopMetal1 sheet on vdd. Outside the MIMs both sheets are only the 4 um gaps
+# and the buses, so neither needs a slit.
+set gap [expr {$pitch - $side}]
+set width [expr {$columns * $pitch}]
+set array_low [expr {$bus + $gap / 2.0}]
+for {set i 0} {$i < $columns} {incr i} {
+    for {set j 0} {$j < $rows} {incr j} {
+        place cap_cmim [expr {($i + 0.5) * $pitch}] [expr {$bus + ($j + 0.5) * $pitch}] w $side l $side
+    }
+}
+set array_high [expr {$bus + $rows * $pitch - $gap / 2.0}]
+set height [expr {$array_high + $gap / 2.0 + $bus}]
+rect metal5 [expr {$gap / 2.0 - 0.6}] 0 [expr {$width - $gap / 2.0 + 0.6}] [expr {$array_high + 0.6}]
+rect metal6 [expr {$gap / 2.0 + 0.2}] [expr {$array_low + 0.2}] [expr {$width - $gap / 2.0 - 0.2}] $height
+
+# VSS BUS
+# Metal4 under the Metal5 bus through Via4 patches, kept 0.81 um off the MIMs
+rect metal4 [expr {$gap / 2.0 - 0.6}] 0 [expr {$width - $gap / 2.0 + 0.6}] [expr {$bus - 0.5}]
+patches via4 [expr {$gap / 2.0}] 0.5 [expr {$width - $gap / 2.0}] [expr {$bus - 1.0}] 1.5 0.4
+pin vss metal5 [expr {$width / 2.0}] [expr {$bus + 0.5}]
+
+# VDD BUS
+# TopMetal2 over the TopMetal1 bus through TopVia2 patches
+set vdd_low [expr {$array_high + 1.0}]
+rect metal7 [expr {$gap / 2.0 + 0.2}] $vdd_low [expr {$width - $gap / 2.0 - 0.2}] $height
+patches via6 [expr {$gap / 2.0 + 0.7}] [expr {$vdd_low + 0.5}] [expr {$width - $gap / 2.0 - 0.7}] [expr {$height - 0.5}] 3.86 1.2
+pin vdd metal6 [expr {$width / 2.0}] [expr {$array_high + 0.5}]
+
+# WRITE
+select top cell
+file mkdir [file dirname $out]
+gds write $out
+puts "wrote $out"
+quit -noprompt
