@@ -360,13 +360,13 @@ set mrc [mos sg13_lv_nmos 92.0 10.0 2 0.13 2 topc 1 botc 0]
 strip_down [lindex $mr 0] 10.0 3.3
 strip_down [lindex $mr 2] 10.0 3.3
 foreach x [list [lindex $mr 1] [lindex $mrc 0] [lindex $mrc 2]] {
-    strip_via $x 9.3 9.9
+    strip_via $x 9.25 10.75
 }
-rect metal3 85.9 9.2 92.61 10.0
+rect metal3 85.9 9.15 92.61 10.85
 strip_down [lindex $mrc 1] 10.0 6.0
-strip_via [lindex $mrc 1] 6.1 6.7
-rect metal3 91.9 6.0 [lindex $vbias_column 1] 6.8
-cuts 3 4 [lindex $vbias_column 0] 6.05 [lindex $vbias_column 1] 6.75
+strip_via [lindex $mrc 1] 6.1 8.5
+rect metal3 91.9 6.0 [lindex $vbias_column 1] 8.6
+cuts 3 4 [lindex $vbias_column 0] 6.05 [lindex $vbias_column 1] 8.55
 foreach x {85.745 86.255} {gate_pad $x 10.0 2 1 0.8}
 rect metal1 85.53 11.115 86.47 11.325
 rect metal3 85.5 11.5 86.5 12.0

@@ -74,6 +74,20 @@ rect metal7 [expr {$gap / 2.0 + 0.2}] $vdd_low [expr {$width - $gap / 2.0 - 0.2}
 patches via6 [expr {$gap / 2.0 + 0.7}] [expr {$vdd_low + 0.5}] [expr {$width - $gap / 2.0 - 0.7}] [expr {$height - 0.5}] 3.86 1.2
 pin vdd metal6 [expr {$width / 2.0}] [expr {$array_high + 0.5}]
 
+# SUBSTRATE TIE
+# A ring around the block on vss, joined to the vss bus through arrays of cuts along its
+# bottom side
+foreach {x1 y1 x2 y2} [list 0 0.8 $width 1.6  0 0.8 0.8 [expr {$height - 0.8}] \
+        [expr {$width - 0.8}] 0.8 $width [expr {$height - 0.8}]  0 [expr {$height - 1.6}] $width [expr {$height - 0.8}]] {
+    rect ptap $x1 $y1 $x2 $y2
+    rect ptapc [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
+    rect metal1 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+}
+foreach k {1 2 3} {
+    rect metal[expr {$k + 1}] [expr {$gap / 2.0 - 0.6}] 0.85 [expr {$width - $gap / 2.0 + 0.6}] 1.55
+    patches via$k [expr {$gap / 2.0}] 0.95 [expr {$width - $gap / 2.0}] 1.45 1.5 0.4
+}
+
 # WRITE
 select top cell
 file mkdir [file dirname $out]

@@ -17,6 +17,9 @@ terminals carry only junction current and are joined without one.
 Where the schematic draws one transistor as several devices (the tank decap's rows), the
 fingers are split into as many devices, each a set of diffusion islands that lie close on the
 wires, so that the devices compare one for one.
+
+A block with no MOS at all (the supply decap, MIMs alone) has nothing to merge, and only its
+wires are reduced.
 """
 import argparse
 import sys
@@ -66,7 +69,7 @@ class Finger:
 
 def read(text):
     name = ports = None
-    lines, fingers, resistors = [], [], []
+    lines, fingers, resistors, others = [], [], [], 0
     for number, line in logical_lines(text):
         words = line.split()
         if not words or words[0].startswith("*"):
@@ -91,13 +94,15 @@ def read(text):
             if len(words) != 4:
                 raise NetlistError(f"line {number}: a capacitor takes two nodes and a value: {line}")
             value(words[3], number)
-        elif card[0] not in "x.":
+        elif card[0] == "x":
+            others += 1
+        elif card[0] != ".":
             raise NetlistError(f"line {number}: cannot read: {line}")
         lines.append(line)
     if ports is None:
         raise NetlistError("no .subckt line")
-    if not fingers:
-        raise NetlistError("no MOS device found")
+    if not fingers and not others:
+        raise NetlistError("no device found")
     return name, ports, lines, fingers, resistors
 
 

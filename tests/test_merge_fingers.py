@@ -62,6 +62,22 @@ def test_garbled_netlist_fails(text):
         merge_fingers.merge(text)
 
 
+def test_passive_block_keeps_its_devices_and_reduces_its_wires():
+    merged, report = merge_fingers.merge((CASES / "merge_mim_only.spice").read_text())
+    assert (report["fingers"], report["devices"], report["corrections"]) == (0, 0, 0)
+    assert "X0 a__t1 vss__b1 cap_cmim l=70u w=70u" in merged
+    assert "X1 a__t2 vss__b2 cap_cmim l=70u w=70u" in merged
+    assert "a__m" not in merged
+    # the star about a__m becomes its exact triangle: R(i, j) = (sum of g) / (g_i g_j)
+    total = 1 / 0.01 + 1 / 0.02 + 1 / 0.03
+    wires = {frozenset(words[1:3]): float(words[3]) for words in lines(merged, "Rwire")}
+    assert wires[frozenset(("a", "a__t1"))] == pytest.approx(total * 0.01 * 0.02, rel=1e-5)
+    assert wires[frozenset(("a", "a__t2"))] == pytest.approx(total * 0.01 * 0.03, rel=1e-5)
+    assert wires[frozenset(("a__t1", "a__t2"))] == pytest.approx(total * 0.02 * 0.03, rel=1e-5)
+    assert wires[frozenset(("vss", "vss__b1"))] == pytest.approx(0.04, rel=1e-5)
+    assert (report["wires"], report["reduced"]) == (5, 5)
+
+
 def test_missing_file_fails(tmp_path):
     result = subprocess.run([sys.executable, str(ROOT / "layout" / "merge_fingers.py"), str(tmp_path / "absent.spice"),
                              str(tmp_path / "out.spice")], capture_output=True, text=True)
