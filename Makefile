@@ -93,12 +93,14 @@ clean:
 review: build
 	signoff sim $(CONFIG) ordinary_decoupling --corner tt
 
-# LU.b and wide-metal spacing of the drawn core, measured apart from the kit's DRC deck
+# LU.b and wide-metal spacing of the drawn blocks, measured apart from the kit's DRC deck. A
+# block with no N+ diffusion says why, and LU.b is then not applicable to it.
+KIT_RULES_decap := --without-nplus "MIMs over a substrate tie ring"
+
 .PHONY: kit_rules
 kit_rules: $(DRAWN:%=build/layout/%.gds)
-	@for block in $(DRAWN); do \
-	  $${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module} layout/kit_rules.py build/layout/$$block.gds $$block || exit 1; \
-	done
+	@$(foreach block,$(DRAWN),$${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module} \
+	  layout/kit_rules.py build/layout/$(block).gds $(block) $(KIT_RULES_$(block)) || exit 1;)
 
 # CROSSINGS
 # Each block's shortest bench at the crossings of the supply, temperature and process ranges,

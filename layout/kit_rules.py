@@ -107,10 +107,10 @@ def beyond_reach(nplus, ties, radius):
     return nplus - ties.minkowski_sum(disk(radius))
 
 
-def check_lu_b(layout, cell):
+def check_lu_b(layout, cell, without_nplus=None):
     dbu = layout.dbu
     activ = shapes(layout, cell, ACTIV)
-    if activ.is_empty():
+    if activ.is_empty() and not without_nplus:
         raise CannotJudge("no Activ shapes")
 
     # Same derivations as the deck's pwell, nactiv, ptap and nact_fet
@@ -120,6 +120,12 @@ def check_lu_b(layout, cell):
     psd = shapes(layout, cell, PSD)
     nplus = (activ - (psd + shapes(layout, cell, NSD_BLOCK))) & pwell
     ties = (activ & psd) & pwell
+    # A block declared without N+ is held to that declaration
+    if without_nplus:
+        if not nplus.is_empty():
+            raise CannotJudge(f"--without-nplus given, but {nplus.count()} N+ shapes lie outside NWell")
+        print(f"LU.b not applicable: no N+ active outside NWell ({without_nplus})")
+        return 0
     if nplus.is_empty():
         raise CannotJudge("no N+ active outside NWell")
     print(f"LU.b: N+ active in PWell {nplus.area() * dbu * dbu:.3f} um2 in {nplus.count()} shapes, "
@@ -227,6 +233,8 @@ def main():
     parser = argparse.ArgumentParser(description="Measure LU.b and the wide-metal spaces on a GDS file.")
     parser.add_argument("gds")
     parser.add_argument("top", nargs="?", help="top cell (needed when the file has several)")
+    parser.add_argument("--without-nplus", metavar="REASON",
+                        help="the block holds no N+ diffusion by design, for this reason")
     args = parser.parse_args()
 
     try:
@@ -237,9 +245,11 @@ def main():
     print(f"top cell {cell.name} of {args.gds}, database unit {layout.dbu:g} um")
 
     status = 0
-    for name, check in (("LU.b", check_lu_b), ("wide-metal spacing", check_wide_space)):
+    checks = (("LU.b", lambda: check_lu_b(layout, cell, args.without_nplus)),
+              ("wide-metal spacing", lambda: check_wide_space(layout, cell)))
+    for name, check in checks:
         try:
-            if check(layout, cell):
+            if check():
                 status = max(status, 1)
         except CannotJudge as error:
             print(f"{name} cannot be judged: {error}")

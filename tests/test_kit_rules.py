@@ -169,6 +169,20 @@ def test_layout_without_nplus_is_not_a_pass(layouts):
     assert "LU.b cannot be judged" in result.stdout
 
 
+def test_layout_declared_without_nplus_passes_with_its_reason(layouts):
+    result, figures = run(layouts / "lu_b_no_nplus.gds", "--without-nplus", "MIMs only")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "LU.b not applicable: no N+ active outside NWell (MIMs only)" in result.stdout
+    assert "lu_b_violations" not in figures
+    assert figures["wide_space_violations"] == "0"
+
+
+def test_declaration_without_nplus_is_refused_where_nplus_lies(layouts):
+    result, figures = refused(layouts / "lu_b_19.gds", "--without-nplus", "MIMs only")
+    assert "--without-nplus given, but 1 N+ shapes lie outside NWell" in result.stdout
+    assert "lu_b_violations" not in figures
+
+
 def test_layout_without_metal_is_not_a_pass(layouts):
     result, figures = refused(layouts / "lu_b_no_metal.gds")
     assert "wide_space_violations" not in figures
