@@ -1,4 +1,4 @@
-bias_gen_startup: bias_gen alone from a 100 ns supply ramp, its replica current read on a sense copy of MR
+bias_gen_startup: bias_gen alone from a 100 ns supply ramp, its replica current read on a copy of the replica branch
 
 * SUPPLY AND DET_EN
 * det_en follows the supply up, as in the whole IP's bias_startup bench
@@ -20,11 +20,13 @@ rdrain load drain 10
 xdetector ibias_det ibias_det 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
 
 * SENSE
-* A copy of MR on vbias, its drain held at 0.4 V (M1's drain, where MRC holds MR's) by a
-* source of the bench's own. Its current follows the replica's without naming a device inside
-* the block, which an extracted netlist renames.
-xsense sense vbias 0 0 sg13_lv_nmos w=4u l=0.13u ng=2
-vsense sense 0 0.4
+* A copy of the replica branch, MRC and MR, with its top held at vbias by a source of the
+* bench's own: every terminal sits where MRC's and MR's do, so the copy carries the replica
+* current without naming a device inside the block, which an extracted netlist renames.
+xsense_cascode sense_drain supply sense_mid 0 sg13_lv_nmos w=4u l=0.13u ng=2
+xsense sense_mid vbias 0 0 sg13_lv_nmos w=4u l=0.13u ng=2
+esense sense_top 0 vbias 0 1
+vsense sense_top sense_drain 0
 
 .option method=gear reltol=1e-4
 
@@ -34,7 +36,7 @@ save v(supply) v(vbias) i(vsense)
 tran 1n 4.2u 0 20n
 let vfinal = v(supply)[length(v(supply)) - 1]
 let v90 = 0.9 * vfinal
-let replica = -i(vsense)
+let replica = i(vsense)
 let final = replica[length(replica) - 1]
 meas tran t90 when v(supply)=$&v90 rise=1
 meas tran on when replica=20u rise=1

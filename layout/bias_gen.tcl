@@ -270,52 +270,79 @@ foreach y $row_y {
 rect metal1 60.0 98.6 100.0 [lindex $vdd_rail 0]
 
 # K PAIR
-# MN1 between the two halves of MN2, one 4 um finger each side of it, with a
-# dummy at both ends; gate contacts on top only, so the sources leave
-# downwards in Metal2: ns to its bus, vss straight into the rail.
+# Every finger is a one-finger device with a diffusion of its own, in the order
+# D B B A B B D (A MN1, B MN2, D dummies on vss), mirrored about MN1. Gate
+# contacts on top only, so the sources leave downwards in Metal2: ns to its
+# bus, vss straight into the rail.
 set ky 12.0
-set kx {58.84 62.21 65.58 68.95 72.32}
-set dummy_left [mos sg13_lv_nmos [lindex $kx 0] $ky 4 1 1 topc 1 botc 0]
-set mn2a [mos sg13_lv_nmos [lindex $kx 1] $ky 4 1 2 topc 1 botc 0]
-set mn1 [mos sg13_lv_nmos [lindex $kx 2] $ky 4 1 1 topc 1 botc 0]
-set mn2b [mos sg13_lv_nmos [lindex $kx 3] $ky 4 1 2 topc 1 botc 0]
-set dummy_right [mos sg13_lv_nmos [lindex $kx 4] $ky 4 1 1 topc 1 botc 0]
+set unit_pitch 2.68
+set units {D B B A B B D}
+set nd_strips {}
+set ns_strips {}
+set vss_strips {}
+set gate_x {}
+for {set k 0} {$k < 7} {incr k} {
+    set x [expr {65.58 + ($k - 3) * $unit_pitch}]
+    lassign [mos sg13_lv_nmos $x $ky 4 1 1 topc 1 botc 0] left right
+    switch [lindex $units $k] {
+        D {
+            lappend vss_strips $left $right
+            if {$k == 0} {
+                dummy_gate $left [expr {$right - 0.25}] $ky 4 1
+            } else {
+                dummy_gate $right [expr {$left + 0.25}] $ky 4 1
+            }
+        }
+        A {
+            lappend vss_strips $left
+            set mn1_drain $right
+            lappend gate_x $x
+        }
+        B {
+            if {$k < 3} {
+                lappend ns_strips $left
+                lappend nd_strips $right
+            } else {
+                lappend nd_strips $left
+                lappend ns_strips $right
+            }
+            lappend gate_x $x
+        }
+    }
+}
 
-foreach x [concat $dummy_left [lindex $mn1 0] $dummy_right] {
+foreach x $vss_strips {
     strip_down $x $ky 3.3
 }
-foreach x [list [lindex $mn2a 0] [lindex $mn2a 2] [lindex $mn2b 0] [lindex $mn2b 2]] {
+foreach x $ns_strips {
     strip_down $x $ky 6.4
     strip_via $x 6.5 7.5
 }
-rect metal3 60.6 6.4 76.9 7.6
-foreach x [list [lindex $mn2a 1] [lindex $mn2b 1]] {
+rect metal3 59.4 6.4 77.9 7.6
+foreach x $nd_strips {
     strip_via $x [expr {$ky - 1.4}] [expr {$ky + 0.5}]
 }
-rect metal3 61.9 [expr {$ky - 1.4}] 69.3 [expr {$ky + 0.6}]
+rect metal3 60.4 [expr {$ky - 1.5}] 70.8 [expr {$ky + 0.6}]
 
 # vn: the gate bar, MN1's drain up into it
 set gate_y [expr {$ky + 2.22}]
-foreach x [list 61.52 62.90 65.58 68.26 69.64] {
+foreach x $gate_x {
     rect via2 [expr {$x - 0.1}] [expr {$gate_y - 0.1}] [expr {$x + 0.1}] [expr {$gate_y + 0.1}]
 }
-rect metal3 [lindex $vn_column 0] [expr {$gate_y - 0.3}] 70.0 [expr {$gate_y + 0.35}]
+rect metal3 [lindex $vn_column 0] [expr {$gate_y - 0.3}] 71.3 [expr {$gate_y + 0.35}]
 cuts 3 4 [lindex $vn_column 0] [expr {$gate_y - 0.25}] [lindex $vn_column 1] [expr {$gate_y + 0.3}]
-set x [lindex $mn1 1]
-rect via2 [expr {$x - 0.1}] [expr {$ky + 1.0}] [expr {$x + 0.1}] [expr {$ky + 1.6}]
-rect metal3 [expr {$x - 0.15}] [expr {$ky + 0.9}] [expr {$x + 0.15}] [expr {$gate_y}]
-dummy_gate [lindex $dummy_left 0] [expr {[lindex $dummy_left 1] - 0.25}] $ky 4 1
-dummy_gate [lindex $dummy_right 1] [expr {[lindex $dummy_right 0] + 0.25}] $ky 4 1
+rect via2 [expr {$mn1_drain - 0.1}] [expr {$ky + 1.0}] [expr {$mn1_drain + 0.1}] [expr {$ky + 1.6}]
+rect metal3 [expr {$mn1_drain - 0.15}] [expr {$ky + 0.9}] [expr {$mn1_drain + 0.15}] [expr {$gate_y}]
 
 # RS from the ns bus to the rail
-set rs_x 75.5
+set rs_x 76.6
 lassign [list [expr {$ky + 3.89}] [expr {$ky - 3.89}]] rs_top rs_bottom
 place rppd $rs_x $ky w 0.5 l 7.3 bar 0 guard 0
 rect metal1 [expr {$rs_x - 0.23}] 3.4 [expr {$rs_x + 0.23}] [expr {$rs_bottom + 0.1}]
 rect metal2 [expr {$rs_x - 0.25}] [expr {$rs_bottom - 0.25}] [expr {$rs_x + 0.25}] [expr {$rs_bottom + 0.25}]
-rect metal2 [expr {$rs_x - 0.25}] [expr {$rs_top - 0.25}] 76.8 [expr {$rs_top + 0.25}]
-rect metal2 76.4 6.5 76.8 [expr {$rs_top + 0.25}]
-rect via2 76.5 6.6 76.7 7.4
+rect metal2 [expr {$rs_x - 0.25}] [expr {$rs_top - 0.25}] 77.8 [expr {$rs_top + 0.25}]
+rect metal2 77.4 6.5 77.8 [expr {$rs_top + 0.25}]
+rect via2 77.5 6.6 77.7 7.4
 
 # CASCODE MC2
 # sources on nd, tied down to the pair's drain bus in Metal4; drains on vp
