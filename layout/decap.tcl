@@ -5,7 +5,8 @@ set side 70.0               ;# CV1..CV8, 7.4 pF each at typical
 set pitch 74.0
 set columns 4
 set rows 2
-set bus 12.0                ;# vss below the array, vdd above it
+set vss_bus 20.0            ;# below the array, Metal3 to Metal5
+set vdd_bus 12.0            ;# above it, TopMetal1 and TopMetal2
 
 # HELPERS
 cellname create decap
@@ -50,22 +51,25 @@ proc pin {name layer x y} {
 # and the buses, so neither needs a slit.
 set gap [expr {$pitch - $side}]
 set width [expr {$columns * $pitch}]
-set array_low [expr {$bus + $gap / 2.0}]
+set array_low [expr {$vss_bus + $gap / 2.0}]
 for {set i 0} {$i < $columns} {incr i} {
     for {set j 0} {$j < $rows} {incr j} {
-        place cap_cmim [expr {($i + 0.5) * $pitch}] [expr {$bus + ($j + 0.5) * $pitch}] w $side l $side
+        place cap_cmim [expr {($i + 0.5) * $pitch}] [expr {$vss_bus + ($j + 0.5) * $pitch}] w $side l $side
     }
 }
-set array_high [expr {$bus + $rows * $pitch - $gap / 2.0}]
-set height [expr {$array_high + $gap / 2.0 + $bus}]
+set array_high [expr {$vss_bus + $rows * $pitch - $gap / 2.0}]
+set height [expr {$array_high + $gap / 2.0 + $vdd_bus}]
 rect metal5 [expr {$gap / 2.0 - 0.6}] 0 [expr {$width - $gap / 2.0 + 0.6}] [expr {$array_high + 0.6}]
 rect metal6 [expr {$gap / 2.0 + 0.2}] [expr {$array_low + 0.2}] [expr {$width - $gap / 2.0 - 0.2}] $height
 
 # VSS BUS
-# Metal4 under the Metal5 bus through Via4 patches, kept 0.81 um off the MIMs
-rect metal4 [expr {$gap / 2.0 - 0.6}] 0 [expr {$width - $gap / 2.0 + 0.6}] [expr {$bus - 0.5}]
-patches via4 [expr {$gap / 2.0}] 0.5 [expr {$width - $gap / 2.0}] [expr {$bus - 1.0}] 1.5 0.4
-pin vss metal5 [expr {$width / 2.0}] [expr {$bus + 0.5}]
+# Metal3 and Metal4 under the Metal5 bus through Via3 and Via4 patches, the Via4 kept 0.81 um
+# off the MIMs
+foreach k {3 4} {
+    rect metal$k [expr {$gap / 2.0 - 0.6}] 0 [expr {$width - $gap / 2.0 + 0.6}] [expr {$vss_bus - 0.5}]
+    patches via$k [expr {$gap / 2.0}] 2.0 [expr {$width - $gap / 2.0}] [expr {$vss_bus - 1.0}] 1.5 0.4
+}
+pin vss metal5 [expr {$width / 2.0}] [expr {$vss_bus + 0.5}]
 
 # VDD BUS
 # TopMetal2 over the TopMetal1 bus through TopVia2 patches
