@@ -3,8 +3,6 @@ set out build/layout/bias_gen.gds
 # SIZES
 set width 134.0
 set height 104.0
-set mirror_pitch 2.38        ;# 2 um pMOS fingers of the mirrors
-set pair_pitch 1.38          ;# 1 um nMOS fingers of the K pair
 
 # HELPERS
 cellname create bias_gen
@@ -275,7 +273,7 @@ rect metal1 60.0 98.6 100.0 [lindex $vdd_rail 0]
 # contacts on top only, so the sources leave downwards in Metal2: ns to its
 # bus, vss straight into the rail.
 set ky 12.0
-set unit_pitch 2.68
+set unit_pitch 2.68          ;# one-finger diffusions 1 um apart
 set units {D B B A B B D}
 set nd_strips {}
 set ns_strips {}
