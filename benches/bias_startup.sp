@@ -27,22 +27,31 @@ xm1 drain gate 0 0 sg13_lv_nmos w=96u l=0.13u ng=48
 rdrain load drain 10
 xdetector ibias_det ibias_det 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
 
+* SENSE
+* A copy of the replica branch (MRC over MR) with its top held at vbias by the bench's own
+* source, so every terminal sits where the replica's do and i(vsense) is the replica current,
+* read without naming a device inside the block, which an extraction renames.
+xsense_cascode sense_drain supply sense_mid 0 sg13_lv_nmos w=4u l=0.13u ng=2
+xsense sense_mid vbias 0 0 sg13_lv_nmos w=4u l=0.13u ng=2
+esense sense_top 0 vbias 0 1
+vsense sense_top sense_drain 0
+
 .option method=gear reltol=1e-4
 
 .control
 set num_threads=1
 
 * FAST RAMP
-* The settled current is the replica's (MR in bias_gen). M1's own drain current
+* The settled current is the replica's (MR in bias_gen, read on its copy). M1's own drain current
 * moves 4% with VDD through its channel-length modulation, so on the 100 us ramp it
 * would measure the load rather than the bias. A bias that never reaches 20 uA
 * leaves on_fast unmeasured and the settle time unprinted.
-save v(supply) v(det_drive) v(vbias) i(vsupply) i(vload) @n.xbias.xmr.nsg13_lv_nmos[ids]
+save v(supply) v(det_drive) v(vbias) i(vsupply) i(vload) i(vsense)
 tran 1n 11.2u 0 20n
 let vfinal = v(supply)[length(v(supply)) - 1]
 let v90 = 0.9 * vfinal
 let half = 0.5 * vfinal
-let replica = @n.xbias.xmr.nsg13_lv_nmos[ids]
+let replica = i(vsense)
 meas tran t90_fast when v(supply)=$&v90 rise=1
 meas tran on_fast when replica=20u rise=1
 meas tran toggle_fast when v(det_drive)=$&half fall=1
@@ -76,11 +85,11 @@ echo "det_kick_mv = $&kick"
 * The run stops where det_en would toggle.
 alterparam tramp=100u
 reset
-save v(supply) v(vbias) @n.xbias.xmr.nsg13_lv_nmos[ids]
+save v(supply) v(vbias) i(vsense)
 tran 1n 108.1u 0 200n
 let vfinal = v(supply)[length(v(supply)) - 1]
 let v90 = 0.9 * vfinal
-let replica = @n.xbias.xmr.nsg13_lv_nmos[ids]
+let replica = i(vsense)
 let final_slow = replica[length(replica) - 1]
 meas tran t90_slow when v(supply)=$&v90 rise=1
 meas tran on_slow when replica=20u rise=1
