@@ -245,23 +245,6 @@ C {lab_pin.sym} 1780 700 0 0 {name=l143 lab=reset_b_n}
 C {lab_pin.sym} 1820 730 0 1 {name=l144 lab=rlev}
 C {lab_pin.sym} 1820 700 0 1 {name=l145 lab=vdd}
 T {equal to MRA_P} 1840 760 0 0 0.2 0.2 {}
-T {WIRE LOADS} 0 860 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1000 0 0 {name=CW1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 0 970 0 0 {name=l146 lab=tank}
-C {lab_pin.sym} 0 1030 0 0 {name=l147 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 200 1000 0 0 {name=CW2 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 200 970 0 0 {name=l148 lab=gate}
-C {lab_pin.sym} 200 1030 0 0 {name=l149 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 400 1000 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 400 970 0 0 {name=l150 lab=src}
-C {lab_pin.sym} 400 1030 0 0 {name=l151 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 1000 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 600 970 0 0 {name=l152 lab=hold_a}
-C {lab_pin.sym} 600 1030 0 0 {name=l153 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 1000 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 800 970 0 0 {name=l154 lab=hold_b}
-C {lab_pin.sym} 800 1030 0 0 {name=l155 lab=vss}
-T {the tap from the tank and the gate are short; src and the hold nodes run about 30 um to the latch} 0 1080 0 0 0.2 0.2 {}
 T {SOURCE BLEED} 0 1180 0 0 0.3 0.3 {}
 T {Pulls src down while both caps are isolated and neither is reset, so every visit starts from one state} 0 1210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=MBL1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
