@@ -2,15 +2,18 @@ detector_step: held difference for a 1% tank amplitude step, peak detector alone
 
 * TANK
 * Parallel RLC tuned to 2.44 GHz with the core's loaded Q of 8, at the 0.24 V peak of the -25 dBm
-* tone. The amplitude changes 5 ns after each isolation, as in the search.
+* tone. The amplitude changes 5 ns after each isolation, as in the search. The tone is 2.45 GHz,
+* 49 periods to a 20 ns step, so that every cap is isolated at one phase of it: the held value's
+* ripple with that phase is judged apart (detector_phase), and here it would stand several times
+* larger than the step. The tank's amplitude there is 0.2% below its peak.
 .param top=0.24
 .param ltank=2n ctank={1/(ltank*(6.2831853*2.44e9)**2)} rtank=245
 vsupply vdd 0 {vdd}
 ltank vdd tank {ltank}
 ctank tank 0 {ctank}
 rtank tank vdd {rtank}
-vlevel level 0 pwl(0 1 45n 1 45.1n 1.01 65n 1.01 65.1n 1 105n 1 105.1n 1.01 130n 1.01)
-btone vdd tank i={top*v(level)/rtank*sin(6.2831853*2.44e9*time)}
+vlevel level 0 pwl(0 1 45n 1 45.1n 1.01 85n 1.01 85.1n 1)
+btone vdd tank i={top*v(level)/rtank*sin(6.2831853*2.45e9*time)}
 
 * BIAS
 ibias vdd ibias 10u
@@ -18,8 +21,9 @@ ibias vdd ibias 10u
 * PHASE PLAN
 * Steps of 20 ns as in detector_visits: visit k resets its cap from 20k+10 ns, tracks from
 * 20k+15 ns and is isolated at 20k+20 ns; cap A takes the even visits, cap B the odd ones. Visit 0
-* warms cap A up; visit 2 holds the step on A against visit 1 on B, visit 5 on B against visit 4
-* on A, so the caps' own offsets cancel in the mean. Both caps are reset for the first 5 ns.
+* warms cap A up. Visits 1 to 4 hold the top level, 1% above it twice, and the top level again:
+* each cap's step is read on that cap alone, and a drift that is linear in time cancels in the
+* mean of the two. Both caps are reset for the first 5 ns.
 vdet det_en_drive 0 {vdd}
 vstart start 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
 vtrack_a track_a_drive 0 pulse(0 {vdd} 15n 100p 100p 4.9n 40n)
@@ -38,15 +42,15 @@ xdut tank vdd 0 ibias hold_a hold_b track_a track_b reset_a reset_b det_en peak_
 .control
 option method=gear reltol=1e-4
 save v(hold_a) v(hold_b)
-tran 5p 126n
+tran 5p 106n
 
 * HELD VALUES
-* read where the latch would be strobed, 4.9 ns after the newer cap's isolation
+* each read where the latch is strobed as the cap's value is new, 4.9 ns after its isolation
+meas tran b_top find v(hold_b) at=44.9n
 meas tran a_step find v(hold_a) at=64.9n
-meas tran b_top find v(hold_b) at=64.9n
-meas tran a_top find v(hold_a) at=124.9n
-meas tran b_step find v(hold_b) at=124.9n
-let held_step_mv = 1e3 * ((a_step - b_top) + (b_step - a_top)) / 2
+meas tran b_step find v(hold_b) at=84.9n
+meas tran a_top find v(hold_a) at=104.9n
+let held_step_mv = 1e3 * ((a_step - a_top) + (b_step - b_top)) / 2
 let held_top = (b_top + a_top) / 2
 print held_step_mv held_top
 .endc

@@ -107,7 +107,7 @@ T {10 uA into the replica, same size as MP0} 2040 -580 0 0 0.2 0.2 {}
 T {REPLICA AND RESET LEVEL} 0 -340 0 0 0.3 0.3 {}
 T {MR, MR2 and MF sit in isolated p-wells tied to their sources, so their gain has no body effect.
 The isolbox instances are left out because their diode model gives ngspice a false operating point
-with these nodes near -1 V; the wells' capacitance to the n-well ring (vdd) is CWELL*.} 0 -320 0 0 0.2 0.2 {}
+with these nodes near -1 V. Each well's junction to the deep n-well (vdd) is about 40 fF, which Magic does not extract.} 0 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=MR l=0.25u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 1 {name=l65 lab=vgate}
 C {lab_pin.sym} -20 -200 0 0 {name=l66 lab=vgate}
@@ -124,10 +124,6 @@ C {sg13g2_pr/cap_cmim.sym} 800 -200 0 0 {name=CG model=cap_cmim w=18e-6 l=18e-6 
 C {lab_pin.sym} 800 -230 0 0 {name=l73 lab=vgate}
 C {lab_pin.sym} 800 -170 0 0 {name=l74 lab=vss}
 T {490 fF: keeps RF off vgate} 820 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 -200 0 0 {name=CWELLR model=cparasitic C=90f spiceprefix=X}
-C {lab_pin.sym} 1000 -230 0 0 {name=l75 lab=ref}
-C {lab_pin.sym} 1000 -170 0 0 {name=l76 lab=vdd}
-T {MR's well} 1020 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -200 0 0 {name=MR2 l=0.25u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 -230 0 1 {name=l77 lab=vdd}
 C {lab_pin.sym} 1280 -200 0 0 {name=l78 lab=vgate}
@@ -144,10 +140,6 @@ C {sg13g2_pr/cap_cmim.sym} 2100 -200 0 0 {name=CR model=cap_cmim w=25.8e-6 l=25.
 C {lab_pin.sym} 2100 -230 0 0 {name=l85 lab=rlev}
 C {lab_pin.sym} 2100 -170 0 0 {name=l86 lab=vss}
 T {1 pF: a reset moves the level by 5x less than the cap's step} 2120 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2300 -200 0 0 {name=CWELLL model=cparasitic C=90f spiceprefix=X}
-C {lab_pin.sym} 2300 -230 0 0 {name=l87 lab=rlev}
-C {lab_pin.sym} 2300 -170 0 0 {name=l88 lab=vdd}
-T {MR2's well} 2320 -200 0 0 0.2 0.2 {}
 T {FOLLOWER} 0 -40 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MNF l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 70 0 1 {name=l89 lab=src}
@@ -158,11 +150,12 @@ T {5 uA pull-down: src falls 4 mV/ns, so it follows a weaker tone within a step}
 C {sg13g2_pr/rppd.sym} 400 100 0 0 {name=RG w=0.5e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 70 0 0 {name=l93 lab=vgate}
 C {lab_pin.sym} 400 130 0 0 {name=l94 lab=gate}
-T {20 kohm: 4 ns with CC, far above the RF period} 420 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 700 100 0 0 {name=CC model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 700 70 0 0 {name=l95 lab=tank}
-C {lab_pin.sym} 700 130 0 0 {name=l96 lab=gate}
-T {200 fF: about 94% of the tank swing reaches the gate} 720 160 0 0 0.2 0.2 {}
+T {20 kohm: 7 ns with CC, far above the RF period} 420 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 700 100 0 0 {name=CC model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 700 70 0 0 {name=l95 lab=gate}
+C {lab_pin.sym} 700 130 0 0 {name=l96 lab=tank}
+T {340 fF: about 96% of the tank swing reaches the gate. The top plate is the gate, so the bottom plate's
+capacitance to the substrate loads the tank, not the divider} 720 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 100 0 0 {name=MF l=0.25u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 70 0 1 {name=l97 lab=vdd}
 C {lab_pin.sym} 980 100 0 0 {name=l99 lab=gate}
@@ -173,10 +166,6 @@ C {sg13g2_pr/cap_cmim.sym} 1400 100 0 0 {name=CS model=cap_cmim w=25.8e-6 l=25.8
 C {lab_pin.sym} 1400 70 0 0 {name=l102 lab=src}
 C {lab_pin.sym} 1400 130 0 0 {name=l103 lab=vss}
 T {1 pF: 2 mV ripple at 5 uA, and a tracking cap pulls src down by a sixth of its step} 1420 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1700 100 0 0 {name=CWELLF model=cparasitic C=90f spiceprefix=X}
-C {lab_pin.sym} 1700 70 0 0 {name=l104 lab=src}
-C {lab_pin.sym} 1700 130 0 0 {name=l105 lab=vdd}
-T {MF's well} 1720 100 0 0 0.2 0.2 {}
 T {HOLD A} 0 260 0 0 0.3 0.3 {}
 T {Track and reset switches are transmission gates because at ss_cold the held level leaves neither half enough overdrive alone.
 Caps, switches and resistors of the two holds are equal, so injection and settling match.} 0 280 0 0 0.2 0.2 {}

@@ -197,13 +197,14 @@ hwire metal3 $vss_rail [expr {$caps_left + 3.0}] [expr {$caps_right - 0.5}] 0.8
 
 # SWITCHES
 # From the axis outwards: the reset pair, the track pair and the feed
-# resistor. N and P of a pair share metal3 columns on their strips, and
-# neighbouring devices share their guard rings. Every strip is named by its
-# side: outer is away from the axis.
+# resistor; neighbouring devices share their guard rings. Every strip is
+# named by its side: outer is away from the axis. The hold strips of N and P
+# share metal3 columns. The feed reaches the P strip round the outside and
+# rlev joins the two sides in each row, so that no column of either runs
+# beside a hold column: those couplings cost 0.04 mV of held step.
 set n_gate [expr {$n_row - 1.22}]
 set p_gate [expr {$p_row + 2.22}]
 set hold_bar [expr {$n_row + 2.7}]
-set rlev_bar [expr {$n_row + 3.7}]
 set feed_res [expr {$n_row + 2.165}]
 set src_bar [expr {$n_row + 4.33}]
 foreach side {-1 1} name {a b} {
@@ -215,7 +216,6 @@ foreach side {-1 1} name {a b} {
         foreach sx [list [expr {$x - 0.255}] [expr {$x + 0.255}]] {
             strip_via $sx $n_row
             strip_via $sx $p_row
-            vwire metal3 $sx $n_row $p_row 0.2
         }
         pad_fill $x [expr {$n_row + 1.22}] 1
         pad_fill $x [expr {$p_row - 2.22}] -1
@@ -232,6 +232,7 @@ foreach side {-1 1} name {a b} {
     set tab_x [expr {$axis + $side * 2.1}]
     hwire metal4 $hold_bar $track_in $reset_out
     foreach sx [list $track_in $reset_out] {
+        vwire metal3 $sx $n_row $p_row 0.2
         rect via3 [expr {$sx-0.1}] [expr {$hold_bar-0.1}] [expr {$sx+0.1}] [expr {$hold_bar+0.1}]
     }
     set tab_y [expr {$cap_y + $plate_half + 2.0}]
@@ -246,6 +247,9 @@ foreach side {-1 1} name {a b} {
     via_pad 2 $res_x $n_row
     rect metal2 [expr {$res_x-0.2}] [expr {$n_row-0.2}] [expr {$res_x+0.2}] [expr {$n_row+0.2}]
     hwire metal3 $n_row $res_x $feed_x
+    set feed_turn [expr {$feed_x + $side * 0.95}]
+    hwire metal3 $p_row $feed_x $feed_turn
+    vwire metal3 $feed_turn $n_row $p_row
     stack $res_x $src_bar 2 5
     set src_end($name) $res_x
 
@@ -256,10 +260,9 @@ foreach side {-1 1} name {a b} {
         via_pad 2 $x $y
     }
 }
-set rlev_bar_x [list $rlev_x(a) $rlev_x(b)]
-hwire metal4 $rlev_bar {*}$rlev_bar_x
-foreach sx $rlev_bar_x {
-    rect via3 [expr {$sx-0.1}] [expr {$rlev_bar-0.1}] [expr {$sx+0.1}] [expr {$rlev_bar+0.1}]
+foreach y [list $n_row $p_row] {
+    hwire metal3 $y $rlev_x(a) $rlev_x(b)
+    rect via3 [expr {$axis-0.1}] [expr {$y-0.1}] [expr {$axis+0.1}] [expr {$y+0.1}]
 }
 
 # P gates: the A side's inverted controls run left at their own height, the
@@ -452,7 +455,7 @@ stack $mf_gate [expr {$gate_top + 0.45}] 2 4
 hwire metal3 51.8 27.9 $mr2_x
 
 # src from MF's sources to the Metal5 trunk
-set trunk_x 50.0
+set trunk_x 52.0
 stack 39.4 $source_bus 3 5
 hwire metal5 $source_bus 39.4 $trunk_x 0.8
 vwire metal5 $trunk_x $src_bar 50.5 1.0
@@ -518,20 +521,21 @@ vwire metal3 $rg_right $rg_vgate 51.8 0.3
 via_pad 2 $rg_right $rg_gate
 rect metal2 [expr {$rg_right-0.2}] [expr {$rg_gate-0.2}] [expr {$rg_right+0.2}] [expr {$rg_gate+0.2}]
 hwire metal3 $rg_gate $rg_right $iso_x 0.3
-rect via3 [expr {$iso_x-0.1}] [expr {$rg_gate-0.1}] [expr {$iso_x+0.1}] [expr {$rg_gate+0.1}]
 
 # CAPACITORS ON THE TANK EDGE
-# CC sits on the top edge right over MF: the tank pin is its own top plate,
-# and its bottom plate comes down a Metal5 tab to MF's gate column.
-set cc_side 11.5
+# CC sits on the top edge right over MF. Its bottom plate is the tank, with
+# the tank pin on it at the edge; its top plate is the gate and comes down a
+# TopMetal1 tab to MF, so the gate keeps no plate over the substrate.
+set cc_side 15.0
 set cc_y [expr {80.6 - $cc_side / 2.0 - 0.6}]
 mim $iso_x $cc_y $cc_side
-rect metal6 [expr {$iso_x - 2.0}] [expr {$cc_y + $cc_side / 2.0 - 1.0}] [expr {$iso_x + 2.0}] 80.6
-pin tank metal6 $iso_x 80.0
-set cc_low [expr {$cc_y - $cc_side / 2.0 - 0.6}]
-rect metal5 [expr {$iso_x - 1.0}] 62.0 [expr {$iso_x + 1.0}] [expr {$cc_low + 0.1}]
-cuts 4 5 [expr {$iso_x - 0.95}] 62.05 [expr {$iso_x + 0.95}] 64.0
-vwire metal4 $iso_x [expr {$gate_top + 0.45}] 63.0
+rect metal5 [expr {$iso_x - 2.0}] 79.4 [expr {$iso_x + 2.0}] 80.6
+pin tank metal5 $iso_x 80.0
+set gate_stack [expr {$gate_top + 2.3}]
+rect metal6 [expr {$iso_x - 0.95}] [expr {$gate_stack - 0.95}] [expr {$iso_x + 0.95}] [expr {$cc_y - $cc_side / 2.0 + 1.2}]
+stack $iso_x $gate_stack 4 6
+vwire metal4 $iso_x [expr {$gate_top + 0.45}] $gate_stack
+stack $iso_x $rg_gate 3 6
 
 # CG beside CC; its top plate comes down a TopMetal1 tab to the vgate line
 set cg_side 18.0
@@ -548,15 +552,15 @@ set big_side 25.8
 set big_y [expr {80.6 - $big_side / 2.0 - 0.6}]
 set big_plate [expr {$big_side / 2.0 + 0.6}]
 set big_top [expr {$big_side / 2.0 - 0.2}]
-set cs_x 61.5
-set cr_x 89.5
+set cs_x 63.5
+set cr_x 91.5
 mim $cs_x $big_y $big_side
 mim $cr_x $big_y $big_side
 foreach tab_x [list $trunk_x $axis] {
     rect metal6 [expr {$tab_x - 0.95}] 49.55 [expr {$tab_x + 0.95}] [expr {$big_y - $big_top + 1.0}]
     stack $tab_x 50.5 4 6
 }
-vwire metal4 $axis 50.5 $rlev_bar
+vwire metal4 $axis 50.5 $n_row
 
 # BOTTOM PLATES TO VSS
 # CG, CS and CR on one Metal5 net: a strip under CC joins CG to CS, and CS
