@@ -136,7 +136,7 @@ proc short_strip {x y x_to} {
     rect via2 [expr {$x_to-0.1}] [expr {$y-0.1}] [expr {$x_to+0.1}] [expr {$y+0.1}]
 }
 
-# metal1 from a strip to the guard ring beside it: the strip's net is the ring's
+# metal1 from a strip to the guard ring beside it, where the strip's net is the ring's
 proc ring_bridge {strip_x ring_x y {h 0.1}} {
     rect metal1 [expr {min($strip_x,$ring_x)}] [expr {$y-$h}] [expr {max($strip_x,$ring_x)}] [expr {$y+$h}]
 }
@@ -241,7 +241,7 @@ foreach side {-1 1} name {a b} {
     vwire metal4 $tab_x $tab_y $hold_bar
     pin hold_$name metal6 $tab_x $tab_y
 
-    # feed resistor beside the track pair; its lower pad meets the outer strip
+    # feed resistor beside the track pair, its lower pad on the feed strips
     set res_x [expr {$axis + $side * 4.4}]
     place rppd $res_x $feed_res w 0.5 l 3.85 bar 0 guard 0
     via_pad 2 $res_x $n_row
@@ -276,9 +276,9 @@ foreach {net x} [list track_a_n [expr {$axis - 2.295}] reset_a_n [expr {$axis - 
 }
 
 # CONTROL INVERTERS
-# Each side's track and reset inverters stand outside its switches; their
-# inputs come up from the N-gate tracks on metal4, their outputs go to the
-# P-gate tracks.
+# Each side's track and reset inverters stand outside its switches. Their
+# inputs come up from the N-gate tracks on metal4, and their outputs go to
+# the P-gate tracks.
 proc inverter {x side gate_y out_y} {
     global n_row p_row vss_rail vdd_rail
     mos sg13_lv_nmos $x $n_row 0.5 0.13 1 viasrc 0 viadrn 0
@@ -369,9 +369,9 @@ ring_bridge [expr {$mbls_x - 0.69}] [expr {$mbls_x - 1.2}] $mbls_y
 ring_tie [expr {$mbls_x + 0.5}] [expr {$mbls_y - 4.59}] $vss_rail
 
 # FOLLOWER AND REPLICAS
-# MR, MF and MR2 each sit in an isolated p-well tied to its source: one deep
-# n-well under all three, with an n-well strip between neighbours. Every
-# finger is 5 um by 0.25 um and every well holds a dummy finger at each end,
+# MR, MF and MR2 each sit in an isolated p-well tied to its source. One deep
+# n-well lies under all three, with an n-well strip between neighbours. Every
+# finger is 5 um by 0.25 um, and every well holds a dummy finger at each end,
 # tied to the strip beside it.
 set iso_margin 0.6
 set mf_half [expr {0.945 + 0.51 + 0.15 + $iso_margin}]
@@ -393,8 +393,7 @@ set drain_bus [expr {$iso_y + 0.9}]
 set gate_top [expr {$iso_y + 2.72}]
 set gate_bottom [expr {$iso_y - 2.72}]
 
-# one well: strips and gates left to right, each gate "active" or a dummy
-# tied to the strip beside it; the outer strips meet the ring
+# one well's device, its outer strips on the ring and its end gates dummies
 proc iso_device {x nf} {
     global iso_y source_bus drain_bus gate_top gate_bottom
     lassign [mos sg13_lv_nmos $x $iso_y 5 0.25 $nf] strips
@@ -476,7 +475,7 @@ hwire metal3 $rlev_y 47.9 $axis 0.3
 stack $axis $rlev_y 3 4
 
 # REPLICA DIODES AND THE PULL-DOWN
-# MD and MD2: drain and gate on the replica's source; MNF: drain on src
+# MD and MD2 diode-connected on the replicas' sources, MNF's drain on src
 set vss_top 41.0
 proc diode {x y to_x} {
     global vss_top
@@ -507,8 +506,8 @@ rect via3 [expr {$mnf_x-0.1}] [expr {$mnf_gate-0.1}] [expr {$mnf_x+0.1}] [expr {
 rect metal3 [expr {$mnf_x-0.15}] [expr {$mnf_gate-0.3}] [expr {$mnf_x+0.15}] [expr {$mnf_gate+0.3}]
 
 # GATE FEED
-# RG in two 19 um pieces joined at their left ends; the right ends are the
-# gate (upper) and vgate (lower), beside MF and MR
+# RG in two 19 um pieces joined at their left ends. The right ends are the
+# gate (upper) and vgate (lower), beside MF and MR.
 set rg_x 23.0
 set rg_vgate 55.5
 set rg_gate 57.5
@@ -537,7 +536,7 @@ stack $iso_x $gate_stack 4 6
 vwire metal4 $iso_x [expr {$gate_top + 0.45}] $gate_stack
 stack $iso_x $rg_gate 3 6
 
-# CG beside CC; its top plate comes down a TopMetal1 tab to the vgate line
+# CG beside CC, its top plate down a TopMetal1 tab to the vgate line
 set cg_side 18.0
 set cg_x 20.0
 set cg_y [expr {80.6 - $cg_side / 2.0 - 0.6}]
@@ -547,7 +546,7 @@ rect metal6 [expr {$cg_tab - 0.95}] 51.85 [expr {$cg_tab + 0.95}] [expr {$cg_y -
 stack $cg_tab 52.8 3 6
 vwire metal3 $cg_tab 52.8 51.8 0.3
 
-# CS and CR; src and rlev leave their top plates on TopMetal1 tabs
+# CS and CR, src and rlev leaving their top plates on TopMetal1 tabs
 set big_side 25.8
 set big_y [expr {80.6 - $big_side / 2.0 - 0.6}]
 set big_plate [expr {$big_side / 2.0 + 0.6}]
@@ -563,8 +562,9 @@ foreach tab_x [list $trunk_x $axis] {
 vwire metal4 $axis 50.5 $n_row
 
 # BOTTOM PLATES TO VSS
-# CG, CS and CR on one Metal5 net: a strip under CC joins CG to CS, and CS
-# joins CR; CG goes down to the upper vss rail, CR down to the hold plate.
+# CG, CS and CR share one Metal5 net. A strip under CC joins CG to CS, CS
+# joins CR, and the net reaches the upper vss rail from CG and the hold
+# caps' plate from CR.
 set cg_plate [expr {$cg_side / 2.0 + 0.6}]
 rect metal5 [expr {$cg_x + $cg_plate - 0.1}] 58.5 [expr {$cs_x - $big_plate + 0.1}] 59.8
 rect metal5 [expr {$cs_x + $big_plate - 0.1}] [expr {$big_y - $big_plate}] [expr {$cr_x - $big_plate + 0.1}] [expr {$big_y + $big_plate}]
@@ -575,10 +575,10 @@ rect metal5 [expr {$cr_x + $big_plate - 0.1}] [expr {$big_y - $big_plate}] [expr
 rect metal5 $strap_x [expr {$vss_rail}] [expr {$strap_x + 3.0}] [expr {$big_y - $big_plate + 3.0}]
 
 # BIAS
-# MP0 and MP1 interdigitated ABBA in one row of ten 8 um fingers, a dummy at
-# each end; MB and MN1 side by side on a shared source with a dummy at each
-# end. pbias and vgate leave on metal4 columns, ibias runs along one metal3
-# line to every gate it feeds.
+# MP0 and MP1 interdigitated ABBA in one row of ten 8 um fingers with a
+# dummy at each end, and MB and MN1 side by side on a shared source with a
+# dummy at each end. pbias and vgate leave on metal4 columns, and ibias runs
+# along one metal3 line to every gate it feeds.
 set pmos_x 20.0
 set pmos_y 28.0
 set ibias_y 30.5
@@ -665,8 +665,8 @@ vwire metal2 $mbls_x [expr {$mbls_y + 4.22}] $ibias_y 0.3
 via_pad 2 $mbls_x $ibias_y
 
 # POWER-DOWN
-# MIEN makes en_n from det_en; MBOFF pulls ibias low and MPOFF pulls pbias
-# high while det_en is low
+# MIEN makes en_n from det_en. While det_en is low, MBOFF pulls ibias low
+# and MPOFF pulls pbias high.
 set mboff_x 26.5
 mos sg13_lv_nmos $mboff_x $nmos_y 0.5 0.13 1 viasrc 0 viadrn 0
 pad_fill $mboff_x [expr {$nmos_y - 0.47}] -1
@@ -725,7 +725,6 @@ hwire metal3 $vss_top 0.5 60.0 0.8
 cuts 3 4 3.5 0.45 4.5 1.55
 cuts 3 4 3.5 [expr {$vss_top - 0.35}] 4.5 [expr {$vss_top + 0.35}]
 rect metal4 3.5 0.45 4.5 [expr {$vss_top + 0.35}]
-cuts 3 4 65.5 0.45 66.5 1.55
 pin vss metal3 1.5 1.0
 pin vdd metal3 1.5 $vdd_rail
 
