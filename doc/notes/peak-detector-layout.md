@@ -89,6 +89,17 @@ Fix:
 - The feed reaches the P switch round the outside of the pair, and rlev joins the two sides in
   each row, so that only hold strips share columns.
 
+The whole IP's detector rows still hold on the changed schematic at tt
+(`signoff sim signoff/enktune_lna.toml BENCH --corner tt --samples 0`, schematic, at a35fb74):
+
+| Row | Figure | Limit |
+|---|---|---|
+| held_step | 1.589 mV | at least 1.5 mV |
+| held_spread | 2.899 mV | at most 4 mV |
+| detector_phase | 0.075 mV | at most 0.5 mV |
+| latch_decisions | 0 | at most 0 |
+| latch_kickback | 0.016 mV | at most 0.5 mV |
+
 ## Bench read the tone's phase rather than the step
 
 The first detector_step compared cap A with cap B across visits at 2.44 GHz, and the same netlist
