@@ -12,8 +12,8 @@ plate is the gate and comes down a TopMetal1 tab to MF, and RG's gate end joins 
   bottom plates on one Metal5 vss plate. Above them the reset pairs, the track pairs and the feed
   resistors mirror about the same axis, and each hold node leaves its cap on a TopMetal1 tab
   beside the axis.
-- MP0 and MP1 share one row of ten 8 um fingers, ABBA, with a dummy at each end; MB and MN1 share
-  their source with a dummy at each end.
+- MP0 and MP1 share one row of ten 8 um fingers, ABBA, with a dummy at each end. MB and MN1 share
+  their source, with a dummy at each end.
 - The control inverters stand beside the switches they drive, and the bleed chain is four
   single-finger devices that share their guard rings, with MBLS beside them.
 - Every transistor has its own guard ring. The farthest N+ lies 1.6 um from a tie (LU.b, 20 um).
@@ -104,8 +104,9 @@ The whole IP's detector rows still hold on the changed schematic at tt
 
 The first detector_step compared cap A with cap B across visits at 2.44 GHz, and the same netlist
 gave 1.38 to 2.28 mV as the order of the visits changed. A 20 ns step is 48.8 periods of the
-tone, so each visit isolates its cap at another phase, and the held value's ripple with phase is
-several times the 1% step. The bias also settles during the first visits.
+tone, so each visit isolates its cap at another phase of it, and the bias is still settling
+during the first visits. With one order of visits, moving the tone to 2.45 GHz alone took the
+schematic's figure at tt from 1.80 to 1.63 mV.
 
 Fix: the tone is 2.45 GHz, 49 periods to a step, so that every cap is isolated at one phase (the
 tank's amplitude there is 0.2% below its peak), and each cap's step is read on that cap alone, in
