@@ -3,9 +3,9 @@ detector_step: held difference for a 1% tank amplitude step, peak detector alone
 * TANK
 * Parallel RLC tuned to 2.44 GHz with the core's loaded Q of 8, at the 0.24 V peak of the -25 dBm
 * tone. The amplitude changes 5 ns after each isolation, as in the search. The tone is 2.45 GHz,
-* 49 periods to a 20 ns step, so that every cap is isolated at one phase of it: the held value's
-* ripple with that phase is judged apart (detector_phase), and here it would stand several times
-* larger than the step. The tank's amplitude there is 0.2% below its peak.
+* 49 periods to a 20 ns step, so that every cap is isolated at one phase of it: at 2.44 GHz the
+* phase moves from visit to visit, and the held value's dependence on it is judged apart
+* (detector_phase). The tank's amplitude there is 0.2% below its peak.
 .param top=0.24
 .param ltank=2n ctank={1/(ltank*(6.2831853*2.44e9)**2)} rtank=245
 vsupply vdd 0 {vdd}
