@@ -25,7 +25,7 @@ build/netlist/%.spice: circuits/%.sch $(wildcard circuits/*.sym) $(wildcard circ
 
 # DRAWN BLOCKS
 # Each drawn block has its layout script layout/BLOCK.tcl and its configuration signoff/BLOCK.toml.
-DRAWN := lna_core
+DRAWN := lna_core strongarm
 
 # Magic writes rppd without EXTBlock, which add_extblock.py adds
 layout: $(DRAWN:%=build/layout/%.gds)

@@ -201,20 +201,3 @@ C {lab_pin.sym} 780 1150 0 0 {name=l116 lab=qn}
 C {lab_pin.sym} 820 1180 0 1 {name=l117 lab=vss}
 C {lab_pin.sym} 820 1150 0 1 {name=l118 lab=vss}
 T {2x: drives the kit buf_1 input and its route} 840 1190 0 0 0.2 0.2 {}
-T {WIRE LOADS} 0 1280 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1400 0 0 {name=CW1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 0 1370 0 0 {name=l119 lab=outm}
-C {lab_pin.sym} 0 1430 0 0 {name=l120 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 200 1400 0 0 {name=CW2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 200 1370 0 0 {name=l121 lab=outp}
-C {lab_pin.sym} 200 1430 0 0 {name=l122 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 400 1400 0 0 {name=CW3 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 400 1370 0 0 {name=l123 lab=inp}
-C {lab_pin.sym} 400 1430 0 0 {name=l124 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 1400 0 0 {name=CW4 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 600 1370 0 0 {name=l125 lab=inn}
-C {lab_pin.sym} 600 1430 0 0 {name=l126 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 1400 0 0 {name=CW5 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 800 1370 0 0 {name=l127 lab=q}
-C {lab_pin.sym} 800 1430 0 0 {name=l128 lab=vss}
-T {cross-coupled outputs are short and matched; inputs and q run about 30 um} 0 1480 0 0 0.2 0.2 {}
