@@ -19,6 +19,8 @@ xdut inp inn clk q vdd 0 strongarm
 xload q_load q vdd 0 sg13g2_buf_1
 
 .control
+* Steps of at most 20 ps give the same offset as 5 ps, to the 0.01 mV of the last halving, on
+* the latch's extraction at tt, in a third of the time.
 option method=gear reltol=1e-4
 set low = -0.005
 set high = 0.005
@@ -26,12 +28,12 @@ set high = 0.005
 * BRACKET
 alterparam vdiff = $low
 reset
-tran 5p 9n
+tran 20p 9n
 meas tran qlow find v(q) at=8.9n
 set qlow = $&qlow
 alterparam vdiff = $high
 reset
-tran 5p 9n
+tran 20p 9n
 meas tran qhigh find v(q) at=8.9n
 set qhigh = $&qhigh
 if $qlow gt 0.5
@@ -51,7 +53,7 @@ while $step < 10
   set mid = $&midv
   alterparam vdiff = $mid
   reset
-  tran 5p 9n
+  tran 20p 9n
   meas tran qmid find v(q) at=8.9n
   if qmid gt 0.5
     set high = $mid

@@ -297,12 +297,15 @@ both metal1 [expr {$inv_source - 0.13}] [expr {$p_bottom + 0.5}] [expr {$inv_sou
 set spine_x 15.5
 set ring_low -13.0
 set ring_high 13.0
-set ring_left -39.2
-set ring_right 32.6
+set ring_left -26.6
+set ring_right 45.2
 vwire both metal2 $spine_x [expr {$ring_low + 0.3}] [expr {$ring_high - 0.3}]
-foreach y [list [expr {$ring_low + 0.3}] [expr {$ring_high - 0.3}]] {cut both via1 $spine_x $y}
-hwire both metal1 $inv_n_y [expr {$inv_source + 0.07}] $spine_x
-cut both via1 $spine_x $inv_n_y
+foreach y [list [expr {$ring_low + 0.3}] [expr {$ring_high - 0.3}]] {
+    both metal2 [expr {$spine_x - 0.4}] [expr {$y - 0.3}] [expr {$spine_x + 0.4}] [expr {$y + 0.3}]
+    both via1 [expr {$spine_x - 0.3}] [expr {$y - 0.1}] [expr {$spine_x + 0.3}] [expr {$y + 0.1}]
+}
+hwire both metal1 $inv_n_y [expr {$inv_source + 0.17}] $spine_x 0.6
+both via1 [expr {$spine_x - 0.1}] [expr {$inv_n_y - 0.2}] [expr {$spine_x + 0.1}] [expr {$inv_n_y + 0.2}]
 
 # CLOCK
 # a loop in metal4 round the core, fed to S1 to S4 and to M0
@@ -314,150 +317,171 @@ hwire both metal4 $loop_y $clk_x [expr {-$clk_x}]
 
 # TAIL SWITCH AND RESISTOR
 # tail bus along the pair's middle, out past both sides so that the wires
-# beside it see it alike, then on to M0 and RT on the left
+# beside it see it alike, then on to M0 on the left and RT on the right
 set tail_end 17.0
 both metal3 0 [expr {-$tail_half}] [expr {-$tail_end}] $tail_half
 set m0_x0 -17.51
 fet_row rect ndiff ndc $m0_x0 0 $switch_w 0.13 {t}
-stack rect $m0_x0 0 1 3
+foreach layer {metal2 metal3} {rect $layer [expr {$m0_x0 - 0.2}] -0.35 [expr {$m0_x0 + 0.2}] 0.35}
+rect metal3 [expr {$m0_x0 - 0.2}] [expr {-$tail_half}] [expr {-$tail_end}] $tail_half
+foreach layer {via1 via2} {rect $layer [expr {$m0_x0 - 0.1}] -0.3 [expr {$m0_x0 + 0.1}] 0.3}
 set m0_source [expr {$m0_x0 + 0.51}]
-rect metal1 [expr {$m0_source - 0.13}] -0.2 [expr {-$spine_x + 0.2}] 0.2
-cut rect via1 [expr {-$spine_x}] 0
+rect metal1 [expr {$m0_source - 0.13}] -0.35 [expr {-$spine_x + 0.2}] 0.35
+rect via1 [expr {-$spine_x - 0.1}] -0.3 [expr {-$spine_x + 0.1}] 0.3
 set m0_gate [expr {$m0_x0 + 0.255}]
 rect metal1 [expr {$m0_gate - 0.13}] 0.6 [expr {$m0_gate + 0.13}] 1.3
 stack rect $m0_gate 1.3 1 4
 hwire rect metal4 1.3 $m0_gate $clk_x
 
-set rt_x0 -19.5
-set ends {}
+set rt_x0 25.5
 for {set k 0} {$k < $rt_pieces} {incr k} {
-    set x [expr {$rt_x0 - $k * $res_pitch}]
+    set x [expr {$rt_x0 + $k * $res_pitch}]
     place rppd $x 0 w $res_width l $rt_piece bar 0 guard 0
     set pad [expr {$rt_piece / 2.0 + 0.24}]
     if {$k < $rt_pieces - 1} {
         set y [expr {$k % 2 ? $pad : -$pad}]
-        hwire rect metal2 $y $x [expr {$x - $res_pitch}] 0.36
+        hwire rect metal2 $y $x [expr {$x + $res_pitch}] 0.36
     }
 }
 stack rect $rt_x0 $pad 2 3
 vwire rect metal3 $rt_x0 $pad 0
-rect metal3 $rt_x0 [expr {-$tail_half}] [expr {-$tail_end}] $tail_half
-set rt_last [expr {$rt_x0 - ($rt_pieces - 1) * $res_pitch}]
+rect metal3 $tail_end [expr {-$tail_half}] $rt_x0 $tail_half
+set rt_last [expr {$rt_x0 + ($rt_pieces - 1) * $res_pitch}]
 vwire rect metal2 $rt_last $pad [expr {$ring_high - 0.3}] 0.36
-cut rect via1 $rt_last [expr {$ring_high - 0.3}]
+rect metal2 [expr {$rt_last - 0.4}] [expr {$ring_high - 0.6}] [expr {$rt_last + 0.4}] $ring_high
+rect via1 [expr {$rt_last - 0.3}] [expr {$ring_high - 0.4}] [expr {$rt_last + 0.3}] [expr {$ring_high - 0.2}]
 
-# LOGIC
-# SR latch of two NOR gates and the output buffer, in one row: pMOS above,
-# nMOS below, gates contacted in the middle and joined by metal3 tracks
-set lp 1.6                  ;# pMOS bottom
-set ln -1.6                 ;# nMOS top
-set track {set 1.2 qa 0.6 qn 0.0 qb -0.6 rst -1.2}
-set logic_rail_p {4.0 4.8}
-set logic_rail_n {-3.6 -2.8}
+# SR LATCH AND BUFFER
+# NOR B and MBD beside MOM, NOR A and MB1 their images beside MOP, so that set
+# and rst, and qa and qb, carry equal loads. Each cell has its pMOS on the
+# side away from the core's middle, gates contacted between the rows and
+# joined by metal3 tracks there. MB2 alone follows MB1.
+set logic_y 6.45
+set track {set 1.3 qa 0.6 qb -0.6 qn 0.0}
 
-proc logic_cell {x0 wp wn gates} {
-    global lp ln track logic_rail_p logic_rail_n
+proc logic_cell {paint x0 yc sign wp wn gates} {
+    global track
     set n [llength $gates]
     set contacts [lrepeat $n -]
-    fet_row rect pdiff pdc $x0 [expr {$lp + $wp / 2.0}] $wp 0.13 $contacts 1.0
-    fet_row rect ndiff ndc $x0 [expr {$ln - $wn / 2.0}] $wn 0.13 $contacts 1.0
+    set p_y [expr {$yc + $sign * (1.6 + $wp / 2.0)}]
+    set n_y [expr {$yc - $sign * (1.6 + $wn / 2.0)}]
+    fet_row $paint pdiff pdc $x0 $p_y $wp 0.13 $contacts 1.0
+    fet_row $paint ndiff ndc $x0 $n_y $wn 0.13 $contacts 1.0
+    set ends [list [expr {$yc - $sign * (1.78 + $wn)}] [expr {$yc + $sign * (1.78 + $wp)}]]
     for {set g 0} {$g < $n} {incr g} {
         set xg [expr {$x0 + $g + 0.5}]
-        rect poly [expr {$xg - 0.065}] [expr {$ln - $wn - 0.18}] [expr {$xg + 0.065}] [expr {$lp + $wp + 0.18}]
-        rect poly [expr {$xg - 0.15}] -0.15 [expr {$xg + 0.15}] 0.15
-        rect pc [expr {$xg - 0.08}] -0.08 [expr {$xg + 0.08}] 0.08
-        rect metal1 [expr {$xg - 0.13}] -0.2 [expr {$xg + 0.13}] 0.2
-        cut rect via1 $xg 0
-        set ty [dict get $track [lindex $gates $g]]
-        rect metal2 [expr {$xg - 0.13}] [expr {min(0, $ty) - 0.3}] [expr {$xg + 0.13}] [expr {max(0, $ty) + 0.3}]
-        cut rect via2 $xg $ty
+        $paint poly [expr {$xg - 0.065}] [lindex $ends 0] [expr {$xg + 0.065}] [lindex $ends 1]
+        $paint poly [expr {$xg - 0.15}] [expr {$yc - 0.15}] [expr {$xg + 0.15}] [expr {$yc + 0.15}]
+        $paint pc [expr {$xg - 0.08}] [expr {$yc - 0.08}] [expr {$xg + 0.08}] [expr {$yc + 0.08}]
+        $paint metal1 [expr {$xg - 0.13}] [expr {$yc - 0.2}] [expr {$xg + 0.13}] [expr {$yc + 0.2}]
+        cut $paint via1 $xg $yc
+        set ty [expr {$yc + $sign * [dict get $track [lindex $gates $g]]}]
+        $paint metal2 [expr {$xg - 0.13}] [expr {min($yc, $ty) - 0.3}] [expr {$xg + 0.13}] [expr {max($yc, $ty) + 0.3}]
+        cut $paint via2 $xg $ty
     }
 }
 
-# a strip to the rail on its side
-proc to_rail {x side wp wn} {
-    global lp ln logic_rail_p logic_rail_n
+# a source strip out to its rail
+proc to_rail {paint x side yc sign wp wn} {
     if {$side eq "p"} {
-        rect metal1 [expr {$x - 0.13}] [expr {$lp + $wp / 2.0}] [expr {$x + 0.13}] [lindex $logic_rail_p 0]
+        set from [expr {$yc + $sign * (1.6 + $wp / 2.0)}]
+        set to [expr {$yc + $sign * 4.0}]
     } else {
-        rect metal1 [expr {$x - 0.13}] [lindex $logic_rail_n 1] [expr {$x + 0.13}] [expr {$ln - $wn / 2.0}]
+        set from [expr {$yc - $sign * (1.6 + $wn / 2.0)}]
+        set to [expr {$yc - $sign * 2.8}]
     }
+    $paint metal1 [expr {$x - 0.13}] [expr {min($from, $to)}] [expr {$x + 0.13}] [expr {max($from, $to)}]
 }
 
-# an output strip down or up to its track, or across from nMOS to pMOS
-proc to_track {x side w y {via 1}} {
-    global lp ln
-    set yc [expr {$side eq "p" ? $lp + $w / 2.0 : $ln - $w / 2.0}]
+# a drain strip across to the other row's drain (y empty) or to a track
+proc to_track {paint x side yc sign w y} {
+    set yd [expr {$side eq "p" ? $yc + $sign * (1.6 + $w / 2.0) : $yc - $sign * (1.6 + $w / 2.0)}]
     if {$side eq "n"} {
-        rect metal1 [expr {$x - 0.13}] [expr {$yc - 0.3}] [expr {$x + 0.13}] [expr {$yc + 0.15}]
+        $paint metal1 [expr {$x - 0.13}] [expr {$yd - 0.225}] [expr {$x + 0.13}] [expr {$yd + 0.225}]
     }
-    cut rect via1 $x $yc
-    rect metal2 [expr {$x - 0.13}] [expr {min($yc, $y) - 0.15}] [expr {$x + 0.13}] [expr {max($yc, $y) + 0.15}]
-    if {$via} {cut rect via2 $x $y}
+    cut $paint via1 $x $yd
+    $paint metal2 [expr {$x - 0.13}] [expr {min($yd, $y) - 0.15}] [expr {$x + 0.13}] [expr {max($yd, $y) + 0.15}]
 }
 
-set lx 19.0
+proc track_y {name} {
+    global logic_y track
+    return [expr {$logic_y + [dict get $track $name]}]
+}
+
 # NOR B: set and qa in, qb out
-logic_cell $lx 2.0 0.5 {set qa}
-to_rail $lx p 2.0 0.5
-to_rail $lx n 2.0 0.5
-to_rail [expr {$lx + 2}] n 2.0 0.5
-to_track [expr {$lx + 1}] n 0.5 [dict get $track qb]
-to_track [expr {$lx + 2}] p 2.0 [dict get $track qb]
-# NOR A: rst and qb in, qa out
-logic_cell [expr {$lx + 3}] 2.0 0.5 {rst qb}
-to_rail [expr {$lx + 3}] p 2.0 0.5
-to_rail [expr {$lx + 3}] n 2.0 0.5
-to_rail [expr {$lx + 5}] n 2.0 0.5
-to_track [expr {$lx + 4}] n 0.5 [dict get $track qa]
-to_track [expr {$lx + 5}] p 2.0 [dict get $track qa]
-# MBD (load on qb, output open), MB1 (qa to qn), MB2 (qn to q)
-foreach {x wp wn in output} [list [expr {$lx + 6}] 1.0 0.5 qb {} [expr {$lx + 8}] 1.0 0.5 qa qn \
-                              [expr {$lx + 10}] 2.0 1.0 qn {}] {
-    logic_cell $x $wp $wn [list $in]
-    to_rail $x p $wp $wn
-    to_rail $x n $wp $wn
-    set drain [expr {$x + 1}]
-    to_track $drain n $wn [expr {$lp + $wp / 2.0}] 0
-    cut rect via1 $drain [expr {$lp + $wp / 2.0}]
-    if {$output ne ""} {cut rect via2 $drain [dict get $track $output]}
-}
-set q_x [expr {$lx + 11}]
+set lx 17.5
+logic_cell both $lx $logic_y 1 2.0 0.5 {set qa}
+to_rail both $lx p $logic_y 1 2.0 0.5
+to_rail both $lx n $logic_y 1 2.0 0.5
+to_rail both [expr {$lx + 2}] n $logic_y 1 2.0 0.5
+to_track both [expr {$lx + 1}] n $logic_y 1 0.5 [track_y qb]
+cut both via2 [expr {$lx + 1}] [track_y qb]
+to_track both [expr {$lx + 2}] p $logic_y 1 2.0 [track_y qb]
+cut both via2 [expr {$lx + 2}] [track_y qb]
 
-# tracks
-foreach {name x1 x2} [list set 18.3 [expr {$lx + 0.5}] qa [expr {$lx + 1.5}] [expr {$lx + 8.5}] \
-                          qn [expr {$lx + 9}] [expr {$lx + 10.5}] qb [expr {$lx + 1}] [expr {$lx + 6.5}] \
-                          rst 18.0 [expr {$lx + 3.5}]] {
-    hwire rect metal3 [dict get $track $name] [expr {$x1 - 0.1}] [expr {$x2 + 0.1}] 0.26
-}
+# MBD: qb in, output open
+set mbd_x [expr {$lx + 3}]
+logic_cell both $mbd_x $logic_y 1 1.0 0.5 {qb}
+to_rail both $mbd_x p $logic_y 1 1.0 0.5
+to_rail both $mbd_x n $logic_y 1 1.0 0.5
+to_track both [expr {$mbd_x + 1}] n $logic_y 1 0.5 [expr {$logic_y + 2.1}]
+cut both via1 [expr {$mbd_x + 1}] [expr {$logic_y + 2.1}]
 
-# rails, well and ties
-set logic_left [expr {$lx - 0.4}]
-set logic_right [expr {$lx + 11.4}]
-rect nwell [expr {$lx - 0.5}] 1.0 [expr {$lx + 11.5}] 5.1
-rect ntap $lx 4.2 [expr {$lx + 11}] 4.6
-rect ntapc [expr {$lx + 0.1}] 4.32 [expr {$lx + 10.9}] 4.48
-rect metal1 $logic_left [lindex $logic_rail_p 0] 31.4 [lindex $logic_rail_p 1]
-rect ptap $lx -3.4 [expr {$lx + 11}] -3.0
-rect ptapc [expr {$lx + 0.1}] -3.28 [expr {$lx + 10.9}] -3.12
-rect metal1 $logic_left [lindex $logic_rail_n 0] [expr {$ring_right - 0.3}] [lindex $logic_rail_n 1]
+# tracks: set from MOM's column, qb on to the cross route, qa back from it
+set cross_out 23.1
+set cross_in 22.3
+hwire both metal3 [track_y set] $set_x [expr {$lx + 0.6}] 0.26
+hwire both metal3 [track_y qb] [expr {$lx + 0.9}] $cross_out 0.26
+hwire both metal3 [track_y qa] [expr {$lx + 1.4}] $cross_in 0.26
 
-# set from MOM, rst from MOP round the lower edge
-set low_route [expr {$ring_low + 0.5}]
-hwire rect metal3 $inv_n_y $set_x 18.3 0.4
-vwire rect metal3 18.3 $inv_n_y [dict get $track set] 0.4
-vwire rect metal3 18.0 [dict get $track rst] $low_route 0.4
-hwire rect metal3 $low_route 18.0 [expr {-$set_x}] 0.4
-vwire rect metal3 [expr {-$set_x}] $low_route [expr {-$inv_n_y}] 0.4
+# rails, well and ties, joined to the core's vdd rail and the vss spine
+set cell_left [expr {$lx - 0.4}]
+set cell_right [expr {$mbd_x + 1.4}]
+both nwell [expr {$lx - 0.5}] [expr {$logic_y + 1.0}] [expr {$mbd_x + 1.5}] [expr {$logic_y + 5.1}]
+both ntap $lx [expr {$logic_y + 4.2}] [expr {$mbd_x + 1}] [expr {$logic_y + 4.6}]
+both ntapc [expr {$lx + 0.1}] [expr {$logic_y + 4.32}] [expr {$mbd_x + 0.9}] [expr {$logic_y + 4.48}]
+both metal1 13.5 [expr {$logic_y + 4.0}] $cell_right [expr {$logic_y + 4.8}]
+both ptap $lx [expr {$logic_y - 3.4}] [expr {$mbd_x + 1}] [expr {$logic_y - 3.0}]
+both ptapc [expr {$lx + 0.1}] [expr {$logic_y - 3.28}] [expr {$mbd_x + 0.9}] [expr {$logic_y - 3.12}]
+both metal1 [expr {$spine_x - 0.2}] [expr {$logic_y - 3.6}] $cell_right [expr {$logic_y - 2.8}]
+both via1 [expr {$spine_x - 0.1}] [expr {$logic_y - 3.5}] [expr {$spine_x + 0.1}] [expr {$logic_y - 2.9}]
+
+# qb across to NOR A round the upper and left edges, qa its image
+set cross_y 12.6
+stack both $cross_out [track_y qb] 3 5
+vwire both metal5 $cross_out [track_y qb] $cross_y
+hwire both metal5 $cross_y $cross_out [expr {-$cross_in}]
+vwire both metal5 [expr {-$cross_in}] $cross_y [expr {-[track_y qa]}]
+stack both [expr {-$cross_in}] [expr {-[track_y qa]}] 3 5
+
+# MB2 beside MB1: qn in, q out
+set mb2_x -25.0
+set mb1_drain [expr {-$mbd_x - 1}]
+set qn_y [expr {-$logic_y}]
+logic_cell rect $mb2_x $qn_y -1 2.0 1.0 {qn}
+to_rail rect [expr {$mb2_x + 1}] p $qn_y -1 2.0 1.0
+to_rail rect [expr {$mb2_x + 1}] n $qn_y -1 2.0 1.0
+set q_x $mb2_x
+to_track rect $q_x n $qn_y -1 1.0 [expr {$qn_y - 2.6}]
+cut rect via1 $q_x [expr {$qn_y - 2.6}]
+cut rect via2 $mb1_drain $qn_y
+hwire rect metal3 $qn_y [expr {$mb1_drain + 0.1}] [expr {$mb2_x + 0.4}] 0.26
+rect nwell [expr {$mb2_x - 0.5}] [expr {-$logic_y - 5.1}] [expr {-$lx + 0.5}] [expr {-$logic_y - 1.0}]
+rect ntap [expr {$mb2_x}] [expr {-$logic_y - 4.6}] [expr {-$lx}] [expr {-$logic_y - 4.2}]
+rect ntapc [expr {$mb2_x + 0.1}] [expr {-$logic_y - 4.48}] [expr {-$lx - 0.1}] [expr {-$logic_y - 4.32}]
+rect metal1 [expr {$mb2_x - 0.4}] [expr {-$logic_y - 4.8}] [expr {-$lx}] [expr {-$logic_y - 4.0}]
+rect ptap [expr {$mb2_x}] [expr {-$logic_y + 3.0}] [expr {-$lx}] [expr {-$logic_y + 3.4}]
+rect ptapc [expr {$mb2_x + 0.1}] [expr {-$logic_y + 3.12}] [expr {-$lx - 0.1}] [expr {-$logic_y + 3.28}]
+rect metal1 [expr {$mb2_x - 0.4}] [expr {-$logic_y + 2.8}] [expr {-$lx}] [expr {-$logic_y + 3.6}]
 
 # SUPPLIES
-# vdd rails of both wells and the logic, joined on the right
-set vdd_x 31.2
-rect metal1 13.7 $rail_low 31.4 $rail_high
-rect metal1 -12.8 [expr {-$rail_high}] 31.4 [expr {-$rail_low}]
-vwire rect metal2 $vdd_x [expr {-($rail_low + $rail_high) / 2.0}] [expr {($rail_low + $rail_high) / 2.0}]
-foreach y [list [expr {($rail_low + $rail_high) / 2.0}] [expr {-($rail_low + $rail_high) / 2.0}] 4.4] {
-    cut rect via1 $vdd_x $y
+# the vdd rails of both halves joined on the right
+set vdd_x 24.0
+rect metal1 $cell_right $rail_low [expr {$vdd_x + 0.2}] $rail_high
+rect metal1 12.7 [expr {-$rail_high}] [expr {$vdd_x + 0.2}] [expr {-$rail_low}]
+rect metal2 [expr {$vdd_x - 0.2}] [expr {-$rail_high}] [expr {$vdd_x + 0.2}] $rail_high
+foreach {y1 y2} [list $rail_low $rail_high [expr {-$rail_high}] [expr {-$rail_low}]] {
+    rect via1 [expr {$vdd_x - 0.1}] [expr {$y1 + 0.1}] [expr {$vdd_x + 0.1}] [expr {$y2 - 0.1}]
 }
 
 # guard ring
@@ -479,9 +503,9 @@ foreach {x1 y1 x2 y2} [list [expr {$ring_left + 0.3}] [expr {$ring_low + 0.22}] 
 pin inp metal1 [expr {$inp_x + 0.2}] $inp_y
 pin inn metal1 [expr {-$inp_x - 0.2}] [expr {-$inp_y}]
 pin clk metal4 $clk_x 6.0
-pin q metal2 $q_x 0.5
+pin q metal2 $q_x [expr {$qn_y - 1.0}]
 pin vdd metal2 $vdd_x 8.0
-pin vss metal1 [expr {$ring_right - 0.5}] 8.0
+pin vss metal1 [expr {$ring_right - 0.5}] 0.0
 
 # WRITE
 select top cell
