@@ -162,8 +162,7 @@ both metal1 [expr {$x + $pitch - 0.13}] $y [expr {$x + $pitch + 0.13}] [expr {-$
 
 # inp bus over M1's gate contacts, out to the pin on the left
 set inp_x -14.2
-set first_a [pair_gate 1]
-set last_a $first_a
+set last_a [pair_gate 1]
 for {set j 0} {$j < [llength $pair_pattern]} {incr j} {
     if {[lindex $pair_pattern $j] eq "A"} {set last_a [pair_gate [expr {2 * $j + 2}]]}
 }
@@ -435,7 +434,6 @@ hwire both metal3 [track_y qb] [expr {$lx + 0.9}] $cross_out 0.26
 hwire both metal3 [track_y qa] [expr {$lx + 1.4}] $cross_in 0.26
 
 # rails, well and ties, joined to the core's vdd rail and the vss spine
-set cell_left [expr {$lx - 0.4}]
 set cell_right [expr {$mbd_x + 1.4}]
 both nwell [expr {$lx - 0.5}] [expr {$logic_y + 1.0}] [expr {$mbd_x + 1.5}] [expr {$logic_y + 5.1}]
 both ntap $lx [expr {$logic_y + 4.2}] [expr {$mbd_x + 1}] [expr {$logic_y + 4.6}]
