@@ -47,9 +47,11 @@ same wiring, and any difference on the extraction comes from the few parts that 
 
 signoff/strongarm.toml holds the latch alone on its merged R+C netlist
 (build/extracted/strongarm_merged.spice, 101 fingers merged into 33 devices). The run
-`signoff run signoff/strongarm.toml -j 2` at 4afaa96 passed DRC, LVS, pex, its row and its
-planted fault (SIGNOFF PASS) in 101 CPU seconds (55 s of wall time). layout/kit_rules.py finds
-no LU.b or wide-metal violation (the farthest N+ lies 12.5 um from a tie).
+`signoff run signoff/strongarm.toml -j 2` at 8b2057e passed DRC, LVS (30 devices and 6 ports
+match once the shorted dummies drop out), pex (143.2 fF and 767 resistors of wiring), its row
+and its planted fault (SIGNOFF PASS) in 103 CPU seconds (58 s of wall time).
+layout/kit_rules.py finds no LU.b or wide-metal violation (the farthest N+ lies 12.5 um from a
+tie).
 
 On the merged netlist outm and outp carry 25.950 and 25.951 fF, xm and xp 17.201 fF each, and
 inp and inn 7.826 fF each.
@@ -69,7 +71,7 @@ symmetric, so what the extraction shows is the layout's. We hold it to 0.3 mV. O
 | ss_cold | -0.005 mV | -0.005 mV |
 
 These come from `signoff sim signoff/strongarm.toml strongarm_offset --corner CORNER`, with
-`--schematic` for the schematic, at 9c7a04a; the whole run at 4afaa96 gave the same four values
+`--schematic` for the schematic, at 9c7a04a; the whole run at 8b2057e gave the same four values
 on the merged netlist.
 
 The planted slip (tests/faults/strongarm_outm_detour.patch) draws outm's riser with a metal4
@@ -92,9 +94,9 @@ The first two differ by 0.34 mV, more than the 0.3 mV that we allow the layout t
 difference is the sampling's and not the layout's. Each sample draws the mismatch of every
 device in the order that the deck lists them. The merged netlist lists its devices in another
 order and holds more of them (the dummies and RT's pieces), and the bench's kit cells are
-extracted too, so a sample of one run shares no draw with the same sample of the other. Thirty samples leave each sigma
-a standard error of about 0.16 mV. The third row is the same merged netlist with its device
-lines reordered, and it moves the sigma by 0.35 mV on its own.
+extracted too, so a sample of one run shares no draw with the same sample of the other. Thirty
+samples leave each sigma a standard error of about 0.16 mV. The third row is the same merged
+netlist with its device lines reordered, and it moves the sigma by 0.35 mV on its own.
 
 For a finer reading we ran the latch's own bench over 100 samples at tt (`signoff sim
 signoff/strongarm.toml strongarm_offset --corner tt --samples 100`, at e002ebf): 1.329 mV on the
