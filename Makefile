@@ -61,9 +61,9 @@ build/extracted/$(1)_c_merged.spice: build/extracted/$(1)_c_magic.spice build/ne
 endef
 $(foreach block,$(DRAWN),$(eval $(call DRAWN_BLOCK,$(block))))
 
-# the committed picture doc/lna_core_layout.png
-layout-plot: build/layout/lna_core.gds
-	$(PYTHON) doc/plot_layout.py $< doc/lna_core_layout.png
+# the committed pictures doc/BLOCK_layout.png of every drawn block
+layout-plot: $(DRAWN:%=build/layout/%.gds)
+	@for block in $(DRAWN); do $(PYTHON) doc/plot_layout.py build/layout/$$block.gds doc/$${block}_layout.png || exit 1; done
 
 # the datasheet's small-signal plots from a whole `signoff run $(CONFIG)`, which this does not start:
 # doc/frequency_response.png and doc/gain_vs_code.png from calibration, lna_ac and lna_noise at every corner,

@@ -4,6 +4,10 @@ comparator_offset: input-referred offset and kickback of the StrongARM latch
 * Common mode midway between the zero-signal held level (0.75 V) and the level near the peak
 * (0.91 V) at tt. 1 Gohm keeps each 200 fF cap as isolated as a hold cap over one strobe.
 .param vcm=0.83 vdiff=0
+* The decisions step at up to 20 ps: on the latch's R+C extraction they gave each offset within
+* 0.01 mV of 5 ps steps in a third of the time. The kickback run keeps 5 ps.
+.param step=20p
+.csparam tran_step={step}
 vsourcep sourcep 0 {vcm+vdiff/2}
 vsourcen sourcen 0 {vcm-vdiff/2}
 rsourcep sourcep inp 1000meg
@@ -18,6 +22,10 @@ xclkbuf clk strobe_drive vdd 0 sg13g2_buf_4
 xdut inp inn clk q vdd 0 strongarm
 xload q_load q vdd 0 sg13g2_buf_1
 
+
+* KLU, set in the netlist so that it holds through every reset: about a third faster on the
+* detector's R+C extraction, with the same figures
+.option klu
 .control
 option method=gear reltol=1e-4
 set low = -0.01
@@ -26,12 +34,12 @@ set high = 0.01
 * BRACKET
 alterparam vdiff = $low
 reset
-tran 5p 9n
+tran $&tran_step 9n
 meas tran qlow find v(q) at=8.9n
 set qlow = $&qlow
 alterparam vdiff = $high
 reset
-tran 5p 9n
+tran $&tran_step 9n
 meas tran qhigh find v(q) at=8.9n
 set qhigh = $&qhigh
 if $qlow gt 0.5
@@ -52,7 +60,7 @@ while $step < 8
   set mid = $&midv
   alterparam vdiff = $mid
   reset
-  tran 5p 9n
+  tran $&tran_step 9n
   meas tran qmid find v(q) at=8.9n
   if qmid gt 0.5
     set high = $mid

@@ -47,6 +47,10 @@ xdut tank vdd 0 ibias hold_a hold_b track_a track_b reset_a reset_b det_en peak_
 xlatch hold_a hold_b strobe q vdd 0 strongarm
 xload q_load q vdd 0 sg13g2_buf_1
 
+
+* KLU, set in the netlist so that it holds through every reset: about a third faster on the
+* detector's R+C extraction, with the same figures
+.option klu
 .control
 option method=gear reltol=1e-4
 save v(hold_a) v(hold_b) v(level)

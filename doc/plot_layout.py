@@ -40,7 +40,39 @@ LAYERS = [
 # BLOCK LABELS
 # Labels of the drawn blocks other than the core: text, point in um, offset of the text
 # from it in um (none: on the block).
-BLOCK_LABELS = {}
+BLOCK_LABELS = {
+    "strongarm": [
+        ("RT", (-16.0, 0.0), None),
+        ("M3", (8.0, 6.5), None),
+        ("M1/M2 and dummies", (8.0, 0.0), None),
+        ("M4", (8.0, -6.5), None),
+        ("SR latch, buffer", (36.0, 0.0), (0.0, 17.0)),
+    ],
+    "peak_detector": [
+        ("CG", (20.0, 71.0), None),
+        ("CC", (40.0, 72.5), None),
+        ("CS", (63.5, 67.1), None),
+        ("CR", (91.5, 67.1), None),
+        ("RG", (23.0, 56.5), (0.0, -9.0)),
+        ("MR, MF, MR2", (40.0, 48.0), (18.0, -10.0)),
+        ("mirror", (20.0, 28.0), None),
+        ("hold caps", (100.0, 10.0), None),
+        ("switches", (100.0, 27.0), (10.0, 14.0)),
+        ("bleed", (83.8, 22.5), (-12.0, 10.0)),
+    ],
+    "bias_gen": [
+        ("RISO", (2.0, 53.0), (12.0, 0.0)),
+        ("CISO", (26.0, 78.0), None),
+        ("CB", (26.0, 30.0), None),
+        ("MP3, MP1/MP2, MP3", (80.0, 80.0), None),
+        ("K pair", (61.5, 12.0), (0.0, 18.0)),
+        ("MR, MRC", (89.0, 10.0), (8.0, 16.0)),
+        ("detector branch", (121.0, 82.0), (-8.0, -24.0)),
+    ],
+    "decap": [
+        ("8 x 70 um MIM", (148.0, 95.0), None),
+    ],
+}
 
 
 def kit_layers():
