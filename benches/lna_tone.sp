@@ -11,6 +11,9 @@ lna_tone: RFOUT under a tone at 2.44 GHz at one code, detector off
 .csparam tran_stop={stop}
 vsupply supply 0 {vdd}
 
+* KLU, in the netlist so that a reset keeps it
+.option klu
+
 .control
 * The trapezoidal rule: at a 10 ps step gear's damping took 0.16 dB off the tone at tt
 save v(rfout)

@@ -18,3 +18,7 @@ model's agreement row moved from 0.037 to 0.138 dB.
   runs is gear at that tolerance. detector_visits and the calibration decks run once, or set their options as
   `.option`, and are unaffected. Moving those three decks' options into `.option` lines will
   change their figures; it stands in signoff/pending until those runs are repeated at every corner.
+
+The detector and latch decks (detector_visits, detector_phase, detector_latch, comparator_offset)
+and the model's tone deck now set KLU by `.option klu`, which holds through every reset. On the
+detector's extraction it took detector_visits at tt from 129 to 88 s with the same figures.
