@@ -169,10 +169,10 @@ T {1 pF: 2 mV ripple at 5 uA, and a tracking cap pulls src down by a sixth of it
 T {HOLD A} 0 260 0 0 0.3 0.3 {}
 T {Track and reset switches are transmission gates because at ss_cold the held level leaves neither half enough overdrive alone.
 Caps, switches and resistors of the two holds are equal, so injection and settling match.} 0 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=RHA w=1e-6 l=3.85e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=RHA w=0.5e-6 l=3.85e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 370 0 0 {name=l106 lab=src}
 C {lab_pin.sym} 0 430 0 0 {name=l107 lab=feed_a}
-T {1 kohm: with the switch and CHA about 1 ns, ripple on the cap under 0.1 mV} 20 460 0 0 0.2 0.2 {}
+T {2 kohm: with the switch and CHA about 1 ns, ripple on the cap under 0.1 mV} 20 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 400 0 0 {name=MTA_N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 370 0 1 {name=l108 lab=feed_a}
 C {lab_pin.sym} 280 400 0 0 {name=l109 lab=track_a}
@@ -185,10 +185,10 @@ C {lab_pin.sym} 680 400 0 0 {name=l113 lab=track_a_n}
 C {lab_pin.sym} 720 430 0 1 {name=l114 lab=hold_a}
 C {lab_pin.sym} 720 400 0 1 {name=l115 lab=vdd}
 T {4 um: about 3 kohm at 0.7 V and ss_cold} 740 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1100 400 0 0 {name=CHA model=cap_cmim w=19.69e-6 l=13.55e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1100 400 0 0 {name=CHA model=cap_cmim w=11.55e-6 l=11.55e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1100 370 0 0 {name=l116 lab=hold_a}
 C {lab_pin.sym} 1100 430 0 0 {name=l117 lab=vss}
-T {400 fF: the latch inputs couple the two hold caps, and 200 fF left 3.7 mV of visit-to-visit spread at ff_cold} 1120 460 0 0 0.2 0.2 {}
+T {200 fF, the smallest hold cap that keeps latch kickback and switch charge small} 1120 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 400 0 0 {name=MRA_N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 370 0 1 {name=l118 lab=hold_a}
 C {lab_pin.sym} 1380 400 0 0 {name=l119 lab=reset_a}
@@ -202,7 +202,7 @@ C {lab_pin.sym} 1820 430 0 1 {name=l124 lab=rlev}
 C {lab_pin.sym} 1820 400 0 1 {name=l125 lab=vdd}
 T {same as the track pair} 1840 460 0 0 0.2 0.2 {}
 T {HOLD B} 0 560 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 700 0 0 {name=RHB w=1e-6 l=3.85e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 700 0 0 {name=RHB w=0.5e-6 l=3.85e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 670 0 0 {name=l126 lab=src}
 C {lab_pin.sym} 0 730 0 0 {name=l127 lab=feed_b}
 T {equal to RHA} 20 760 0 0 0.2 0.2 {}
@@ -218,7 +218,7 @@ C {lab_pin.sym} 680 700 0 0 {name=l133 lab=track_b_n}
 C {lab_pin.sym} 720 730 0 1 {name=l134 lab=hold_b}
 C {lab_pin.sym} 720 700 0 1 {name=l135 lab=vdd}
 T {equal to MTA_P} 740 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1100 700 0 0 {name=CHB model=cap_cmim w=19.69e-6 l=13.55e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1100 700 0 0 {name=CHB model=cap_cmim w=11.55e-6 l=11.55e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1100 670 0 0 {name=l136 lab=hold_b}
 C {lab_pin.sym} 1100 730 0 0 {name=l137 lab=vss}
 T {equal to CHA} 1120 760 0 0 0.2 0.2 {}

@@ -1,10 +1,8 @@
 # SIZES
 set axis 100.0               ;# the hold caps, feed resistors and switches mirror about x = axis
-set hold_w 19.69             ;# hold cap across, 400 fF with hold_l
-set hold_l 13.55
-set hold_gap 1.25            ;# between the hold caps' bottom plates
-set dummy_w 4.0
-set cap_y 9.0
+set hold_side 11.55
+set hold_pitch 14.0
+set cap_y 10.0
 set n_row 22.5
 set p_row 29.0
 set vss_rail 17.5
@@ -155,9 +153,8 @@ proc pad_fill {x y dir} {
     rect metal2 [expr {$x-0.2}] [expr {$y-0.145*$dir}] [expr {$x+0.2}] [expr {$y+0.45*$dir}]
 }
 
-proc mim {x y side {l {}}} {
-    if {$l eq {}} {set l $side}
-    place cap_cmim $x $y w $side l $l
+proc mim {x y side} {
+    place cap_cmim $x $y w $side l $side
 }
 
 # rppd laid horizontally; returns the x of its left and right pads
@@ -170,10 +167,10 @@ proc hresistor {x y length} {
 }
 
 # dummy MIM: the top plate joins the bottom plate through a tab on side dx
-proc dummy_mim {x y w l dx} {
-    mim $x $y $w $l
-    set top [expr {$w / 2.0 - 0.2}]
-    set plate [expr {$w / 2.0 + 0.6}]
+proc dummy_mim {x y side dx} {
+    mim $x $y $side
+    set top [expr {$side / 2.0 - 0.2}]
+    set plate [expr {$side / 2.0 + 0.6}]
     rect metal6 [expr {$x + $dx * ($top - 0.4)}] [expr {$y - 1}] [expr {$x + $dx * ($plate + 2.1)}] [expr {$y + 1}]
     rect metal5 [expr {$x + $dx * ($plate - 0.1)}] [expr {$y - 1}] [expr {$x + $dx * ($plate + 2.0)}] [expr {$y + 1}]
     rect via5 [expr {$x + $dx * ($plate + 1.16)}] [expr {$y - 0.31}] [expr {$x + $dx * ($plate + 1.78)}] [expr {$y + 0.31}]
@@ -182,16 +179,14 @@ proc dummy_mim {x y w l dx} {
 # HOLD CAPS
 # CHA and CHB side by side about the axis with a dummy on each outer side,
 # all four bottom plates on one Metal5 vss plate
-set plate_half [expr {$hold_l / 2.0 + 0.6}]
-set top_half [expr {$hold_l / 2.0 - 0.2}]
-set hold_dx [expr {$hold_gap / 2.0 + $hold_w / 2.0 + 0.6}]
-set dummy_dx [expr {$hold_dx + $hold_w / 2.0 + $hold_gap + $dummy_w / 2.0 + 1.2}]
-dummy_mim [expr {$axis - $dummy_dx}] $cap_y $dummy_w $hold_l -1
-mim [expr {$axis - $hold_dx}] $cap_y $hold_w $hold_l
-mim [expr {$axis + $hold_dx}] $cap_y $hold_w $hold_l
-dummy_mim [expr {$axis + $dummy_dx}] $cap_y $dummy_w $hold_l 1
-set caps_left [expr {$axis - $dummy_dx - $dummy_w / 2.0 - 0.6}]
-set caps_right [expr {$axis + $dummy_dx + $dummy_w / 2.0 + 0.6}]
+set plate_half [expr {$hold_side / 2.0 + 0.6}]
+set top_half [expr {$hold_side / 2.0 - 0.2}]
+dummy_mim [expr {$axis - 1.5 * $hold_pitch}] $cap_y $hold_side -1
+mim [expr {$axis - 0.5 * $hold_pitch}] $cap_y $hold_side
+mim [expr {$axis + 0.5 * $hold_pitch}] $cap_y $hold_side
+dummy_mim [expr {$axis + 1.5 * $hold_pitch}] $cap_y $hold_side 1
+set caps_left [expr {$axis - 1.5 * $hold_pitch - $plate_half}]
+set caps_right [expr {$axis + 1.5 * $hold_pitch + $plate_half}]
 rect metal5 $caps_left 0.4 $caps_right [expr {$cap_y + $plate_half}]
 cuts 3 5 [expr {$caps_left + 0.5}] 0.45 [expr {$caps_right - 0.5}] 1.55
 foreach {x1 x2} [list [expr {$caps_left + 0.5}] [expr {$axis - 4.5}] [expr {$axis + 4.5}] [expr {$caps_right - 0.5}]] {
@@ -247,8 +242,8 @@ foreach side {-1 1} name {a b} {
     pin hold_$name metal6 $tab_x $tab_y
 
     # feed resistor beside the track pair, its lower pad on the feed strips
-    set res_x [expr {$axis + $side * 4.65}]
-    place rppd $res_x $feed_res w 1.0 l 3.85 bar 0 guard 0
+    set res_x [expr {$axis + $side * 4.4}]
+    place rppd $res_x $feed_res w 0.5 l 3.85 bar 0 guard 0
     via_pad 2 $res_x $n_row
     rect metal2 [expr {$res_x-0.2}] [expr {$n_row-0.2}] [expr {$res_x+0.2}] [expr {$n_row+0.2}]
     hwire metal3 $n_row $res_x $feed_x
