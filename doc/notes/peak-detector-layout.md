@@ -100,6 +100,9 @@ The whole IP's detector rows still hold on the changed schematic at tt
 | latch_decisions | 0 | at most 0 |
 | latch_kickback | 0.016 mV | at most 0.5 mV |
 
+On the merged R+C netlist the whole IP's held_spread misses at ff_cold (4.81 mV) and ss_cold
+(4.03 mV). Cause and what was tried are in the note "Held spread on the drawn peak detector".
+
 ## Bench read the tone's phase rather than the step
 
 The first detector_step compared cap A with cap B across visits at 2.44 GHz, and the same netlist
