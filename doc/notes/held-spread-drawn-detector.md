@@ -66,7 +66,10 @@ to 200 fF at bf62baa.
 A fix must cut the latch's coupling and still finish every reset at ss_cold. Candidates, none yet
 simulated:
 
-- larger hold caps with reset and track switches widened in proportion, checked at ss_cold first
-  (CR at 1 pF then also sees twice the reset charge);
+- larger hold caps with a reset that finishes at ss_cold. Widening the reset and track switches in
+  proportion is not enough: on the schematic at ss_cold with 400 fF caps and every switch twice as
+  wide, the reset value still ranged from 0.652 to 0.665 V against rlev at 0.648 to 0.650 V, and
+  held_spread was 5.18 mV (held_step 2.08 mV), because the transmission gates have little overdrive
+  at that level;
 - a hold cap near 300 fF, checked at ss_cold first;
 - less coupling in the wiring: the hold tabs farther apart, and rlev kept off the column between them.
