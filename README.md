@@ -162,7 +162,8 @@ Two commands:
   alone put first the 180 tests pass.
 
 `make plots` draws doc/frequency_response.png, doc/gain_vs_code.png and doc/model_calibration.png
-from the folders of the last whole `signoff run`. Outside CI, `make bad_inputs` runs the whole
+from the folders of the last whole `signoff run`, and `make layout-plot` draws each drawn block's
+picture doc/BLOCK_layout.png from its GDS. Outside CI, `make bad_inputs` runs the whole
 circuit at tt with no tone (document "Bad inputs").
 
 Outside CI, `make rc_truth` runs the whole IP's small-signal benches and the model bench on
@@ -196,9 +197,9 @@ bias has settled before the search starts.
 | circuits/ | xschem leaf blocks and the hand-written SPICE above them (enktune_lna.spice, tank_inductor.spice, package.spice, tune_fsm_cosim.spice) |
 | rtl/ | tune_fsm.sv, the search |
 | models/ | enktune_lna.sv, the real-number model, and its testbench around the search RTL |
-| layout/ | lna_core.tcl, the core's layout script, and tank_decap.tcl, which it sources; the GDS post-step, the merge of the R+C extraction (merge_fingers.py) and its check against Magic's netlists (merge_check.py), the path resistances of an R+C netlist (path_resistance.py), the configuration copies for those runs (rc_configs.py), the kit-rule measurement and the picture script |
-| benches/ | ngspice decks, the calibration and review command benches, the logic benches and their measurement code |
+| layout/ | a layout script for each drawn block (lna_core.tcl with tank_decap.tcl, strongarm.tcl, peak_detector.tcl, bias_gen.tcl, decap.tcl); the GDS post-step, the merge of the R+C extraction (merge_fingers.py) and its check against Magic's netlists (merge_check.py), the path resistances of an R+C netlist (path_resistance.py), the configuration copies for those runs (rc_configs.py) and the kit-rule measurement |
+| benches/ | ngspice decks on one whole-IP fixture (lna_fixture.inc) and the core's (core_fixture.inc), the calibration, model and review command benches, the logic benches and their measurement code |
 | flow/ | the stock OpenROAD flow settings for tune_fsm |
-| signoff/ | enktune_lna.toml, the locked enktune_lna.limits.toml, lna_core.toml (the drawn core) and pending |
+| signoff/ | enktune_lna.toml, the locked enktune_lna.limits.toml, a configuration for each drawn block (lna_core, strongarm, peak_detector, bias_gen, decap) and pending |
 | tests/ | tests of the measurement code and the logic; cases/ (written here), faults/ (planted-bug patches) |
-| doc/ | datasheet, design review, notes on each design failure |
+| doc/ | datasheet, design review, notes on each design failure, the PNG pictures and the scripts that draw them |
