@@ -10,6 +10,10 @@ lna_ac: gain, S11 and tuning range of every code, detector off
 .csparam ac_stop={ac_stop}
 vsupply supply 0 {vdd}
 
+* 1 Tohm from every node to ground: with the detector's hold caps isolated, the operating point
+* of the drawn blocks' R+C netlists failed at ss_cold from code 3 on
+.option rshunt=1e12
+
 .control
 set wr_singlescale
 set wr_vecnames

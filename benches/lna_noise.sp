@@ -10,6 +10,10 @@ lna_noise: noise figure at 2.44 GHz of every code, 50 ohm source at 290 K, with 
 .param source_ac=1
 vsupply supply 0 {vdd}
 
+* 1 Tohm from every node to ground: with the detector's hold caps isolated, the operating point
+* of the drawn blocks' R+C netlists failed at ss_cold from code 3 on
+.option rshunt=1e12
+
 * M1 COPY FOR THE HAND VALUES
 * A lone copy of M1 at the operating point of the real one gives gm and Cgs. Rs,opt and Fmin
 * follow the "MOSFET LNA Design" lecture, section "Minimum Noise for MOS Amp", with

@@ -8,6 +8,10 @@ lna_stability: S-parameters of every code from 0.5 to 10 GHz, 50 ohm ports, mixe
 * Port 2 is AC coupled because RFOUT sits at the tank supply.
 .param source_ohm=1e15
 vsupply supply 0 {vdd}
+
+* 1 Tohm from every node to ground: with the detector's hold caps isolated, the operating point
+* of the drawn blocks' R+C netlists failed at ss_cold from code 3 on
+.option rshunt=1e12
 vport1 board 0 dc 0 ac 1 portnum=1 z0=50
 cport2 rfout port2 1u
 vport2 port2 0 dc 0 ac 1 portnum=2 z0=50

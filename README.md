@@ -20,12 +20,12 @@ detector and latch down, so every part meets its gain and noise figure without f
 
 ## Results
 
-The core (lna_core with its bank and its tank decap) is drawn for its RF currents. Both
-configurations sign it off on one netlist: Magic's resistance-and-capacitance extraction with
-each multi-finger transistor merged back into one device with ng fingers, as the kit's models
-take it, each device's strap corrected for the merge and every wire kept (note "Extracted core:
-one merged R+C netlist"). The bias generator, detector, latch and decoupling block are
-schematics. Transistor rows run at the four corners tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C),
+Every analog block is drawn: the core (lna_core with its bank and its tank decap) for its RF
+currents, and the latch, the detector, the bias generator and the supply decap. Each is signed
+off alone in its own configuration and simulated in the whole IP on one netlist of its own:
+Magic's resistance-and-capacitance extraction with each multi-finger transistor merged back into
+one device with ng fingers, as the kit's models take it, each device's strap corrected for the
+merge and every wire kept (note "Extracted core: one merged R+C netlist"). Transistor rows run at the four corners tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C),
 ff_cold (1.32 V, -40 C) and ss_cold (1.08 V, -40 C). The signed-off figures come from
 the clean-clone run of `.ci/run` at 2b32796 on 2026-12-25 (enktune_lna and lna_core SIGNOFF PASS).
 Magic's own per-finger R+C netlist is the bounding case of the finger model

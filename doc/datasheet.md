@@ -223,3 +223,51 @@ each finger as a device of its own costs 1.2 to 1.5 dB of gain on top (Magic's n
 the merged ones, ss_cold the most); on Magic's R+C
 netlist the gain at ss_cold misses the specification (14.84 dB against 15 dB), while every other
 figure that ended holds (README, signoff/pending).
+
+### The other drawn blocks
+
+The latch, the detector, the bias generator and the supply decap are drawn too, each by a short
+Magic script with the kit's generators, each signed off alone on its own merged R+C netlist
+(signoff/strongarm.toml, peak_detector.toml, bias_gen.toml and decap.toml, one row on the block
+alone at the four corners) and each simulated on that netlist in every bench of the whole IP.
+
+- **StrongARM latch** (layout/strongarm.tcl, 71.8 um by 26 um). The core is drawn once and
+  repeated turned through half a circle about the input pair's centroid, so every node of one
+  side has an exact image on the other. The input pair is one row in the order A B B A B A A B
+  with a dummy at each end, M3 above it and M4 below it on the same axis, and the SR latch is
+  split into images beside the two output inverters (note "StrongARM latch layout").
+- **Peak detector** (layout/peak_detector.tcl, 130 um by 80 um). The coupling MIM sits on the
+  tank edge over the follower, the follower and its two replicas stand in one row in isolated
+  p-wells, and the hold caps sit side by side with a dummy on each outer side, their feed
+  resistors and switches mirrored about one axis (note "Peak detector layout").
+- **Bias generator** (layout/bias_gen.tcl, 133 um by 103 um). MP1 and MP2 interdigitated
+  ABBAABBA between dummies with MP3 split above and below them, the K = 4 pair as
+  D B B A B B D, one straight 96 um RISO, and CB and CISO on wide straps (note "bias_gen layout").
+- **Supply decap** (layout/decap.tcl, 296 um by 180 um). Eight 70 um MIMs in a 4 by 2 array on
+  a Metal5 vss sheet and a TopMetal1 vdd sheet, with a 20 um vss bus and a 12 um vdd bus (note
+  "Supply decap layout").
+
+![latch layout](strongarm_layout.png)
+
+![detector layout](peak_detector_layout.png)
+
+![bias generator layout](bias_gen_layout.png)
+
+![decap layout](decap_layout.png)
+
+Each block's own row on its merged R+C netlist, from the configurations' runs in the clean-clone
+CI run at 09ceee8 (every one SIGNOFF PASS, with DRC clean and LVS matched):
+
+| Block | Row | Limit | tt | ss_hot | ff_cold | ss_cold |
+|---|---|---|---|---|---|---|
+| strongarm | systematic offset, no mismatch | within ±0.3 mV | -0.034 mV | -0.005 mV | 0.015 mV | -0.005 mV |
+| peak_detector | held difference for a 1% tank step | ≥ 1.5 mV | 1.555 mV | 1.565 mV | 1.546 mV | 2.143 mV |
+| bias_gen | start-up after a 100 ns supply ramp | ≤ 2 µs | 0.498 µs | 0.669 µs | 0.380 µs | 0.726 µs |
+| decap | impedance VDD to VSS at 2.44 GHz | ≤ 1.5 ohm | 1.104 ohm | 1.005 ohm | 1.226 ohm | 1.005 ohm |
+
+The latch's planted slip (outm's riser drawn with a hairpin, about 1.4 fF more than outp,
+tests/faults/strongarm_outm_detour.patch) is caught by its systematic offset row on the remade
+netlist. The latch's offset σ at tt over 30 samples reads 1.22 mV on the schematic and 1.56 mV
+on its extraction. The two runs draw their mismatch onto the devices in a different order, so
+they share no sample, and over 100 samples the schematic gives 1.33 mV and the extraction
+1.30 mV (note "StrongARM latch layout"), so we read no added σ from the layout.

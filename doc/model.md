@@ -73,7 +73,13 @@ small-signal, tone and detector decks, since without it the operating point of
 lna_noise.sp failed at two ss_cold samples and the detector transfer deck at a third. The tone
 runs use a 10 ps step, which changes the -25 dBm gain at tt by 0.003 dB against 5 ps, and the
 detector decks a 10 ps step too: against 5 ps the held spread moved from 2.59 to 2.56 mV at tt
-and from 3.63 to 3.44 mV at ss_hot, and every figure of the table stayed the same.
+and from 3.63 to 3.44 mV at ss_hot, and every figure of the table stayed the same. The bench
+passes these by .param to the plain decks (lna_tone.sp for the tones, detector_phase.sp with its
+transfer runs alone, detector_visits.sp), and its copy of lna_noise skips the 101-point noise
+spectrum that only the datasheet's plots read. The tone runs are trapezoidal: the tone deck cut
+from lna_ac that the figures above came from asked for gear, but its reset restored the
+trapezoidal rule (note "Options set in a control section are lost at reset"), and gear at 10 ps
+takes 0.16 dB off the tone at tt.
 
 The forced case holds at every corner. With the bank's fixed MIM at 1.0 pF it missed at ss_hot
 (64.7 MHz): 2.44 GHz lay 2.5 codes from code 0, and with the offset forced to -8 mV the search
