@@ -44,10 +44,12 @@ set num_threads=1
 * FAST RAMP
 * The settled current is the replica's (MR in bias_gen, read on its copy). M1's own drain current
 * moves 4% with VDD through its channel-length modulation, so on the 100 us ramp it
-* would measure the load rather than the bias. A bias that never reaches 20 uA
-* leaves on_fast unmeasured and the settle time unprinted.
+* would measure the load rather than the bias. A bias that never reaches 20 uA keeps the
+* end of the run as on_fast and settled_fast, so its settling time is the whole run.
 save v(supply) v(det_drive) v(vbias) i(vsupply) i(vload) i(vsense)
 tran 1n 11.2u 0 20n
+let on_fast = 11.2u
+let settled_fast = 11.2u
 let vfinal = v(supply)[length(v(supply)) - 1]
 let v90 = 0.9 * vfinal
 let half = 0.5 * vfinal
@@ -87,6 +89,8 @@ alterparam tramp=100u
 reset
 save v(supply) v(vbias) i(vsense)
 tran 1n 108.1u 0 200n
+let on_slow = 108.1u
+let settled_slow = 108.1u
 let vfinal = v(supply)[length(v(supply)) - 1]
 let v90 = 0.9 * vfinal
 let replica = i(vsense)

@@ -321,9 +321,8 @@ def correct(network, devices, ports, others, unions):
             reference = sorted(others.get(net, set()) | {
                 node for device in devices if all(device is not member for member, _, _ in members)
                 for _, other_net, nodes in device.classes if other_net == net for node in nodes})
-        if not reference:
-            raise NetlistError(f"{members[0][0].name}: nothing else lies on {net}")
-        if len(set(own)) < 2:
+        # a terminal alone on its net carries no current, so its strap needs no correction
+        if not reference or len(set(own)) < 2:
             continue
         difference = power(network, own, reference) - power(network, own, reference, unions)
         for device, kind, nodes in members:

@@ -199,3 +199,10 @@ def test_wire_only_piece_that_reaches_nothing_is_counted():
     lines = [".subckt core a", "Rw0 a a__n1 1", "Rw1 x__n1 x__n2 1", ".ends"]
     lines, sizes = merge_fingers.eliminate(lines, ["a"])
     assert sizes["floating"] == 1 and not any("x__" in line for line in lines)
+
+
+def test_terminals_alone_on_their_net_join_without_a_correction():
+    merged, report = merge_fingers.merge((CASES / "merge_dangling.spice").read_text(), reduce=False)
+    assert (report["fingers"], report["devices"]) == (2, 1)
+    nets, params = device(merged, "X0")
+    assert nets[0].split("__")[0] == "d" and params["ng"] == "2"
