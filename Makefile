@@ -30,7 +30,7 @@ DRAWN := lna_core bias_gen peak_detector strongarm decap
 # Magic writes rppd without EXTBlock, which add_extblock.py adds
 layout: $(DRAWN:%=build/layout/%.gds)
 
-build/layout/%.gds: layout/%.tcl layout/add_extblock.py
+build/layout/%.gds: layout/%.tcl layout/drawing.tcl layout/add_extblock.py
 	@mkdir -p $(@D)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null
 	$(KLAYOUT_PYTHON) layout/add_extblock.py $@

@@ -11,39 +11,7 @@ set vdd_bus 12.0            ;# above it, TopMetal1 and TopMetal2
 # HELPERS
 cellname create decap
 load decap
-
-proc rect {layer x1 y1 x2 y2} {
-    box [expr {min($x1,$x2)}]um [expr {min($y1,$y2)}]um [expr {max($x1,$x2)}]um [expr {max($y1,$y2)}]um
-    paint $layer
-}
-
-# Cuts over an area drawn as patches apart: Magic reads an array at minimum
-# spacing back from GDS as one contact at its centre.
-proc patches {via x1 y1 x2 y2 size gap} {
-    set nx [expr {max(1, int(floor(($x2 - $x1 + $gap) / ($size + $gap))))}]
-    set ny [expr {max(1, int(floor(($y2 - $y1 + $gap) / ($size + $gap))))}]
-    set px [expr {($x2 - $x1 - ($nx - 1) * $gap) / $nx}]
-    set py [expr {($y2 - $y1 - ($ny - 1) * $gap) / $ny}]
-    for {set i 0} {$i < $nx} {incr i} {
-        for {set j 0} {$j < $ny} {incr j} {
-            set xa [expr {$x1 + $i * ($px + $gap)}]
-            set ya [expr {$y1 + $j * ($py + $gap)}]
-            rect $via $xa $ya [expr {$xa + $px}] [expr {$ya + $py}]
-        }
-    }
-}
-
-proc place {device x y args} {
-    set cell [magic::gencell_makecell sg13g2::$device {*}$args]
-    box 0 0 0 0
-    return [getcell $cell child 0 0 parent ${x}um ${y}um]
-}
-
-proc pin {name layer x y} {
-    box ${x}um ${y}um ${x}um ${y}um
-    label $name FreeSans 0.4 0 0 0 c $layer
-    port make
-}
+source layout/drawing.tcl
 
 # ARRAY
 # Each unit's bottom plate joins one Metal5 sheet on vss and its top plate one

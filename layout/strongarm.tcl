@@ -17,11 +17,7 @@ set out build/layout/strongarm.gds
 # HELPERS
 cellname create strongarm
 load strongarm
-
-proc rect {layer x1 y1 x2 y2} {
-    box [expr {min($x1,$x2)}]um [expr {min($y1,$y2)}]um [expr {max($x1,$x2)}]um [expr {max($y1,$y2)}]um
-    paint $layer
-}
+source layout/drawing.tcl
 
 # The latch is drawn once for its upper half: each shape goes down with its
 # half-turn image about the input pair's centroid, which carries M1 onto M2,
@@ -31,6 +27,7 @@ proc both {layer x1 y1 x2 y2} {
     rect $layer [expr {-$x1}] [expr {-$y1}] [expr {-$x2}] [expr {-$y2}]
 }
 
+# The latch's own wires take a painter (rect or both) and replace the shared ones
 proc hwire {paint layer y x1 x2 {w 0.4}} {
     set h [expr {$w / 2.0}]
     $paint $layer [expr {min($x1,$x2) - $h}] [expr {$y - $h}] [expr {max($x1,$x2) + $h}] [expr {$y + $h}]
@@ -103,18 +100,6 @@ proc gate_bar {paint x1 x2 yc half sign} {
 proc strip_up {paint x y1 y2} {
     $paint via1 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
     $paint metal2 [expr {$x - 0.13}] [expr {$y1 - 0.05}] [expr {$x + 0.13}] [expr {$y2 + 0.05}]
-}
-
-proc place {device x y args} {
-    set cell [magic::gencell_makecell sg13g2::$device {*}$args]
-    box 0 0 0 0
-    return [getcell $cell child 0 0 parent ${x}um ${y}um]
-}
-
-proc pin {name layer x y} {
-    box ${x}um ${y}um ${x}um ${y}um
-    label $name FreeSans 0.4 0 0 0 c $layer
-    port make
 }
 
 # INPUT PAIR

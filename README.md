@@ -34,7 +34,7 @@ Magic's own per-finger R+C netlist is the bounding case of the finger model
 | Row | Limit | Signed off: worst (corner) | Range over corners | Magic per-finger R+C: tt, ss_hot, ff_cold, ss_cold | Run |
 |---|---|---|---|---|---|
 | gain at 2.44 GHz, worst code whose peak is within 60 MHz | ≥ 15 dB | 16.35 dB (ss_cold) | 16.35 to 18.17 dB | 16.65, 15.94, 16.88, **14.84 dB** (missed at ss_cold) | lna_ac |
-| noise figure at 2.44 GHz, source at 290 K | ≤ 4.0 dB | 1.52 dB (ss_hot) | 1.00 to 1.52 dB | 1.39, 1.71, 1.10 dB (ss_cold: no operating point) | lna_noise |
+| noise figure at 2.44 GHz, source at 290 K | ≤ 4.0 dB | 1.52 dB (ss_hot) | 1.00 to 1.52 dB | 1.39, 1.71, 1.10, 1.31 dB | lna_noise |
 | noise figure, typical (stretch) | ≤ 3.0 dB | 1.26 dB (tt) | | 1.39 dB | lna_noise@tt |
 | S11, 2.40 to 2.48 GHz | ≤ -7 dB | -11.27 dB (ss_cold) | -13.47 to -11.27 dB | -8.80, -8.05, -9.13, -7.31 dB | lna_ac |
 | μ, 0.5 to 10 GHz, all 16 codes | ≥ 1.05 | 1.103 (ff_cold) | 1.103 to 1.139 | 1.143, 1.159, 1.125, 1.158 | lna_stability |
@@ -48,19 +48,20 @@ Magic's own per-finger R+C netlist is the bounding case of the finger model
 | logic testbench failures | 0 | 0 | | | logic_bench |
 | unknown outputs after reset | 0 | 0 | | | logic_reset |
 | logic flow: routing violations, setup and hold slack | 0, ≥ 0, ≥ 0 | 0, 1.768 ns, 0.124 ns | | | logic_flow |
-| model gain against the transistors at the calibrated code | ≤ 1 dB | 0.04 dB (ss_hot) | 0.02 to 0.04 dB | ff_cold 0.011 dB, ss_cold 0.009 dB (tt, ss_hot not ended) | model |
-| calibrated peak, model, 16 start codes, 6 mismatch samples a corner | ≤ 60 MHz | 19.1 MHz (ff_cold, sample 1) | 8.2 to 19.1 MHz | not ended | model |
-| clocks to done, model, 16 start codes, 6 samples a corner | ≤ 40 | 39 (ss_hot, ss_cold) | 35 to 39 | not ended | model |
-| IIP3 at the calibrated code (stretch) | ≥ -10 dBm | -6.7 dBm (ss_hot) | -6.7 to -3.8 dBm | ff_cold -2.75 dBm, ss_cold -3.43 dBm (tt, ss_hot not ended) | model |
+| model gain against the transistors at the calibrated code | ≤ 1 dB | 0.04 dB (ss_hot) | 0.02 to 0.04 dB | 0.003, 0.010, 0.011, 0.009 dB | model |
+| calibrated peak, model, 16 start codes, 6 mismatch samples a corner | ≤ 60 MHz | 19.1 MHz (ff_cold, sample 1) | 8.2 to 19.1 MHz | no samples; nominal 15.84, 19.87, 19.86, 16.26 MHz | model |
+| clocks to done, model, 16 start codes, 6 samples a corner | ≤ 40 | 39 (ss_hot, ss_cold) | 35 to 39 | no samples; nominal 37, 39, 35, 39 | model |
+| IIP3 at the calibrated code (stretch) | ≥ -10 dBm | -6.7 dBm (ss_hot) | -6.7 to -3.8 dBm | -4.02, -5.51, -2.75, -3.43 dBm | model |
 
-The per-finger column comes from `make rc_truth` at 2b32796's layout, each run taking 20 to 75
-minutes at the lowest priority beside other work. On that netlist the gain at ss_cold misses the
-specification: 14.84 dB against 15 dB (lna_ac; S11 -7.31 dB), where the signed-off merged
-netlist gives 16.35 dB (signoff/pending). Its noise run at ss_cold found no operating point
-(the deck copies of that run still took KLU), and the model bench at tt and ss_hot passed its
-own 30-minute limit for one deck at that priority. The model's forced ±8 mV row reads 58.4 MHz
-at ff_cold and 58.6 MHz at ss_cold there, inside its 60 MHz by little. Rows marked "(no core)" come from benches that hold no lna_core, and the
-whole-circuit transient is not run on the per-finger netlist.
+The per-finger column comes from `make rc_truth` on the core's layout of 2b32796 (the runs at tt
+and ss_hot of the model and at ss_cold of lna_noise on 542ed77's benches, 27 to 75 minutes a run,
+the others at the lowest priority beside other work); its model runs take no mismatch samples.
+On that netlist the gain at ss_cold misses the specification: 14.84 dB against 15 dB (lna_ac;
+S11 -7.31 dB), where the signed-off merged netlist gives 16.35 dB, and the project's own forced
+±8 mV model row reads 62.34 MHz at tt and 62.0 MHz at ss_hot against its 60 MHz (58.4 and
+58.6 MHz at ff_cold and ss_cold); both stand in signoff/pending. Rows marked "(no core)" come
+from benches that hold no lna_core, and the whole-circuit transient is not run on the per-finger
+netlist.
 
 The model rows come from models/enktune_lna.sv, a real-number model whose parameters the bench
 `model` fits from its own transistor runs at each corner and sample, with rtl/tune_fsm.sv in the
@@ -197,7 +198,7 @@ bias has settled before the search starts.
 | circuits/ | xschem leaf blocks and the hand-written SPICE above them (enktune_lna.spice, tank_inductor.spice, package.spice, tune_fsm_cosim.spice) |
 | rtl/ | tune_fsm.sv, the search |
 | models/ | enktune_lna.sv, the real-number model, and its testbench around the search RTL |
-| layout/ | a layout script for each drawn block (lna_core.tcl with tank_decap.tcl, strongarm.tcl, peak_detector.tcl, bias_gen.tcl, decap.tcl); the GDS post-step, the merge of the R+C extraction (merge_fingers.py) and its check against Magic's netlists (merge_check.py), the path resistances of an R+C netlist (path_resistance.py), the configuration copies for those runs (rc_configs.py) and the kit-rule measurement |
+| layout/ | a layout script for each drawn block (lna_core.tcl with tank_decap.tcl, strongarm.tcl, peak_detector.tcl, bias_gen.tcl, decap.tcl) and the drawing procedures they share (drawing.tcl); the GDS post-step, the merge of the R+C extraction (merge_fingers.py) and its check against Magic's netlists (merge_check.py), the path resistances of an R+C netlist (path_resistance.py), the configuration copies for those runs (rc_configs.py) and the kit-rule measurement |
 | benches/ | ngspice decks on one whole-IP fixture (lna_fixture.inc) and the core's (core_fixture.inc), the calibration, model and review command benches, the logic benches and their measurement code |
 | flow/ | the stock OpenROAD flow settings for tune_fsm |
 | signoff/ | enktune_lna.toml, the locked enktune_lna.limits.toml, a configuration for each drawn block (lna_core, strongarm, peak_detector, bias_gen, decap) and pending |
