@@ -27,31 +27,32 @@ Magic's resistance-and-capacitance extraction with each multi-finger transistor 
 one device with ng fingers, as the kit's models take it, each device's strap corrected for the
 merge and every wire kept (note "Extracted core: one merged R+C netlist"). Transistor rows run at the four corners tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C),
 ff_cold (1.32 V, -40 C) and ss_cold (1.08 V, -40 C). The signed-off figures come from
-the clean-clone run of `.ci/run` at 2b32796 on 2026-12-25 (enktune_lna and lna_core SIGNOFF PASS).
+the clean-clone run of `.ci/run` at d92a291 on 2026-12-26, every block on its merged R+C netlist
+(lna_core and each drawn block SIGNOFF PASS, enktune_lna SIGNOFF OPEN on the held spread alone).
 Magic's own per-finger R+C netlist is the bounding case of the finger model
 (`make rc_truth`, outside CI): every limit of the specification must hold there too.
 
 | Row | Limit | Signed off: worst (corner) | Range over corners | Magic per-finger R+C: tt, ss_hot, ff_cold, ss_cold | Run |
 |---|---|---|---|---|---|
-| gain at 2.44 GHz, worst code whose peak is within 60 MHz | ≥ 15 dB | 16.35 dB (ss_cold) | 16.35 to 18.17 dB | 16.65, 15.94, 16.88, **14.84 dB** (missed at ss_cold) | lna_ac |
+| gain at 2.44 GHz, worst code whose peak is within 60 MHz | ≥ 15 dB | 16.31 dB (ss_cold) | 16.31 to 18.12 dB | 16.65, 15.94, 16.88, **14.84 dB** (missed at ss_cold) | lna_ac |
 | noise figure at 2.44 GHz, source at 290 K | ≤ 4.0 dB | 1.52 dB (ss_hot) | 1.00 to 1.52 dB | 1.39, 1.71, 1.10, 1.31 dB | lna_noise |
 | noise figure, typical (stretch) | ≤ 3.0 dB | 1.26 dB (tt) | | 1.39 dB | lna_noise@tt |
-| S11, 2.40 to 2.48 GHz | ≤ -7 dB | -11.27 dB (ss_cold) | -13.47 to -11.27 dB | -8.80, -8.05, -9.13, -7.31 dB | lna_ac |
-| μ, 0.5 to 10 GHz, all 16 codes | ≥ 1.05 | 1.103 (ff_cold) | 1.103 to 1.139 | 1.143, 1.159, 1.125, 1.158 | lna_stability |
-| tuning range past 2.44 GHz | ≥ 0 MHz | 56.4 MHz (ff_cold) | 56.4 to 134.4 MHz | 109.5, 51.7, 81.1, 55.6 MHz | lna_ac |
-| calibrated peak from 2.44 GHz, start code 0 | ≤ 60 MHz | 15.9 MHz (ss_cold) | 8.4 to 15.9 MHz | not run | calibration |
-| clocks from reset release to done | ≤ 40 | 35 (ff_cold) | 31 to 35 | not run | calibration |
-| gain of the -25 dBm tone after calibration | ≥ 15 dB | 16.59 dB (ss_cold) | 16.59 to 18.60 dB | not run | calibration |
-| power after calibration | ≤ 6 mW | 3.93 mW (tt) | | not run | calibration@tt |
-| bias start-up, fast and 100 µs ramps | ≤ 2 µs | 0.71 µs (ss_cold) | 0 to 0.71 µs | (no core) | bias_startup |
-| latch offset σ, 30 samples | ≤ 3 mV | 1.22 mV (tt) | | (no core) | comparator_offset@tt |
+| S11, 2.40 to 2.48 GHz | ≤ -7 dB | -11.30 dB (ss_cold) | -13.52 to -11.30 dB | -8.80, -8.05, -9.13, -7.31 dB | lna_ac |
+| μ, 0.5 to 10 GHz, all 16 codes | ≥ 1.05 | 1.104 (ff_cold) | 1.104 to 1.140 | 1.143, 1.159, 1.125, 1.158 | lna_stability |
+| tuning range past 2.44 GHz | ≥ 0 MHz | 59.0 MHz (ff_cold) | 59.0 to 136.7 MHz | 109.5, 51.7, 81.1, 55.6 MHz | lna_ac |
+| calibrated peak from 2.44 GHz, start code 0 | ≤ 60 MHz | 13.3 MHz (ss_cold) | 5.5 to 13.3 MHz | not run | calibration |
+| clocks from reset release to done | ≤ 40 | 33 (tt) | 31 to 33 | not run | calibration |
+| gain of the -25 dBm tone after calibration | ≥ 15 dB | 16.59 dB (ss_cold) | 16.59 to 18.59 dB | not run | calibration |
+| power after calibration | ≤ 6 mW | 3.92 mW (tt) | | not run | calibration@tt |
+| bias start-up, fast and 100 µs ramps | ≤ 2 µs | 0.73 µs (ss_cold) | 0 to 0.73 µs | (no core) | bias_startup |
+| latch offset σ, 30 samples | ≤ 3 mV | 1.56 mV (tt) | | (no core) | comparator_offset@tt |
 | logic testbench failures | 0 | 0 | | | logic_bench |
 | unknown outputs after reset | 0 | 0 | | | logic_reset |
-| logic flow: routing violations, setup and hold slack | 0, ≥ 0, ≥ 0 | 0, 1.768 ns, 0.124 ns | | | logic_flow |
-| model gain against the transistors at the calibrated code | ≤ 1 dB | 0.04 dB (ss_hot) | 0.02 to 0.04 dB | 0.003, 0.010, 0.011, 0.009 dB | model |
-| calibrated peak, model, 16 start codes, 6 mismatch samples a corner | ≤ 60 MHz | 19.1 MHz (ff_cold, sample 1) | 8.2 to 19.1 MHz | no samples; nominal 15.84, 19.87, 19.86, 16.26 MHz | model |
-| clocks to done, model, 16 start codes, 6 samples a corner | ≤ 40 | 39 (ss_hot, ss_cold) | 35 to 39 | no samples; nominal 37, 39, 35, 39 | model |
-| IIP3 at the calibrated code (stretch) | ≥ -10 dBm | -6.7 dBm (ss_hot) | -6.7 to -3.8 dBm | -4.02, -5.51, -2.75, -3.43 dBm | model |
+| logic flow: routing violations, setup and hold slack | 0, ≥ 0, ≥ 0 | 0, 1.647 ns, 0.124 ns | | | logic_flow |
+| model gain against the transistors at the calibrated code | ≤ 1 dB | 0.04 dB (ss_cold) | 0.03 to 0.04 dB | 0.003, 0.010, 0.011, 0.009 dB | model |
+| calibrated peak, model, 16 start codes, 6 mismatch samples a corner | ≤ 60 MHz | 21.9 MHz (ff_cold, sample 6) | 7.2 to 21.9 MHz | no samples; nominal 15.84, 19.87, 19.86, 16.26 MHz | model |
+| clocks to done, model, 16 start codes, 6 samples a corner | ≤ 40 | 39 (ss_hot) | 35 to 39 | no samples; nominal 37, 39, 35, 39 | model |
+| IIP3 at the calibrated code (stretch) | ≥ -10 dBm | -6.7 dBm (ss_hot) | -6.7 to -3.9 dBm | -4.02, -5.51, -2.75, -3.43 dBm | model |
 
 The per-finger column comes from `make rc_truth` on the core's layout of 2b32796 (the runs at tt
 and ss_hot of the model and at ss_cold of lna_noise on 542ed77's benches, 27 to 75 minutes a run,
@@ -71,18 +72,18 @@ The project's own rows, from the same run:
 
 | Row | Limit | Worst (corner) | Range | Run |
 |---|---|---|---|---|
-| search error at a latch offset of ±8 mV, 16 start codes, peak anywhere in the bank | ≤ 60 MHz | 56.4 MHz (ff_cold) | 48.3 to 56.4 MHz | search_offset |
-| model calibration with the latch offset forced to ±8 mV, 16 start codes | ≤ 60 MHz | 44.9 MHz (ff_cold) | 28.6 to 44.9 MHz | model |
-| held-value spread over nine visits at one tank amplitude | ≤ 4 mV | 3.63 mV (ss_hot) | 2.59 to 3.63 mV | detector_visits |
-| held difference for a 1% tank step at the top | ≥ 1.5 mV | 1.56 mV (tt) | 1.56 to 1.93 mV | detector_visits |
-| latch offset σ, 30 samples, every corner | ≤ 2 mV | 1.25 mV (ss_hot) | 1.04 to 1.25 mV | comparator_offset |
-| calibrated peak with mismatch, 4 samples | ≤ 60 MHz | 16.4 MHz (tt) | 2.2 to 16.4 MHz | calibration@tt |
-| M1's gate drift over the search | ≤ 1 mV | 0.88 mV (ss_cold) | 0.10 to 0.88 mV | calibration |
+| search error at a latch offset of ±8 mV, 16 start codes, peak anywhere in the bank | ≤ 60 MHz | 56.4 MHz (ff_cold) | 47.0 to 56.4 MHz | search_offset |
+| model calibration with the latch offset forced to ±8 mV, 16 start codes | ≤ 60 MHz | 47.6 MHz (ff_cold) | 31.1 to 47.6 MHz | model |
+| held-value spread over nine visits at one tank amplitude | ≤ 4 mV | **4.48 mV (ff_cold), missed** | 3.38 to 4.48 mV | detector_visits |
+| held difference for a 1% tank step at the top | ≥ 1.5 mV | 1.63 mV (tt) | 1.63 to 2.01 mV | detector_visits |
+| latch offset σ, 30 samples, every corner | ≤ 2 mV | 1.62 mV (ss_hot) | 1.52 to 1.62 mV | comparator_offset |
+| calibrated peak with mismatch, 4 samples | ≤ 60 MHz | 13.5 MHz (tt) | 12.3 to 13.5 MHz | calibration@tt |
+| M1's gate drift over the search | ≤ 1 mV | 0.80 mV (ss_cold) | 0.08 to 0.80 mV | calibration |
 | largest bank-switch Vds | ≤ 1.5 V | 0.80 V (ff_cold) | 0.70 to 0.80 V | calibration |
-| vbias at reset release from its final value | ≤ 4 mV | 2.97 mV (ss_hot) | 0.88 to 2.97 mV | calibration |
+| vbias at reset release from its final value | ≤ 4 mV | 3.04 mV (ss_hot) | 0.92 to 3.04 mV | calibration |
 | wrong detector and latch decisions, both orders | 0 | 0 | | detector_latch |
-| largest change of a held cap across a strobe | ≤ 0.5 mV | 0.013 mV (tt) | 0.004 to 0.013 mV | detector_latch |
-| held value against the tone's phase at isolation | ≤ 0.5 mV | 0.133 mV (ff_cold) | 0.017 to 0.133 mV | detector_phase |
+| largest change of a held cap across a strobe | ≤ 0.5 mV | 0.164 mV (tt) | 0.141 to 0.164 mV | detector_latch |
+| held value against the tone's phase at isolation | ≤ 0.5 mV | 0.167 mV (ss_hot) | 0.001 to 0.167 mV | detector_phase |
 
 The core alone (signoff/lna_core.toml, same run, the merged R+C netlist), by the whole IP's
 definitions, with the package, the tank inductor, the 5 ohm tank feed, the 500 fF load and the
@@ -147,16 +148,16 @@ Two commands:
 - `make` runs the main job: the whole circuit at the typical corner (netlists, RTL, the core's
   layout and its extraction, then the calibration bench through `signoff sim`).
 - `.ci/run` installs what is missing (Python packages from Debian's packages where the system's
-  python3 refuses pip), builds everything from source, runs its own measurement of the kit's
-  rules LU.b and the wide-metal spacing on the drawn core (`make kit_rules`), then the project's
-  tests (`make test`) beside `signoff run` on every configuration in `signoff/`, the whole IP
-  with seven cores and the core with one, and prints each log, the wall time of the build and of
-  each, and `signoff/pending`. On a clean clone with an empty HOME it
-  took 35 minutes 50 seconds on 8 cores at 2b32796: the build 116 s, then enktune_lna 2032 s,
-  lna_core 554 s and the tests 69 s side by side. That misses the 30-minute aim (signoff/pending):
-  in the run before it, at b4da4ff, the model bench's 28 runs took 134 CPU minutes and the eight
-  whole-circuit transients 79. That run failed only because the calibration's reset phase
-  stopped at ss_cold, which 2b32796 mends (note "Whole-circuit transient on the R+C netlist"). A clean clone run with /usr/bin first on PATH took Debian's
+  python3 refuses pip), builds everything from source with the drawn blocks side by side, runs
+  its own measurement of the kit's rules LU.b and the wide-metal spacing on every drawn block
+  (`make kit_rules`), then the project's tests (`make test`) beside `signoff run` on every
+  configuration in `signoff/`, the whole IP with all eight cores and each block with one, and
+  prints each log, the wall time of the build and of each, and `signoff/pending`. On a clean
+  clone with an empty HOME it passed at d92a291 in 39 minutes 14 seconds on 8 cores: the build
+  and the kit-rule measurement 307 s, then enktune_lna 2044 s (SIGNOFF OPEN on the held spread
+  alone), lna_core 327 s, peak_detector 246 s, strongarm 128 s, bias_gen 16 s, decap 17 s and the
+  tests 50 s side by side. That misses the 30-minute aim (signoff/pending). The whole-circuit
+  transient took 7.0 to 8.2 minutes a run there while eight runs shared the machine. A clean clone run with /usr/bin first on PATH took Debian's
   python3, installed python3-pytest and python3-matplotlib from Debian's packages where pip
   refused, built everything and signed the core off; its RTL tests failed only because /usr/bin
   also holds an older iverilog than the one on the machine's PATH, and with Debian's python3

@@ -221,8 +221,9 @@ The wiring's resistance costs 0.63 to 0.67 dB of gain and adds 0.06 to 0.10 dB o
 alike on both pairs within 0.03 dB, and moves every bank peak alike within 1.4 MHz. Simulating
 each finger as a device of its own costs 1.2 to 1.5 dB of gain on top (Magic's netlists against
 the merged ones, ss_cold the most); on Magic's R+C
-netlist the gain at ss_cold misses the specification (14.84 dB against 15 dB), while every other
-figure that ended holds (README, signoff/pending).
+netlist the gain at ss_cold misses the specification (14.84 dB against 15 dB) and the project's
+own forced ±8 mV model row reads 62.34 MHz at tt and 62.0 MHz at ss_hot against its 60 MHz, while
+every other limit holds (README, signoff/pending).
 
 ### The other drawn blocks
 
