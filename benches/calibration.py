@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import rfmeasure as rf  # noqa: E402
-from spicerun import run_ngspice, spiceinit, with_params  # noqa: E402
+from spicerun import bench_deck, run_ngspice, spiceinit, with_params  # noqa: E402
 
 TONE_HZ = rf.CENTRE_HZ
 SOURCE_PEAK_V = math.sqrt(8 * 50 * 1e-3 * 10 ** (-25 / 10))
@@ -50,12 +50,7 @@ def bank_drains(netlist):
 
 
 def deck(root, name, params):
-    """A plain calibration deck with this run's models and cells, and its parameters."""
-    with open(os.path.join(root, "benches", name)) as handle:
-        title, body = handle.read().split("\n", 1)
-    text = (f"{title}\n.include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
-            f"{body}")
-    return with_params(text, params)
+    return with_params(bench_deck(root, name), params)
 
 
 def reset_params():

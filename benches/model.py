@@ -9,7 +9,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import rfmeasure as rf  # noqa: E402
 from rfmeasure import MeasureError  # noqa: E402
 from search_offset import figures  # noqa: E402
-from spicerun import run_ngspice, spiceinit, with_params  # noqa: E402
+from spicerun import bench_deck as deck, run_ngspice, spiceinit, with_params  # noqa: E402
 
 FORCED_OFFSET_MV = 8.0  # 4 sigma of a 2 mV latch offset sigma
 TONE_DBM = -25.0
@@ -32,14 +32,6 @@ MEASURE_S = 6e-9
 
 def source_amplitude(dbm):
     return math.sqrt(8 * 50 * 1e-3 * 10 ** (dbm / 10))
-
-
-def deck(root, name, extra=""):
-    """A bench deck with this run's models, cells and supply."""
-    with open(os.path.join(root, "benches", name)) as handle:
-        title, body = handle.read().split("\n", 1)
-    return (f"{title}\n.include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
-            f".param vdd={os.environ['SIGNOFF_VDD']}\n{extra}{body}")
 
 
 def logged_figures(folder, name, names):

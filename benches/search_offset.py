@@ -5,7 +5,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from rfmeasure import MeasureError  # noqa: E402
-from spicerun import run_ngspice, spiceinit  # noqa: E402
+from spicerun import bench_deck, run_ngspice, spiceinit  # noqa: E402
 
 OFFSET_MV = 8.0  # 4 sigma of a 2 mV latch offset sigma
 STEP_RATIO = 0.011  # the testbench's tank step per code
@@ -29,14 +29,6 @@ def figures(text, names):
     if missing:
         raise MeasureError(f"missing figures: {', '.join(missing)}")
     return found
-
-
-def detector_deck(root):
-    """The detector and latch visit deck, with this run's models and cells."""
-    with open(os.path.join(root, "benches", "detector_visits.sp")) as handle:
-        title, body = handle.read().split("\n", 1)
-    return (f"{title}\n.include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
-            f".param vdd={os.environ['SIGNOFF_VDD']}\n{body}")
 
 
 def search_runs(root, folder, swing_mv, spread_mv):
@@ -64,7 +56,7 @@ def main():
     folder = os.environ["SIGNOFF_DIR"]
     spiceinit(folder, root)
     try:
-        run_ngspice(folder, "detector_visits.sp", detector_deck(root), [])
+        run_ngspice(folder, "detector_visits.sp", bench_deck(root, "detector_visits.sp"), [])
         with open(os.path.join(folder, "detector_visits.log")) as handle:
             held = figures(handle.read(), ["held_spread_mv", "held_step_mv"])
 

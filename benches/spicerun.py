@@ -13,6 +13,14 @@ def spiceinit(folder, root):
         handle.write("\n".join(lines) + "\n")
 
 
+def bench_deck(root, name, extra=""):
+    """A bench deck with this run's models, cells and supply, and extra netlist lines."""
+    with open(os.path.join(root, "benches", name)) as handle:
+        title, body = handle.read().split("\n", 1)
+    return (f"{title}\n.include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
+            f".param vdd={os.environ['SIGNOFF_VDD']}\n{extra}{body}")
+
+
 def with_params(text, params):
     """A deck with .param lines for its parameters just before its .end; ngspice keeps the last
     value a parameter is given, so these override the deck's own."""

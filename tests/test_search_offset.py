@@ -7,6 +7,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import search_offset  # noqa: E402
 from rfmeasure import MeasureError  # noqa: E402
+from spicerun import bench_deck  # noqa: E402
 
 
 def test_figures_read_once_each():
@@ -30,7 +31,7 @@ def test_detector_deck_takes_this_runs_models(monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
     monkeypatch.setenv("SIGNOFF_VDD", "1.08")
-    deck = search_offset.detector_deck(str(ROOT))
+    deck = bench_deck(str(ROOT), "detector_visits.sp")
     lines = deck.splitlines()
     assert lines[0].startswith("detector_visits:")
     assert lines[1:4] == [".include /run/header.spice", ".include /run/cells.spice", ".param vdd=1.08"]
@@ -42,4 +43,4 @@ def test_missing_deck_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", "n")
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     with pytest.raises(OSError):
-        search_offset.detector_deck(str(tmp_path))
+        bench_deck(str(tmp_path), "detector_visits.sp")
