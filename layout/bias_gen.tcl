@@ -60,8 +60,8 @@ proc dummy_gate {strip pad_edge y w side} {
     rect metal1 [expr {$strip - 0.15}] $low $pad_edge $top
 }
 
-# substrate tie ring on the inside of a rectangle
-proc ptap_ring {x1 y1 x2 y2 {sides {b r t l}}} {
+# tie ring (ptap or ntap) on the inside of a rectangle
+proc tie_ring {tap x1 y1 x2 y2 {sides {b r t l}}} {
     foreach side $sides {
         switch $side {
             b {set box [list $x1 $y1 $x2 [expr {$y1 + 0.5}]]}
@@ -70,22 +70,21 @@ proc ptap_ring {x1 y1 x2 y2 {sides {b r t l}}} {
             r {set box [list [expr {$x2 - 0.5}] $y1 $x2 $y2]}
         }
         lassign $box a b c d
-        rect ptap $a $b $c $d
-        rect ptapc [expr {$a + 0.17}] [expr {$b + 0.17}] [expr {$c - 0.17}] [expr {$d - 0.17}]
+        rect $tap $a $b $c $d
+        rect ${tap}c [expr {$a + 0.17}] [expr {$b + 0.17}] [expr {$c - 0.17}] [expr {$d - 0.17}]
         rect metal1 [expr {$a + 0.1}] [expr {$b + 0.1}] [expr {$c - 0.1}] [expr {$d - 0.1}]
     }
+}
+
+# substrate tie ring on the inside of a rectangle
+proc ptap_ring {x1 y1 x2 y2 {sides {b r t l}}} {
+    tie_ring ptap $x1 $y1 $x2 $y2 $sides
 }
 
 # n-well over a rectangle with a well tie ring on its inside
 proc ntap_ring {x1 y1 x2 y2} {
     rect nwell [expr {$x1 - 0.4}] [expr {$y1 - 0.4}] [expr {$x2 + 0.4}] [expr {$y2 + 0.4}]
-    foreach box [list [list $x1 $y1 $x2 [expr {$y1 + 0.5}]] [list $x1 [expr {$y2 - 0.5}] $x2 $y2] \
-                      [list $x1 $y1 [expr {$x1 + 0.5}] $y2] [list [expr {$x2 - 0.5}] $y1 $x2 $y2]] {
-        lassign $box a b c d
-        rect ntap $a $b $c $d
-        rect ntapc [expr {$a + 0.17}] [expr {$b + 0.17}] [expr {$c - 0.17}] [expr {$d - 0.17}]
-        rect metal1 [expr {$a + 0.1}] [expr {$b + 0.1}] [expr {$c - 0.1}] [expr {$d - 0.1}]
-    }
+    tie_ring ntap $x1 $y1 $x2 $y2
 }
 
 # SUPPLY RAILS
