@@ -60,6 +60,17 @@ proc dummy_gate {strip pad_edge y w side} {
     rect metal1 [expr {$strip - 0.15}] $low $pad_edge $top
 }
 
+# Via2 on the gate contacts above and below a 10 um finger row, for the fingers first to last - 1
+proc gate_vias {strips y first last} {
+    for {set k $first} {$k < $last} {incr k} {
+        set gx [expr {([lindex $strips $k] + [lindex $strips [expr {$k + 1}]]) / 2.0}]
+        foreach side {1 -1} {
+            set gy [expr {$y + $side * 5.22}]
+            rect via2 [expr {$gx - 0.1}] [expr {$gy - 0.1}] [expr {$gx + 0.1}] [expr {$gy + 0.1}]
+        }
+    }
+}
+
 # tie ring (ptap or ntap) on the inside of a rectangle
 proc tie_ring {tap x1 y1 x2 y2 {sides {b r t l}}} {
     foreach side $sides {
@@ -129,13 +140,7 @@ foreach y [list [lindex $row_y 0] [lindex $row_y 2]] {
     rect metal3 56.0 [expr {$y + 0.3}] [lindex $vbias_column 1] [expr {$y + 4.4}]
     cuts 3 4 [lindex $vdd_column 0] [expr {$y - 4.3}] [lindex $vdd_column 1] [expr {$y - 0.4}]
     cuts 3 4 [lindex $vbias_column 0] [expr {$y + 0.4}] [lindex $vbias_column 1] [expr {$y + 4.3}]
-    for {set k 0} {$k < 20} {incr k} {
-        set gx [expr {([lindex $strips $k] + [lindex $strips [expr {$k + 1}]]) / 2.0}]
-        foreach side {1 -1} {
-            set gy [expr {$y + $side * 5.22}]
-            rect via2 [expr {$gx - 0.1}] [expr {$gy - 0.1}] [expr {$gx + 0.1}] [expr {$gy + 0.1}]
-        }
-    }
+    gate_vias $strips $y 0 20
 }
 
 # Drain strips A (MP1, vn) and B (MP2, vp) in the order ABBAABBA; the
@@ -159,13 +164,7 @@ rect metal3 [lindex $vp_column 0] [expr {$y + 1.7}] 101.6 [expr {$y + 4.4}]
 cuts 3 4 [lindex $vdd_column 0] [expr {$y - 4.3}] [lindex $vdd_column 1] [expr {$y - 1.8}]
 cuts 3 4 [lindex $vn_column 0] [expr {$y - 1.0}] [lindex $vn_column 1] [expr {$y + 1.0}]
 cuts 3 4 [lindex $vp_column 0] [expr {$y + 1.8}] [lindex $vp_column 1] [expr {$y + 4.3}]
-for {set k 1} {$k < 17} {incr k} {
-    set gx [expr {([lindex $strips $k] + [lindex $strips [expr {$k + 1}]]) / 2.0}]
-    foreach side {1 -1} {
-        set gy [expr {$y + $side * 5.22}]
-        rect via2 [expr {$gx - 0.1}] [expr {$gy - 0.1}] [expr {$gx + 0.1}] [expr {$gy + 0.1}]
-    }
-}
+gate_vias $strips $y 1 17
 foreach side {1 -1} {
     dummy_gate [lindex $strips 0] [expr {[lindex $strips 1] - 0.25}] $y 10 $side
     dummy_gate [lindex $strips 18] [expr {[lindex $strips 17] + 0.25}] $y 10 $side
