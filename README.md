@@ -28,7 +28,8 @@ one device with ng fingers, as the kit's models take it, each device's strap cor
 merge and every wire kept (note "Extracted core: one merged R+C netlist"). Transistor rows run at the four corners tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C),
 ff_cold (1.32 V, -40 C) and ss_cold (1.08 V, -40 C). The signed-off figures come from
 the clean-clone run of `.ci/run` at d92a291 on 2026-12-26, every block on its merged R+C netlist
-(lna_core and each drawn block SIGNOFF PASS, enktune_lna SIGNOFF OPEN on the held spread alone).
+(lna_core and each drawn block SIGNOFF PASS, enktune_lna SIGNOFF OPEN on the held spread alone),
+with the mixer load of 500 fF from RFOUT to the board's ground, as every bench places it.
 Magic's own per-finger R+C netlist is the bounding case of the finger model
 (`make rc_truth`, outside CI): every limit of the specification must hold there too.
 
@@ -53,6 +54,10 @@ Magic's own per-finger R+C netlist is the bounding case of the finger model
 | calibrated peak, model, 16 start codes, 6 mismatch samples a corner | ≤ 60 MHz | 21.9 MHz (ff_cold, sample 6) | 7.2 to 21.9 MHz | no samples; nominal 15.84, 19.87, 19.86, 16.26 MHz | model |
 | clocks to done, model, 16 start codes, 6 samples a corner | ≤ 40 | 39 (ss_hot) | 35 to 39 | no samples; nominal 37, 39, 35, 39 | model |
 | IIP3 at the calibrated code (stretch) | ≥ -10 dBm | -6.7 dBm (ss_hot) | -6.7 to -3.9 dBm | -4.02, -5.51, -2.75, -3.43 dBm | model |
+
+With the load returned to the chip's VSS, as an on-chip mixer's input is, every code's gain peak
+sits higher: the tuning range past 2.44 GHz is then smaller than given here, most at ff_cold, and
+the calibration can keep another code.
 
 The per-finger column comes from `make rc_truth` on the core's layout of 2b32796 (the runs at tt
 and ss_hot of the model and at ss_cold of lna_noise on 542ed77's benches, 27 to 75 minutes a run,

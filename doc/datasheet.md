@@ -36,6 +36,7 @@ finish step).
 | supply | 1.08 to 1.32 V |
 | temperature | -40 to 85 C |
 | calibration tone | 2.44 GHz, -25 dBm available from 50 ohm |
+| mixer load | 500 fF from RFOUT to the board's ground, as every bench places it |
 | search clock | 100 MHz |
 | minimum reset | RST_N low until 2 µs after VDD reaches 90% |
 
@@ -111,6 +112,10 @@ rows on Magic's per-finger netlist beside them, the bounding case of the finger 
 | latch offset σ (30 samples) | 1.22 mV | 1.25 mV (ss_hot) | ≤ 3 mV | comparator_offset |
 | IIP3 at the calibrated code (model fit to a transistor power sweep) | -5.5 dBm | -6.7 dBm (ss_hot) | ≥ -10 dBm (stretch) | model |
 | model gain against a transistor transient at the calibrated code | 0.04 dB | 0.04 dB (ss_hot) | ≤ 1 dB | model |
+
+With the load returned to the chip's VSS, as an on-chip mixer's input is, every code's gain peak
+sits higher: the tuning range past 2.44 GHz is then smaller than given here, most at ff_cold, and
+the calibration can keep another code.
 
 The noise figures are about 0.3 dB lower than in earlier releases because the source resistor
 now sits at 290 K (note "Noise benches: the source resistor was at 317 K").
